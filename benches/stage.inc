@@ -1,0 +1,30 @@
+* stage testbench fixture: supplies, reference current, clock, source impedance, load
+* Decks drive clkin, sp, sn and range, and fill the ic_ parameters from an operating point.
+
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+Ibias vdda ibias 10u
+
+* CLK from a kit buffer; clkin starts high, so the operating point is taken in p1
+Xclkbuf clk clkin vddd 0 sg13g2_buf_4
+
+Rsp sp inp 50
+Rsn sn inn 50
+
+Xdut vdda vddd 0 inp inn outp outn clk range ibias pgsh
+
+* next stage, 2 pF a side
+Xloadp outp 0 cap_cmim w=36.5u l=36.5u
+Xloadn outn 0 cap_cmim w=36.5u l=36.5u
+
+* refreshed state of the charge-held nodes
+.param ic_bn=0.5 ic_bp=0.6 ic_ctrl=0.4 ic_cmo=0.6 ic_bst=1.45
+.ic v(outp)={ic_cmo} v(outn)={ic_cmo}
+.ic v(xdut.xcore.xamp.xp)={ic_bn} v(xdut.xcore.xamp.xn)={ic_bn}
+.ic v(xdut.xcore.xamp.gpp)={ic_bp} v(xdut.xcore.xamp.gpn)={ic_bp}
+.ic v(xdut.xcore.xamp.rtp)={ic_bn} v(xdut.xcore.xamp.rtn)={ic_bn}
+.ic v(xdut.xcore.xamp.rbp)={ic_bp} v(xdut.xcore.xamp.rbn)={ic_bp}
+.ic v(xdut.xcore.xcm.vctrl)={ic_ctrl}
+.ic v(xdut.xcore.xcm.rtp)={ic_cmo} v(xdut.xcore.xcm.rtn)={ic_cmo}
+.ic v(xdut.xcore.xcm.rbp)={ic_ctrl} v(xdut.xcore.xcm.rbn)={ic_ctrl}
+.ic v(xdut.xclk.vbst)={ic_bst}

@@ -1,0 +1,128 @@
+* pgsh clock generator with boosted phases
+
+.subckt clkgen_inv in out vp vn wn=0.5u wp=1u l=0.13u ngn=1 ngp=1
+XN out in vn vn sg13_lv_nmos w={wn} l={l} ng={ngn}
+XP out in vp vp sg13_lv_pmos w={wp} l={l} ng={ngp}
+.ends clkgen_inv
+
+.subckt clkgen_nand2 a b out vp vn wn=1u wp=1u
+XN1 out a mid vn sg13_lv_nmos w={wn} l=0.13u
+XN2 mid b vn vn sg13_lv_nmos w={wn} l=0.13u
+XP1 out a vp vp sg13_lv_pmos w={wp} l=0.13u
+XP2 out b vp vp sg13_lv_pmos w={wp} l=0.13u
+.ends clkgen_nand2
+
+.subckt clkgen_nor2 a b out vp vn wn=0.5u wp=2u
+XN1 out a vn vn sg13_lv_nmos w={wn} l=0.13u
+XN2 out b vn vn sg13_lv_nmos w={wn} l=0.13u
+XP1 mid a vp vp sg13_lv_pmos w={wp} l=0.13u
+XP2 out b mid vp sg13_lv_pmos w={wp} l=0.13u
+.ends clkgen_nor2
+
+* out is pulled low while in is high
+.subckt clkgen_shift in inb out outb vbst vss
+XN1 out in vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+XN2 outb inb vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+XP1 out outb vbst vbst sg13_lv_pmos w=0.6u l=0.13u
+XP2 outb out vbst vbst sg13_lv_pmos w=0.6u l=0.13u
+.ends clkgen_shift
+
+.subckt clkgen VDDD VSS CLK VBREF P1 P1B P1A P2 P2B P1H P2H
+
+* clock input
+Xin CLK clkb VDDD VSS clkgen_inv wn=1u wp=2u
+
+* P1 launch delay
+* The P1A lead over P1 comes from these long-channel stages, so they set the sampling edge margin.
+Xdl1 clkb dl1 VDDD VSS clkgen_inv wn=0.5u wp=1u l=0.8u
+Xdl2 dl1 dl2 VDDD VSS clkgen_inv wn=0.5u wp=1u l=0.8u
+Xdl3 dl2 clkd VDDD VSS clkgen_inv wn=0.5u wp=1u l=0.8u
+
+* non-overlap latch
+Xna1 clkd q2b n1 VDDD VSS clkgen_nand2 wn=2u wp=2u
+Xna2 clkb q1b n2 VDDD VSS clkgen_nand2 wn=2u wp=2u
+
+* phase 1 chain
+Xa1 n1 a1 VDDD VSS clkgen_inv wn=2u wp=4u
+Xa1n a1 a1n VDDD VSS clkgen_inv wn=2u wp=4u
+Xf1a a1n f1 VDDD VSS clkgen_inv wn=0.5u wp=1u l=0.9u
+Xf1b f1 q1b VDDD VSS clkgen_inv wn=0.5u wp=1u l=0.9u
+
+* phase 2 chain
+Xa2 n2 a2 VDDD VSS clkgen_inv wn=2u wp=4u
+Xa2n a2 a2n VDDD VSS clkgen_inv wn=2u wp=4u
+Xf2a a2n f2 VDDD VSS clkgen_inv wn=0.5u wp=1u l=0.9u
+Xf2b f2 q2b VDDD VSS clkgen_inv wn=0.5u wp=1u l=0.9u
+
+* output drivers
+Xo1 a1n P1 VDDD VSS clkgen_inv wn=3u wp=6u ngn=2 ngp=4
+Xo1b a1 P1B VDDD VSS clkgen_inv wn=8u wp=16u ngn=4 ngp=8
+Xo2 a2n P2 VDDD VSS clkgen_inv wn=3u wp=6u ngn=2 ngp=4
+Xo2b a2 P2B VDDD VSS clkgen_inv wn=4u wp=8u ngn=2 ngp=4
+
+* advanced phase
+Xnr clkb a1n p1an VDDD VSS clkgen_nor2 wn=1u wp=4u
+Xp1a1 p1an p1ab VDDD VSS clkgen_inv wn=1u wp=2u
+Xp1a2 p1ab P1A VDDD VSS clkgen_inv wn=4u wp=8u ngn=2 ngp=4
+
+* boosted phase drivers
+Xsh1 a1 n1 s1 s1b VBST VSS clkgen_shift
+Xh1 s1b h1n VBST VSS clkgen_inv wn=2u wp=4u ngn=2 ngp=2
+Xh1o h1n P1H VBST VSS clkgen_inv wn=6u wp=12u ngn=4 ngp=8
+Xsh2 a2 n2 s2 s2b VBST VSS clkgen_shift
+Xh2 s2b h2n VBST VSS clkgen_inv wn=2u wp=4u ngn=2 ngp=2
+Xh2o h2n P2H VBST VSS clkgen_inv wn=4u wp=8u ngn=2 ngp=4
+
+* boost regulator
+* VBST is 1.9 times VBREF (divider 9:10). Twice VBREF would put VBST near 1.6 V at the high rppd corner.
+XR1a VBST r1 VSS rppd w=0.5u l=73u
+XR1b r1 r2 VSS rppd w=0.5u l=73u
+XR1c r2 r3 VSS rppd w=0.5u l=73u
+XR1d r3 r4 VSS rppd w=0.5u l=73u
+XR1e r4 r5 VSS rppd w=0.5u l=73u
+XR1f r5 r6 VSS rppd w=0.5u l=73u
+XR1g r6 r7 VSS rppd w=0.5u l=73u
+XR1h r7 r8 VSS rppd w=0.5u l=73u
+XR1i r8 fb VSS rppd w=0.5u l=73u
+XR2a fb r10 VSS rppd w=0.5u l=73u
+XR2b r10 r11 VSS rppd w=0.5u l=73u
+XR2c r11 r12 VSS rppd w=0.5u l=73u
+XR2d r12 r13 VSS rppd w=0.5u l=73u
+XR2e r13 r14 VSS rppd w=0.5u l=73u
+XR2f r14 r15 VSS rppd w=0.5u l=73u
+XR2g r15 r16 VSS rppd w=0.5u l=73u
+XR2h r16 r17 VSS rppd w=0.5u l=73u
+XR2i r17 r18 VSS rppd w=0.5u l=73u
+XR2j r18 VSS VSS rppd w=0.5u l=73u
+
+* error amplifier
+XM1 dg fb tail VSS sg13_lv_nmos w=2u l=0.5u
+XM2 vctl VBREF tail VSS sg13_lv_nmos w=2u l=0.5u
+XM3 dg dg VDDD VDDD sg13_lv_pmos w=1u l=0.5u
+XM4 vctl dg VDDD VDDD sg13_lv_pmos w=1u l=0.5u
+XRt tail VSS VSS rppd w=0.5u l=131u
+
+* pump current source and steering
+XMcs cs vctl VDDD VDDD sg13_lv_pmos w=3u l=0.5u
+XSA bA h1n cs VDDD sg13_lv_pmos w=2u l=0.13u
+XSB bB h2n cs VDDD sg13_lv_pmos w=2u l=0.13u
+XRA bA a2 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XRB bB a1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* flying capacitors
+XCA tA bA cap_cmim w=36u l=36u
+XCB tB bB cap_cmim w=36u l=36u
+XCpA bA VSS cparasitic c=100f
+XCpB bB VSS cparasitic c=100f
+
+* top-plate switches
+XTA VBST h1n tA VBST sg13_lv_pmos w=4u l=0.13u ng=2
+XQA tA h2n VDDD VBST sg13_lv_pmos w=4u l=0.13u ng=2
+XTB VBST h2n tB VBST sg13_lv_pmos w=4u l=0.13u ng=2
+XQB tB h1n VDDD VBST sg13_lv_pmos w=4u l=0.13u ng=2
+
+* reservoir and start-up
+XRES VSS VBST VSS VSS sg13_lv_nmos w=160u l=10u ng=8
+XSU VBST VBST VDDD VBST sg13_lv_pmos w=2u l=0.13u
+
+.ends clkgen

@@ -1,0 +1,7 @@
+* pgsh top level
+.subckt pgsh VDDA VDDD VSS INP INN OUTP OUTN CLK RANGE IBIAS
+xclk VDDD VSS CLK VBREF P1 P1B P1A P2 P2B P1H P2H clkgen
+xbias VDDA VSS IBIAS VBP VCP VCN VBN VCMI VCMO VCTRL_REF VBN_REF VBP_REF VBREF bias
+xsamp VDDA VSS INP INN VGP VGN OUTP OUTN VCMI RANGE P1 P1B P1A P2 P2B P1H P2H sampler
+xcore VDDA VSS VGP VGN OUTP OUTN VBP VCP VCN VBN VCMO VCTRL_REF VBN_REF VBP_REF P1B P2B P1H P2H core
+.ends pgsh

@@ -1,0 +1,130 @@
+* pgsh sampler
+
+* Input TG. The boosted NMOS carries most of the input range and the PMOS
+* its top. The spread over the range is worst at ss, -40 C, 1.08 V, where
+* it needs the boosted gate at 1.40 V or more. The PMOS body stays on VDDA. A body tied to INP would forward-bias against
+* BP, which sits at the input common mode in p2, by up to 0.3 V.
+.subckt sampler_tg_in A B GN GP VDDA VSS
+* wide fingers, because 2 um fingers lose about 20% of their conductance
+XN B GN A VSS sg13_lv_nmos w=14u l=0.13u ng=2
+XP B GP A VDDA sg13_lv_pmos w=40u l=0.13u ng=4
+.ends sampler_tg_in
+
+* Bottom-plate short
+.subckt sampler_tg_short A B GN GP VDDA VSS
+* NMOS does the work at mid-supply, sized to stay under 500 ohm down to a 1.35 V boost
+XN B GN A VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XP B GP A VDDA sg13_lv_pmos w=12u l=0.13u ng=2
+.ends sampler_tg_short
+
+* Top-plate switch, A on VG. The even finger count puts the shared drain,
+* the smaller diffusion, on VG.
+.subckt sampler_sw_top A B GN VSS
+XN A GN B VSS sg13_lv_nmos w=6u l=0.13u ng=2
+.ends sampler_sw_top
+
+* Range switch, A on VG. When it is on, its whole gate capacitance loads VG,
+* so it is sized close to its 200 ohm bound.
+.subckt sampler_sw_range A B GN VSS
+XN A GN B VSS sg13_lv_nmos w=12u l=0.13u ng=2
+.ends sampler_sw_range
+
+* Park switch, A on the Cf unit's top plate
+.subckt sampler_sw_park A B GN VSS
+* kept small because its drain is on VG at gain 1
+XN A GN B VSS sg13_lv_nmos w=4u l=0.13u ng=2
+.ends sampler_sw_park
+
+.subckt sampler VDDA VSS INP INN VGP VGN OUTP OUTN VCMI RANGE P1 P1B P1A P2 P2B P1H P2H
+* P1 and P2 are not used here. Every NMOS that passes the input or the
+* bottom plates takes the boosted P1H or P2H instead.
+
+* range inverter
+XINVN RANGEB RANGE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XINVP RANGEB RANGE VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+
+* input switches
+XTGP INP BP P1H P1B VDDA VSS sampler_tg_in
+XTGN INN BN P1H P1B VDDA VSS sampler_tg_in
+
+* bottom-plate short
+XSHORT BP BN P2H P2B VDDA VSS sampler_tg_short
+
+* top-plate reset
+XTOPP VGP VCMI P1A VSS sampler_sw_top
+XTOPN VGN VCMI P1A VSS sampler_sw_top
+
+* Cs, positive side
+XCSP1 VGP BP cap_cmim w=12.85u l=12.85u
+XCSP2 VGP BP cap_cmim w=12.85u l=12.85u
+XCSP3 VGP BP cap_cmim w=12.85u l=12.85u
+XCSP4 VGP BP cap_cmim w=12.85u l=12.85u
+
+* Cs, negative side
+XCSN1 VGN BN cap_cmim w=12.85u l=12.85u
+XCSN2 VGN BN cap_cmim w=12.85u l=12.85u
+XCSN3 VGN BN cap_cmim w=12.85u l=12.85u
+XCSN4 VGN BN cap_cmim w=12.85u l=12.85u
+
+* Cf, positive side
+XCFP1 VGP OUTP cap_cmim w=12.85u l=12.85u
+XCFP2 TP2 OUTP cap_cmim w=12.85u l=12.85u
+XCFP3 TP3 OUTP cap_cmim w=12.85u l=12.85u
+XCFP4 TP4 OUTP cap_cmim w=12.85u l=12.85u
+XRNGP2 VGP TP2 RANGE VSS sampler_sw_range
+XRNGP3 VGP TP3 RANGE VSS sampler_sw_range
+XRNGP4 VGP TP4 RANGE VSS sampler_sw_range
+XPARKP2 TP2 VCMI RANGEB VSS sampler_sw_park
+XPARKP3 TP3 VCMI RANGEB VSS sampler_sw_park
+XPARKP4 TP4 VCMI RANGEB VSS sampler_sw_park
+
+* Cf, negative side
+XCFN1 VGN OUTN cap_cmim w=12.85u l=12.85u
+XCFN2 TN2 OUTN cap_cmim w=12.85u l=12.85u
+XCFN3 TN3 OUTN cap_cmim w=12.85u l=12.85u
+XCFN4 TN4 OUTN cap_cmim w=12.85u l=12.85u
+XRNGN2 VGN TN2 RANGE VSS sampler_sw_range
+XRNGN3 VGN TN3 RANGE VSS sampler_sw_range
+XRNGN4 VGN TN4 RANGE VSS sampler_sw_range
+XPARKN2 TN2 VCMI RANGEB VSS sampler_sw_park
+XPARKN3 TN3 VCMI RANGEB VSS sampler_sw_park
+XPARKN4 TN4 VCMI RANGEB VSS sampler_sw_park
+
+* Plate loads. cap_cmim models none, and its bottom plate (MINUS) is on
+* Metal5. The kit's Magic extraction rules give 7.1 aF/um2 and 27.5 aF/um to
+* substrate, about 3 fF for each 14 um plate.
+XPBP1 BP VSS cparasitic c=3f
+XPBP2 BP VSS cparasitic c=3f
+XPBP3 BP VSS cparasitic c=3f
+XPBP4 BP VSS cparasitic c=3f
+XPBN1 BN VSS cparasitic c=3f
+XPBN2 BN VSS cparasitic c=3f
+XPBN3 BN VSS cparasitic c=3f
+XPBN4 BN VSS cparasitic c=3f
+XPOP1 OUTP VSS cparasitic c=3f
+XPOP2 OUTP VSS cparasitic c=3f
+XPOP3 OUTP VSS cparasitic c=3f
+XPOP4 OUTP VSS cparasitic c=3f
+XPON1 OUTN VSS cparasitic c=3f
+XPON2 OUTN VSS cparasitic c=3f
+XPON3 OUTN VSS cparasitic c=3f
+XPON4 OUTN VSS cparasitic c=3f
+
+* Wire loads, at about 0.07 fF/um for a 0.5 um Metal3 line
+* VG, 150 um from the arrays to the op-amp input
+XWVGP VGP VSS cparasitic c=10f
+XWVGN VGN VSS cparasitic c=10f
+* BP and BN, 80 um joining the TGs, the short and Cs
+XWBP BP VSS cparasitic c=6f
+XWBN BN VSS cparasitic c=6f
+* OUT, 200 um from the op-amp output to the Cf array
+XWOP OUTP VSS cparasitic c=15f
+XWON OUTN VSS cparasitic c=15f
+* Cf top plates, 30 um to their range and park switches
+XWTP2 TP2 VSS cparasitic c=2f
+XWTP3 TP3 VSS cparasitic c=2f
+XWTP4 TP4 VSS cparasitic c=2f
+XWTN2 TN2 VSS cparasitic c=2f
+XWTN3 TN3 VSS cparasitic c=2f
+XWTN4 TN4 VSS cparasitic c=2f
+.ends sampler

@@ -1,0 +1,56 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+ENVIRONMENT = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+
+
+
+def measure(*args, **environment):
+    done = subprocess.run([sys.executable, "-m", "measure.function", *map(str, args)], cwd=ROOT,
+                          env=ENVIRONMENT | environment, capture_output=True, text=True)
+    lines = [line.split(" = ") for line in done.stdout.splitlines() if "=" in line]
+    return done, {name: float(value) for name, value in lines}
+
+
+# Cycle 3 (gain 4) and cycle 14 (gain 1) carry errors of 6 mV and -9 mV, in either order
+@pytest.mark.parametrize("case, worst_sample", [("function_errors_a.txt", 15), ("function_errors_b.txt", 4)])
+def test_worst_sample_in_either_order(case, worst_sample):
+    done, figures = measure(CASES / case, "--gain-column", "gain", "--sample-clock", "p1a")
+    assert done.returncode == 0, done.stderr
+    assert figures["worst_error_pct"] == pytest.approx(100 * 9e-3 / 1.2, rel=1e-6)
+    assert figures["worst_sample"] == worst_sample
+    assert figures["samples"] == 20
+
+
+def test_gain_schedule_matches_the_column():
+    _, figures = measure(CASES / "function_errors_a.txt", "--gain-schedule", "4@0,1@1e-6", "--sample-clock", "p1a")
+    assert figures["worst_error_pct"] == pytest.approx(100 * 9e-3 / 1.2, rel=1e-6)
+
+
+def test_sampling_at_the_wrong_instant_is_seen():
+    _, figures = measure(CASES / "function_errors_a.txt", "--gain-column", "gain")
+    assert abs(figures["worst_error_pct"] - 100 * 9e-3 / 1.2) > 0.02
+
+
+def test_swapped_gains_are_seen():
+    _, figures = measure(CASES / "function_errors_a.txt", "--gain-schedule", "1@0,4@1e-6", "--sample-clock", "p1a")
+    assert figures["worst_error_pct"] > 10
+
+
+@pytest.mark.parametrize("args", [
+    ["--gain-column", "range"],
+    ["--gain-schedule", "4@1e-7"],
+    ["--gain-schedule", "4@0,1@x"],
+    ["--gain-column", "gain", "--sample-clock", "vod"],
+    ["--gain-column", "gain", "--skip", 20],
+])
+def test_undecidable_input_fails(args):
+    done, figures = measure(CASES / "function_errors_a.txt", "--sample-clock", "p1a", *args)
+    assert done.returncode != 0 and not figures
+    assert len(done.stderr.strip().splitlines()) == 1

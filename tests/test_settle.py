@@ -1,0 +1,66 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+ENVIRONMENT = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+STEPS = "+-" * 10 + "+"
+
+# Every hold settles for 49.8 ns, from the CLK fall at half swing to 0.2 ns before the rise
+HOLD = 49.8e-9
+FAST = 100 * math.exp(-HOLD / 7e-9)
+SLOW = 100 * math.exp(-HOLD / 8e-9)
+
+
+def measure(*args):
+    done = subprocess.run([sys.executable, "-m", "measure.settle", *map(str, args)], cwd=ROOT, env=ENVIRONMENT,
+                          capture_output=True, text=True)
+    lines = [line.split(" = ") for line in done.stdout.splitlines() if "=" in line]
+    return done, {name: float(value) for name, value in lines}
+
+
+def test_known_time_constant():
+    done, figures = measure(CASES / "settle_tau.txt", f"--steps={STEPS}")
+    assert done.returncode == 0, done.stderr
+    assert figures["error_pct"] == pytest.approx(FAST, rel=1e-6)
+    assert figures["first_tenth_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_inverted_steps_give_the_same_magnitude():
+    inverted = STEPS.translate(str.maketrans("+-", "-+"))
+    _, figures = measure(CASES / "settle_tau_inverted.txt", f"--steps={inverted}")
+    assert figures["error_pct"] == pytest.approx(FAST, rel=1e-6)
+
+
+def test_open_stretched_hold_at_record_end():
+    _, figures = measure(CASES / "settle_open_end.txt", f"--steps={STEPS}")
+    assert figures["error_pct"] == pytest.approx(FAST, rel=1e-6)
+
+
+@pytest.mark.parametrize("case, first_tenth", [("settle_slow_first.txt", 1), ("settle_slow_last.txt", -1)])
+def test_worst_hold_in_either_order(case, first_tenth):
+    _, figures = measure(CASES / case, f"--steps={STEPS}")
+    assert figures["error_pct"] == pytest.approx(SLOW, rel=1e-6)
+    assert figures["first_tenth_mv"] == pytest.approx(first_tenth * 600 * (SLOW - FAST) / 100, rel=1e-6)
+
+
+def test_first_tenth_drift():
+    _, figures = measure(CASES / "settle_drift.txt", f"--steps={STEPS}")
+    assert figures["first_tenth_mv"] == pytest.approx(18 * 0.025 * (1 - FAST / 100), rel=1e-6)
+
+
+@pytest.mark.parametrize("steps", [STEPS.translate(str.maketrans("+-", "-+")), STEPS[:-1], STEPS + "-", "+-x"])
+def test_wrong_step_list_fails(steps):
+    done, figures = measure(CASES / "settle_tau.txt", f"--steps={steps}")
+    assert done.returncode != 0 and not figures
+    assert len(done.stderr.strip().splitlines()) == 1
+
+
+def test_regular_last_hold_fails():
+    done, figures = measure(CASES / "settle_not_stretched.txt", f"--steps={STEPS}")
+    assert done.returncode != 0 and not figures
