@@ -4,11 +4,11 @@
 * The clkgen has its own supply source so that power_mw leaves out the clock buffer and the loads.
 Vdut vdut 0 PWL(0 0 0.2u {vddd})
 Vaux vaux 0 PWL(0 0 0.2u {vddd})
+Vana vana 0 PWL(0 0 0.2u {vdd})
 
-* boost reference as the bias block makes it
-Iref 0 vbref 10.43u
-XRref vbref 0 0 rppd w=1u l=269u
-XCref vbref 0 cap_cmim w=36u l=36u
+* boost reference from the bias block
+Ibias vana ibias 10u
+Xbias vana 0 ibias vbp vcp vcn vbn vcmi vcmo vctrl_ref vbn_ref vbp_ref vbref bias
 
 * clock
 Vclk clkin 0 PULSE(0 {vddd} 25n 1n 1n 49n 100n)
@@ -38,7 +38,7 @@ XW2 p2 0 cparasitic c=20f
 set num_threads=1
 save v(vdut) v(vbref) v(clk) v(p1) v(p1b) v(p1a) v(p2) v(p2b) v(p1h) v(p2h) i(vdut)
 + v(xdut.vbst) v(xdut.ta) v(xdut.tb) v(xdut.ba) v(xdut.bb) v(xdut.s1) v(xdut.s1b) v(xdut.s2) v(xdut.s2b)
-+ v(xdut.h1n) v(xdut.h2n) v(xdut.a1) v(xdut.n1) v(xdut.a2) v(xdut.n2) v(xdut.fb) v(xdut.r1) v(xdut.vctl)
++ v(xdut.h1n) v(xdut.h2n) v(xdut.a1) v(xdut.n1) v(xdut.a2) v(xdut.n2) v(xdut.fb) v(xdut.r1) v(xdut.vctl) v(xdut.cs) v(xdut.q1b) v(xdut.q2b)
 tran 10p 4u 0 20p
 
 * steady-state window
@@ -98,15 +98,30 @@ foreach node p1h p2h
 end
 let edge_max_ns = 1e9*edge
 
-* largest voltage across any two terminals of a device on a boosted node
-let hiv = v(xdut.vbst)
-let lov = v(xdut.vbst)
-foreach node vdut p1h p2h xdut.ta xdut.tb xdut.ba xdut.bb xdut.s1 xdut.s1b xdut.s2 xdut.s2b xdut.h1n xdut.h2n xdut.a1 xdut.n1 xdut.a2 xdut.n2 xdut.fb xdut.r1
-  let hiv = (hiv + v($node) + abs(hiv - v($node)))/2
-  let lov = (lov + v($node) - abs(lov - v($node)))/2
+* largest voltage across two terminals of any device on a boosted node
+let vmax_v = 0
+let odd = 1
+foreach node v(xdut.vbst) 0 v(xdut.vbst) v(vdut) v(xdut.r1) 0
++ v(xdut.s1) 0 v(xdut.s1) v(xdut.a1) v(xdut.s1b) 0 v(xdut.s1b) v(xdut.n1) v(xdut.s1) v(xdut.s1b) v(xdut.s1) v(xdut.vbst) v(xdut.s1b) v(xdut.vbst)
++ v(xdut.h1n) v(xdut.s1b) v(xdut.h1n) v(xdut.vbst) v(xdut.h1n) 0 v(p1h) v(xdut.h1n) v(p1h) v(xdut.vbst) v(p1h) 0
++ v(xdut.s2) 0 v(xdut.s2) v(xdut.a2) v(xdut.s2b) 0 v(xdut.s2b) v(xdut.n2) v(xdut.s2) v(xdut.s2b) v(xdut.s2) v(xdut.vbst) v(xdut.s2b) v(xdut.vbst)
++ v(xdut.h2n) v(xdut.s2b) v(xdut.h2n) v(xdut.vbst) v(xdut.h2n) 0 v(p2h) v(xdut.h2n) v(p2h) v(xdut.vbst) v(p2h) 0
++ v(xdut.ta) v(xdut.vbst) v(xdut.ta) v(xdut.h1n) v(xdut.ta) v(xdut.h2n) v(xdut.ta) v(vdut) v(xdut.h2n) v(vdut) v(xdut.ta) v(xdut.ba)
++ v(xdut.tb) v(xdut.vbst) v(xdut.tb) v(xdut.h2n) v(xdut.tb) v(xdut.h1n) v(xdut.tb) v(vdut) v(xdut.h1n) v(vdut) v(xdut.tb) v(xdut.bb)
++ v(xdut.ba) v(xdut.h1n) v(xdut.ba) v(xdut.cs) v(xdut.ba) v(vdut) v(xdut.h1n) v(xdut.cs) v(xdut.ba) v(xdut.q1b) v(xdut.ba) 0
++ v(xdut.bb) v(xdut.h2n) v(xdut.bb) v(xdut.cs) v(xdut.bb) v(vdut) v(xdut.h2n) v(xdut.cs) v(xdut.bb) v(xdut.q2b) v(xdut.bb) 0
+  if odd = 1
+    set first = $node
+    let odd = 0
+  else
+    let pair = vecmax(abs($first - $node))
+    if pair gt vmax_v
+      let vmax_v = pair
+      set worst = "$first $node"
+    end
+    let odd = 1
+  end
 end
-let lov = (lov - abs(lov))/2
-let vmax_v = vecmax(hiv - lov)
 
 * clkgen power
 meas tran idd avg i(vdut) from=3u to=4u > /dev/null
@@ -114,6 +129,7 @@ let power_mw = -idd*vs*1000
 
 print nonoverlap_min_ns nonoverlap_max_ns p1a_lead_ns p2_width_ns edge_max_ns
 print vbst_v vbst_ripple_mv vbst_up_us vmax_v power_mw
+echo largest stress across $worst
 .endc
 
 .end

@@ -33,7 +33,7 @@ let ic_bn_value = v(xdut.vbn_ref)
 let ic_bp_value = v(xdut.vbp_ref)
 let ic_ctrl_value = v(xdut.vctrl_ref)
 let ic_cmo_value = v(xdut.vcmo)
-let ic_bst_value = 1.9 * v(xdut.vbref)
+let ic_bst_value = 2.25 * v(xdut.vbref)
 alterparam ic_bn = $&ic_bn_value
 alterparam ic_bp = $&ic_bp_value
 alterparam ic_ctrl = $&ic_ctrl_value
@@ -49,5 +49,11 @@ let gain = 4 - 3 * (v(range) gt vddd_bench/2)
 let clk = v(clk)
 let p1a = v(xdut.p1a)
 wrdata function.txt clk p1a vid vod gain
+
+* refreshed state: samples 1 and 10 hold the same level
+meas tran first_sample find vod at=99.3n
+meas tran tenth_sample find vod at=999.3n
+let first_tenth_mv = 1000*(tenth_sample - first_sample)
+print first_tenth_mv
 .endc
 .end

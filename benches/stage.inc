@@ -28,3 +28,13 @@ Xloadn outn 0 cap_cmim w=36.5u l=36.5u
 .ic v(xdut.xcore.xcm.rtp)={ic_cmo} v(xdut.xcore.xcm.rtn)={ic_cmo}
 .ic v(xdut.xcore.xcm.rbp)={ic_ctrl} v(xdut.xcore.xcm.rbn)={ic_ctrl}
 .ic v(xdut.xclk.vbst)={ic_bst}
+
+* clkgen latch in its p1 state and its pump at rest, so the operating point
+* with CLK high converges at ss_m40C_1v08, where gmin and source stepping both
+* fail without it
+.nodeset v(xdut.xclk.clkb)=0 v(xdut.xclk.dl1)={vddd} v(xdut.xclk.dl2)=0 v(xdut.xclk.clkd)={vddd}
+.nodeset v(xdut.xclk.n1)=0 v(xdut.xclk.a1)={vddd} v(xdut.xclk.a1n)=0 v(xdut.xclk.q1b)=0
+.nodeset v(xdut.xclk.n2)={vddd} v(xdut.xclk.a2)=0 v(xdut.xclk.a2n)={vddd} v(xdut.xclk.q2b)={vddd}
+.nodeset v(xdut.xclk.vbst)={vddd-0.3} v(xdut.xclk.s1)=0 v(xdut.xclk.s1b)={vddd-0.3} v(xdut.xclk.h1n)=0
+.nodeset v(xdut.xclk.s2)={vddd-0.3} v(xdut.xclk.s2b)=0 v(xdut.xclk.h2n)={vddd-0.3}
+.nodeset v(xdut.xclk.ta)={vddd-0.3} v(xdut.xclk.tb)={vddd} v(xdut.xclk.ba)={vddd} v(xdut.xclk.cs)={vddd} v(xdut.xclk.bb)=0

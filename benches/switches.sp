@@ -1,8 +1,5 @@
 * switches: on-resistance of each switch at the voltage it passes
 
-* Boosted gate level. This stays a fixed source until the bench drives the
-* gates from clkgen.
-.param vbst=1.45
 .csparam vdd_bench={vdd}
 
 * The switch cells come with the sampler's own file, so the bench measures
@@ -12,7 +9,12 @@
 * supply and gate levels
 Vdda vdda 0 {vdd}
 Vhigh high 0 {vdd}
-Vboost boost 0 {vbst}
+
+* Boosted gate level. clkgen regulates VBST to 9/4 of VBREF, so the bench
+* takes VBREF from the bias block at this corner and scales it.
+Ibias vdda ibias 10u
+Xbias vdda 0 ibias vbp vcp vcn vbn vcmi vcmo vctrl_ref vbn_ref vbp_ref vbref bias
+Eboost boost 0 vbref 0 2.25
 
 * Each switch has its ends held at V+5 mV and V-5 mV, so R = 10 mV / I.
 
@@ -45,6 +47,32 @@ Vparkb parkb parkc -5m
 XPARK parka parkb high 0 sampler_sw_park
 
 * op-amp and CMFB switches
+.include circuit/opamp.sp
+.include circuit/cmfb.sp
+
+* output short at VCMO
+Vout outc 0 {vdd/2}
+Vouta outa outc 5m
+Voutb outb outc -5m
+XOUT outa outb boost 0 vdda 0 opamp_sw_out
+
+* X short, swept over the first-stage output range
+Vx xc 0 0.5
+Vxa xa xc 5m
+Vxb xb xc -5m
+XX xa xb boost 0 vdda 0 opamp_sw_x
+
+* level-shift refresh, swept over X, the PMOS gate and the replica levels
+Vls lsc 0 0.5
+Vlsa lsa lsc 5m
+Vlsb lsb lsc -5m
+XLS lsa lsb boost 0 vdda 0 opamp_sw_ls
+
+* CMFB refresh, swept over the output range, VCMO and VCTRL
+Vcm cmc 0 0.5
+Vcma cma cmc 5m
+Vcmb cmb cmc -5m
+XCM cma cmb boost 0 vdda 0 cmfb_sw
 
 .control
 set num_threads=1
@@ -69,6 +97,8 @@ print r_short_ohm
 
 * top-plate, range and park switches
 op
+let vbst_v = v(boost)
+print vbst_v
 let r_top_ohm = 10m/abs(i(Vtopa))
 let r_range_ohm = 10m/abs(i(Vrnga))
 let r_park_ohm = 10m/abs(i(Vparka))
@@ -77,6 +107,23 @@ print r_range_ohm
 print r_park_ohm
 
 * op-amp and CMFB switches
+let r_out_ohm = vecmax(10m/abs(i(Voutb)))
+print r_out_ohm
+
+dc Vx 0.35 0.7 5m
+let r_x_ohm = vecmax(10m/abs(i(Vxa)))
+print r_x_ohm
+
+* Each refresh capacitor charges through two switches in series.
+let ls_high = vdd_bench - 0.25
+dc Vls 0.3 $&ls_high 5m
+let tau_ls_ns = 2*vecmax(10m/abs(i(Vlsa)))*250f/1n
+print tau_ls_ns
+
+let cm_high = vdd_bench - 0.2
+dc Vcm 0.2 $&cm_high 5m
+let tau_cmfb_ns = 2*vecmax(10m/abs(i(Vcma)))*100f/1n
+print tau_cmfb_ns
 
 .endc
 

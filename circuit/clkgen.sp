@@ -5,6 +5,16 @@ XN out in vn vn sg13_lv_nmos w={wn} l={l} ng={ngn}
 XP out in vp vp sg13_lv_pmos w={wp} l={l} ng={ngp}
 .ends clkgen_inv
 
+* Inverting RC delay stage, about 0.55 ns at tt. An RC node is used instead of
+* long-channel inverters, whose gate-drain coupling threw their outputs 0.3 V
+* past the rails.
+.subckt clkgen_delay in out vp vn
+XN mid in vn vn sg13_lv_nmos w=0.5u l=0.13u
+XP mid in vp vp sg13_lv_pmos w=1u l=0.13u
+XR mid out vn rppd w=0.5u l=40u
+XC out vn cap_cmim w=5u l=5u
+.ends clkgen_delay
+
 .subckt clkgen_nand2 a b out vp vn wn=1u wp=1u
 XN1 out a mid vn sg13_lv_nmos w={wn} l=0.13u
 XN2 mid b vn vn sg13_lv_nmos w={wn} l=0.13u
@@ -21,10 +31,15 @@ XP2 out b mid vp sg13_lv_pmos w={wp} l=0.13u
 
 * out is pulled low while in is high
 .subckt clkgen_shift in inb out outb vbst vss
-XN1 out in vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-XN2 outb inb vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+XN1 out in vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XN2 outb inb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XP1 out outb vbst vbst sg13_lv_pmos w=0.6u l=0.13u
 XP2 outb out vbst vbst sg13_lv_pmos w=0.6u l=0.13u
+* The gate edge of the pull-down that turns off kicks its drain below VSS
+* through the overlap, and that adds to the VBST stress, so both outputs
+* carry a small capacitor.
+XC1 out vss cap_cmim w=3u l=3u
+XC2 outb vss cap_cmim w=3u l=3u
 .ends clkgen_shift
 
 .subckt clkgen VDDD VSS CLK VBREF P1 P1B P1A P2 P2B P1H P2H
@@ -33,10 +48,10 @@ XP2 outb out vbst vbst sg13_lv_pmos w=0.6u l=0.13u
 Xin CLK clkb VDDD VSS clkgen_inv wn=1u wp=2u
 
 * P1 launch delay
-* The P1A lead over P1 comes from these long-channel stages, so they set the sampling edge margin.
-Xdl1 clkb dl1 VDDD VSS clkgen_inv wn=0.5u wp=1u l=0.8u
-Xdl2 dl1 dl2 VDDD VSS clkgen_inv wn=0.5u wp=1u l=0.8u
-Xdl3 dl2 clkd VDDD VSS clkgen_inv wn=0.5u wp=1u l=0.8u
+* The P1A lead over P1 comes from this delay, so it sets the sampling edge margin.
+Xdl1 clkb dl1 VDDD VSS clkgen_delay
+Xdl2 dl1 dl2 VDDD VSS clkgen_inv wn=0.5u wp=1u
+Xdl3 dl2 clkd VDDD VSS clkgen_inv wn=1u wp=2u
 
 * non-overlap latch
 Xna1 clkd q2b n1 VDDD VSS clkgen_nand2 wn=2u wp=2u
@@ -45,14 +60,18 @@ Xna2 clkb q1b n2 VDDD VSS clkgen_nand2 wn=2u wp=2u
 * phase 1 chain
 Xa1 n1 a1 VDDD VSS clkgen_inv wn=2u wp=4u
 Xa1n a1 a1n VDDD VSS clkgen_inv wn=2u wp=4u
-Xf1a a1n f1 VDDD VSS clkgen_inv wn=0.5u wp=1u l=0.9u
-Xf1b f1 q1b VDDD VSS clkgen_inv wn=0.5u wp=1u l=0.9u
+Xf1a a1n f1 VDDD VSS clkgen_delay
+Xf1b f1 f1d VDDD VSS clkgen_inv wn=0.5u wp=1u
+Xf1c f1d f1e VDDD VSS clkgen_inv wn=0.5u wp=1u
+Xf1d f1e q1b VDDD VSS clkgen_inv wn=1u wp=2u
 
 * phase 2 chain
 Xa2 n2 a2 VDDD VSS clkgen_inv wn=2u wp=4u
 Xa2n a2 a2n VDDD VSS clkgen_inv wn=2u wp=4u
-Xf2a a2n f2 VDDD VSS clkgen_inv wn=0.5u wp=1u l=0.9u
-Xf2b f2 q2b VDDD VSS clkgen_inv wn=0.5u wp=1u l=0.9u
+Xf2a a2n f2 VDDD VSS clkgen_delay
+Xf2b f2 f2d VDDD VSS clkgen_inv wn=0.5u wp=1u
+Xf2c f2d f2e VDDD VSS clkgen_inv wn=0.5u wp=1u
+Xf2d f2e q2b VDDD VSS clkgen_inv wn=1u wp=2u
 
 * output drivers
 Xo1 a1n P1 VDDD VSS clkgen_inv wn=3u wp=6u ngn=2 ngp=4
@@ -74,26 +93,17 @@ Xh2 s2b h2n VBST VSS clkgen_inv wn=2u wp=4u ngn=2 ngp=2
 Xh2o h2n P2H VBST VSS clkgen_inv wn=4u wp=8u ngn=2 ngp=4
 
 * boost regulator
-* VBST is 1.9 times VBREF (divider 9:10). Twice VBREF would put VBST near 1.6 V at the high rppd corner.
-XR1a VBST r1 VSS rppd w=0.5u l=73u
-XR1b r1 r2 VSS rppd w=0.5u l=73u
-XR1c r2 r3 VSS rppd w=0.5u l=73u
-XR1d r3 r4 VSS rppd w=0.5u l=73u
-XR1e r4 r5 VSS rppd w=0.5u l=73u
-XR1f r5 r6 VSS rppd w=0.5u l=73u
-XR1g r6 r7 VSS rppd w=0.5u l=73u
-XR1h r7 r8 VSS rppd w=0.5u l=73u
-XR1i r8 fb VSS rppd w=0.5u l=73u
-XR2a fb r10 VSS rppd w=0.5u l=73u
-XR2b r10 r11 VSS rppd w=0.5u l=73u
-XR2c r11 r12 VSS rppd w=0.5u l=73u
-XR2d r12 r13 VSS rppd w=0.5u l=73u
-XR2e r13 r14 VSS rppd w=0.5u l=73u
-XR2f r14 r15 VSS rppd w=0.5u l=73u
-XR2g r15 r16 VSS rppd w=0.5u l=73u
-XR2h r16 r17 VSS rppd w=0.5u l=73u
-XR2i r17 r18 VSS rppd w=0.5u l=73u
-XR2j r18 VSS VSS rppd w=0.5u l=73u
+* VBST is 9/4 of VBREF. VBREF follows the rppd corner, so VBST sits highest at
+* ss, where the switches need it, and lowest at ff.
+XR1a VBST r1 VSS rppd w=0.5u l=106u
+XR1b r1 r2 VSS rppd w=0.5u l=106u
+XR1c r2 r3 VSS rppd w=0.5u l=106u
+XR1d r3 r4 VSS rppd w=0.5u l=106u
+XR1e r4 fb VSS rppd w=0.5u l=106u
+XR2a fb r6 VSS rppd w=0.5u l=106u
+XR2b r6 r7 VSS rppd w=0.5u l=106u
+XR2c r7 r8 VSS rppd w=0.5u l=106u
+XR2d r8 VSS VSS rppd w=0.5u l=106u
 
 * error amplifier
 XM1 dg fb tail VSS sg13_lv_nmos w=2u l=0.5u
@@ -103,11 +113,11 @@ XM4 vctl dg VDDD VDDD sg13_lv_pmos w=1u l=0.5u
 XRt tail VSS VSS rppd w=0.5u l=131u
 
 * pump current source and steering
-XMcs cs vctl VDDD VDDD sg13_lv_pmos w=3u l=0.5u
+XMcs cs vctl VDDD VDDD sg13_lv_pmos w=6u l=0.5u ng=2
 XSA bA h1n cs VDDD sg13_lv_pmos w=2u l=0.13u
 XSB bB h2n cs VDDD sg13_lv_pmos w=2u l=0.13u
-XRA bA a2 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XRB bB a1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XRA bA q1b VSS VSS sg13_lv_nmos w=0.5u l=0.26u
+XRB bB q2b VSS VSS sg13_lv_nmos w=0.5u l=0.26u
 
 * flying capacitors
 XCA tA bA cap_cmim w=36u l=36u
@@ -122,7 +132,7 @@ XTB VBST h2n tB VBST sg13_lv_pmos w=4u l=0.13u ng=2
 XQB tB h1n VDDD VBST sg13_lv_pmos w=4u l=0.13u ng=2
 
 * reservoir and start-up
-XRES VSS VBST VSS VSS sg13_lv_nmos w=160u l=10u ng=8
+XRES VSS VBST VSS VSS sg13_lv_nmos w=240u l=10u ng=12
 XSU VBST VBST VDDD VBST sg13_lv_pmos w=2u l=0.13u
 
 .ends clkgen

@@ -23,6 +23,9 @@ xs2n rbn VCTRL P1H P1B VDDA VSS cmfb_sw
 xs3n rtn VCMO P2H P2B VDDA VSS cmfb_sw
 xs4n rbn VCTRL_REF P2H P2B VDDA VSS cmfb_sw
 
-* error transistor, 40 uA into the op-amp load mirror
-xmerr ICM VCTRL VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4
+* error transistor, 50 uA into the op-amp load mirror
+* Five times the replica, not four, because the fold sinks run a little long
+* against the tail and loads. With four the output common mode sat 4 to 21 mV
+* above VCMO over the corners, with five it sits within 12 mV.
+xmerr ICM VCTRL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=5
 .ends cmfb

@@ -18,17 +18,18 @@ xp A GP B VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 
 .subckt opamp VDDA VSS VGP VGN OUTP OUTN ICM VBP VCP VCN VBN VBN_REF VBP_REF P1B P2B P1H P2H
 
-* tail, 80 uA
-xmt tail VBP VDDA VDDA sg13_lv_pmos w=40u l=0.5u ng=8
+* tail, 120 uA
+* At 80 uA the gain-bandwidth at ss and 125 C left 0.3% of settling error at gain 4.
+xmt tail VBP VDDA VDDA sg13_lv_pmos w=60u l=0.5u ng=12
 
-* input pair, 40 uA a side
+* input pair, 60 uA a side
 * Bodies on the tail node, so the low virtual ground leaves the tail in saturation.
-xm1 foldn VGP tail tail sg13_lv_pmos w=24u l=0.25u ng=4
-xm2 foldp VGN tail tail sg13_lv_pmos w=24u l=0.25u ng=4
+xm1 foldn VGP tail tail sg13_lv_pmos w=32u l=0.25u ng=4
+xm2 foldp VGN tail tail sg13_lv_pmos w=32u l=0.25u ng=4
 
-* fold sinks, 80 uA
-xmsp foldp VBN VSS VSS sg13_lv_nmos w=32u l=0.5u ng=8
-xmsn foldn VBN VSS VSS sg13_lv_nmos w=32u l=0.5u ng=8
+* fold sinks, 100 uA
+xmsp foldp VBN VSS VSS sg13_lv_nmos w=40u l=0.5u ng=10
+xmsn foldn VBN VSS VSS sg13_lv_nmos w=40u l=0.5u ng=10
 
 * NMOS cascodes
 xmcnp XP VCN foldp VSS sg13_lv_nmos w=16u l=0.5u ng=4
@@ -39,7 +40,9 @@ xmlp loadp VBP VDDA VDDA sg13_lv_pmos w=10u l=0.5u ng=2
 xmln loadn VBP VDDA VDDA sg13_lv_pmos w=10u l=0.5u ng=2
 xmlcp loadp ICM VDDA VDDA sg13_lv_pmos w=10u l=0.5u ng=2
 xmlcn loadn ICM VDDA VDDA sg13_lv_pmos w=10u l=0.5u ng=2
-xmdiode ICM ICM VDDA VDDA sg13_lv_pmos w=20u l=0.5u ng=4
+* CMFB diode under a cascode at VCP, like the loads it mirrors into
+xmdiode nicm ICM VDDA VDDA sg13_lv_pmos w=20u l=0.5u ng=4
+xmdcas ICM VCP nicm VDDA sg13_lv_pmos w=32u l=0.5u ng=8
 
 * PMOS cascodes
 xmcpp XP VCP loadp VDDA sg13_lv_pmos w=32u l=0.5u ng=8

@@ -1,0 +1,74 @@
+pgsh gaphigh: CLK held high for 5 us after 1 us of sampling, then restarted, gain 1, +0.6 V input
+.include circuit/pgsh.sp
+.include benches/stage.inc
+
+* 10 MS/s, with CLK high from 1 us to the restart at 6.05 us
+* The gate changes in the middle of a high phase, so it leaves no glitch on clkin.
+Vrun run 0 pulse({vddd} 0 49.5n 1n 1n 49n 100n)
+Vgate gate 0 pwl(0 1 1020n 1 1021n 0 6020n 0 6021n 1)
+Bclk clkin 0 v = v(run) * v(gate) + {vddd} * (1 - v(gate))
+
+* +0.6 V differential
+Vsp sp 0 {vdd/2+0.3}
+Vsn sn 0 {vdd/2-0.3}
+
+* gain 1
+Vrange range 0 {vddd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+option method=gear reltol=1e-4
+
+* reference levels for the charge-held nodes
+op
+let ic_bn_value = v(xdut.vbn_ref)
+let ic_bp_value = v(xdut.vbp_ref)
+let ic_ctrl_value = v(xdut.vctrl_ref)
+let ic_cmo_value = v(xdut.vcmo)
+let ic_bst_value = 2.25 * v(xdut.vbref)
+alterparam ic_bn = $&ic_bn_value
+alterparam ic_bp = $&ic_bp_value
+alterparam ic_ctrl = $&ic_ctrl_value
+alterparam ic_cmo = $&ic_cmo_value
+alterparam ic_bst = $&ic_bst_value
+reset
+
+save v(clk) v(outp) v(outn) v(xdut.vcmo) v(xdut.vbref) v(xdut.xclk.vbst) v(xdut.p1h) v(xdut.p2h)
++ v(xdut.vbn_ref) v(xdut.vbp_ref) v(xdut.vctrl_ref)
++ v(xdut.xcore.xamp.xp) v(xdut.xcore.xamp.xn) v(xdut.xcore.xamp.gpp) v(xdut.xcore.xamp.gpn)
++ v(xdut.xcore.xcm.vctrl)
+tran 0.1n 7.51u
+
+let clk = v(clk)
+let vod = v(outp) - v(outn)
+let voc = (v(outp) + v(outn)) / 2
+wrdata gaphigh.txt clk vod voc
+
+* charge-held nodes, for diagnosis
+let vcmo = v(xdut.vcmo)
+let vbref = v(xdut.vbref)
+let vbst = v(xdut.xclk.vbst)
+let p1h = v(xdut.p1h)
+let p2h = v(xdut.p2h)
+let ls_ref = v(xdut.vbn_ref) - v(xdut.vbp_ref)
+let lsp = v(xdut.xcore.xamp.xp) - v(xdut.xcore.xamp.gpp)
+let lsn = v(xdut.xcore.xamp.xn) - v(xdut.xcore.xamp.gpn)
+let vctrl = v(xdut.xcore.xcm.vctrl)
+let vctrl_ref = v(xdut.vctrl_ref)
+wrdata gaphigh_nodes.txt clk voc vcmo vbref vbst p1h p2h ls_ref lsp lsn vctrl vctrl_ref
+
+* boost sag over the gap
+meas tran vbst_before find v(xdut.xclk.vbst) at=0.9998u > /dev/null
+meas tran vbst_low min v(xdut.xclk.vbst) from=1u to=7.5u > /dev/null
+let vbst_before_v = vbst_before
+let vbst_min_v = vbst_low
+
+* last time after the restart that VBST is more than 2% below its level before the gap
+let low = (vbst lt 0.98 * vbst_before) * (time gt 6.05u)
+let vbst_back_us = 1e6 * max(vecmax(time * low) - 6.05u, 0)
+
+print vbst_before_v vbst_min_v vbst_back_us
+.endc
+.end

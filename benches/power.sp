@@ -1,0 +1,41 @@
+pgsh power: gain 1, full-scale sine at 10 MS/s, both supplies over 14 periods
+.include circuit/pgsh.sp
+.include benches/stage.inc
+
+* 10 MS/s
+Vclk clkin 0 pulse({vddd} 0 49.5n 1n 1n 49n 100n)
+
+* 1.09375 MHz, 0.6 V peak differential
+Vsp sp 0 sin({vdd/2} 0.3 1.09375meg)
+Vsn sn 0 sin({vdd/2} 0.3 1.09375meg 0 0 180)
+
+Vrange range 0 {vddd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+option method=gear reltol=1e-4
+
+* reference levels for the charge-held nodes
+op
+let ic_bn_value = v(xdut.vbn_ref)
+let ic_bp_value = v(xdut.vbp_ref)
+let ic_ctrl_value = v(xdut.vctrl_ref)
+let ic_cmo_value = v(xdut.vcmo)
+let ic_bst_value = 2.25 * v(xdut.vbref)
+alterparam ic_bn = $&ic_bn_value
+alterparam ic_bp = $&ic_bp_value
+alterparam ic_ctrl = $&ic_ctrl_value
+alterparam ic_cmo = $&ic_cmo_value
+alterparam ic_bst = $&ic_bst_value
+reset
+
+save v(clk) i(vdda) i(vddd)
+tran 0.1n 1.41u
+let clk = v(clk)
+let i_vdda = -i(vdda)
+let i_vddd = -i(vddd)
+wrdata power.txt clk i_vdda i_vddd
+.endc
+.end
