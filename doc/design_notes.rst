@@ -239,4 +239,56 @@ in ``signoff/pending``, which CI prints.
 CI time
 -------
 
-TBD
+The whole of ``.ci/run`` took 915 s on a clean clone with 8 cores, against
+the 30-minute budget: 25 s of tests and 887 s of ``signoff run``, which used
+113 CPU-minutes. The stage transient costs 35 to 45 s of CPU a simulated
+microsecond. The times of one run of each bench, from the run folders of that
+CI run, are below (seconds, one corner, the four corners alike within 10%).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated
+     - Seconds a corner
+     - All runs (s)
+   * - sfdr
+     - 6.8 us
+     - 235 to 251
+     - 958
+   * - clkgen
+     - 4 us, 10 ps steps
+     - 236 to 245
+     - 957
+   * - gain
+     - 1.1 us, 4 corners and 16 mismatch samples
+     - 42 to 63
+     - 938
+   * - gaplow, gaphigh
+     - 7.5 us each
+     - 171 to 183
+     - 1402
+   * - startup, startup20
+     - 5 us, 3 us
+     - 158 to 182
+     - 1346
+   * - settle, settle20
+     - 2.4 us, 1.2 us
+     - 60 to 112
+     - 683
+   * - stress
+     - 1.9 us
+     - 57 to 68
+     - 245
+   * - function
+     - 1.1 us
+     - 38 to 43
+     - 159
+   * - power
+     - 1.4 us, tt only
+     - 49
+     - 49
+   * - stability, openloop, noise, switches
+     - small-signal and DC
+     - 0 to 10
+     - 53

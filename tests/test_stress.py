@@ -1,4 +1,6 @@
+import importlib.util
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +11,18 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 ENVIRONMENT = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
 LISTING = CASES / "stress_listing.lst"
+
+generator = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+make_cases = importlib.util.module_from_spec(generator)
+generator.loader.exec_module(make_cases)
+
+
+@pytest.fixture(scope="module")
+def records(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("stress")
+    make_cases.write_stress_records(folder)
+    shutil.copy(LISTING, folder)
+    return folder
 
 
 def measure(raw, listing=LISTING, *args, **environment):
@@ -31,8 +45,8 @@ def assert_fails(done, words):
 
 # peak in both orders
 @pytest.mark.parametrize("case", ["stress_drain.raw", "stress_drain_ascii.raw"])
-def test_gate_to_drain_peak_of_the_first_device(case):
-    done, figures = measure(CASES / case)
+def test_gate_to_drain_peak_of_the_first_device(case, records):
+    done, figures = measure(records / case)
     assert done.returncode == 0, done.stderr
     assert figures == {"vmax_v": pytest.approx(1.55, abs=1e-9)}
     assert worst_line(done).startswith("worst: x1.xn (sg13_lv_nmos), VGD -1.5500 V from gate on in to drain on out")
@@ -40,8 +54,8 @@ def test_gate_to_drain_peak_of_the_first_device(case):
     assert "2: x2.xp (sg13_lv_pmos), VDB -1.5000 V" in done.stdout
 
 
-def test_drain_to_body_peak_of_the_last_device():
-    done, figures = measure(CASES / "stress_well.raw")
+def test_drain_to_body_peak_of_the_last_device(records):
+    done, figures = measure(records / "stress_well.raw")
     assert done.returncode == 0, done.stderr
     assert figures == {"vmax_v": pytest.approx(1.58, abs=1e-9)}
     assert worst_line(done).startswith("worst: x2.xp (sg13_lv_pmos), VDB -1.5800 V from drain on x2.mid to body on x2.well")
@@ -49,22 +63,22 @@ def test_drain_to_body_peak_of_the_last_device():
     assert "2: x1.xn (sg13_lv_nmos), VGD -1.5000 V" in done.stdout
 
 
-def test_only_sg13_lv_devices_count():
-    done, _ = measure(CASES / "stress_drain.raw")
+def test_only_sg13_lv_devices_count(records):
+    done, _ = measure(records / "stress_drain.raw")
     assert done.stdout.splitlines()[0].startswith("4 sg13_lv devices in stress_listing.lst, 10 points")
     assert "boost" not in done.stdout
 
 
-def test_relative_paths_are_read_from_the_run_folder():
-    done, figures = measure("stress_well.raw", "stress_listing.lst", SIGNOFF_DIR=str(CASES))
+def test_relative_paths_are_read_from_the_run_folder(records):
+    done, figures = measure("stress_well.raw", "stress_listing.lst", SIGNOFF_DIR=str(records))
     assert done.returncode == 0, done.stderr
     assert figures["vmax_v"] == pytest.approx(1.58, abs=1e-9)
 
 
 # inputs
 @pytest.mark.parametrize("which", ["raw", "listing"])
-def test_missing_input_fails(which, tmp_path):
-    raw, listing = CASES / "stress_drain.raw", LISTING
+def test_missing_input_fails(which, tmp_path, records):
+    raw, listing = records / "stress_drain.raw", LISTING
     if which == "raw":
         raw = tmp_path / "absent.raw"
     else:
@@ -72,17 +86,17 @@ def test_missing_input_fails(which, tmp_path):
     assert_fails(measure(raw, listing)[0], "cannot read")
 
 
-def test_node_missing_from_the_record_fails(tmp_path):
+def test_node_missing_from_the_record_fails(tmp_path, records):
     listing = tmp_path / "case.lst"
     listing.write_text(LISTING.read_text().replace("nsg13_lv_nmos x2.mid out", "nsg13_lv_nmos x2.lost out"))
-    assert_fails(measure(CASES / "stress_drain.raw", listing)[0], "x2.xn (sg13_lv_nmos) has its drain on x2.lost")
+    assert_fails(measure(records / "stress_drain.raw", listing)[0], "x2.xn (sg13_lv_nmos) has its drain on x2.lost")
 
 
-def test_listing_without_devices_fails(tmp_path):
+def test_listing_without_devices_fails(tmp_path, records):
     listing = tmp_path / "case.lst"
     lines = LISTING.read_text().splitlines()
     listing.write_text("\n".join(line for line in lines if "nsg13_lv_" not in line) + "\n")
-    assert_fails(measure(CASES / "stress_drain.raw", listing)[0], "lists no sg13_lv_nmos or sg13_lv_pmos device")
+    assert_fails(measure(records / "stress_drain.raw", listing)[0], "lists no sg13_lv_nmos or sg13_lv_pmos device")
 
 
 @pytest.mark.parametrize("how, words", [
@@ -93,7 +107,7 @@ def test_listing_without_devices_fails(tmp_path):
     ("deck", "not a line of an ngspice listing"),
     ("twice", "is listed twice"),
 ])
-def test_garbled_listing_fails(how, words, tmp_path):
+def test_garbled_listing_fails(how, words, tmp_path, records):
     text = LISTING.read_text()
     device = "n.x2.xn.nsg13_lv_nmos x2.mid out 0 0 x2.xn:sg13g2_lv_nmos_psp"
     if how == "empty":
@@ -110,7 +124,7 @@ def test_garbled_listing_fails(how, words, tmp_path):
         text = text.replace("   592 : .end", f"   214 : {device}\n   592 : .end")
     listing = tmp_path / "case.lst"
     listing.write_text(text)
-    assert_fails(measure(CASES / "stress_drain.raw", listing)[0], words)
+    assert_fails(measure(records / "stress_drain.raw", listing)[0], words)
 
 
 @pytest.mark.parametrize("how, words", [
@@ -124,8 +138,8 @@ def test_garbled_listing_fails(how, words, tmp_path):
     ("nan", "not finite"),
     ("no_time", "not time"),
 ])
-def test_garbled_binary_record_fails(how, words, tmp_path):
-    content = (CASES / "stress_drain.raw").read_bytes()
+def test_garbled_binary_record_fails(how, words, tmp_path, records):
+    content = (records / "stress_drain.raw").read_bytes()
     if how == "empty":
         content = b""
     elif how == "cut_off":
@@ -156,8 +170,8 @@ def test_garbled_binary_record_fails(how, words, tmp_path):
     ("time_back", "time goes back at point 5"),
     ("twice", "node out appears twice"),
 ])
-def test_garbled_ascii_record_fails(how, words, tmp_path):
-    text = (CASES / "stress_drain_ascii.raw").read_text()
+def test_garbled_ascii_record_fails(how, words, tmp_path, records):
+    text = (records / "stress_drain_ascii.raw").read_text()
     if how == "text":
         text = text.replace("3.000000000000000e-01", "abc", 1)
     elif how == "cut_off":

@@ -62,8 +62,9 @@ none of them needs scipy.
 ## Results
 
 Every figure below is the worst over the four corners (tt_27C_1v20,
-ss_125C_1v08, ss_m40C_1v08, ff_m40C_1v32) from one `signoff run
-signoff/pgsh.toml` on the schematic, with estimated wire and plate loads. No
+ss_125C_1v08, ss_m40C_1v08, ff_m40C_1v32) from the `signoff run
+signoff/pgsh.toml` of one `.ci/run` on a clean clone, simulated on the
+schematic with estimated wire and plate loads. No
 figure comes from a layout or from the model yet, because neither exists.
 
 | Row | Limit | Figure | Worst corner | Source |
@@ -80,6 +81,8 @@ figure comes from a layout or from the model yet, because neither exists.
 | Whole stage, worst sample error (function) | at most 2% | 0.18% | ss_125C_1v08 | schematic |
 | Common-mode phase margin (pm_cm) | at least 45 deg | 53.3 deg | ff_m40C_1v32 | schematic |
 | Start-up time (startup) | at most 5 us | 1.3 us | ff_m40C_1v32 | schematic |
+| Start-up time at 20 MS/s (own row startup_20m) | at most 5 us | 0.95 us | ss_m40C_1v08 | schematic |
+| Recovery after CLK held low / high for 5 us (own rows) | at most 3 us | 0.70 us / 0.55 us (7 / 6 cycles) | ss_m40C_1v08 | schematic |
 | Output offset, one sigma (offset_g1, offset_g4) | reported | 8.1 mV, 16.1 mV | tt_27C_1v20 | schematic |
 | SFDR stretch (sfdr_g1_stretch) | at least 68 dB | 77.5 dB | ff_m40C_1v32 | schematic |
 | Settling, gain 1, 20 MS/s, stretch (settle_g1_20m) | at most 0.1% | 0.40%, missed | ss_m40C_1v08 | schematic |
