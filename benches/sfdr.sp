@@ -17,20 +17,6 @@ set wr_vecnames
 set numdgt=12
 option method=gear reltol=1e-4
 
-* reference levels for the charge-held nodes
-op
-let ic_bn_value = v(xdut.vbn_ref)
-let ic_bp_value = v(xdut.vbp_ref)
-let ic_ctrl_value = v(xdut.vctrl_ref)
-let ic_cmo_value = v(xdut.vcmo)
-let ic_bst_value = 2.25 * v(xdut.vbref)
-alterparam ic_bn = $&ic_bn_value
-alterparam ic_bp = $&ic_bp_value
-alterparam ic_ctrl = $&ic_ctrl_value
-alterparam ic_cmo = $&ic_cmo_value
-alterparam ic_bst = $&ic_bst_value
-reset
-
 save v(clk) v(outp) v(outn)
 tran 0.1n 6.81u
 let clk = v(clk)

@@ -1,5 +1,6 @@
 * stage testbench fixture: supplies, reference current, clock, source impedance, load
-* Decks drive clkin, sp, sn and range, and fill the ic_ parameters from an operating point.
+* Decks drive clkin, sp, sn and range. The control block at the end fills the ic_
+* parameters from an operating point and runs before the deck's own.
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
@@ -38,3 +39,19 @@ Xloadn outn 0 cap_cmim w=36.5u l=36.5u
 .nodeset v(xdut.xclk.vbst)={vddd-0.3} v(xdut.xclk.s1)=0 v(xdut.xclk.s1b)={vddd-0.3} v(xdut.xclk.h1n)=0
 .nodeset v(xdut.xclk.s2)={vddd-0.3} v(xdut.xclk.s2b)=0 v(xdut.xclk.h2n)={vddd-0.3}
 .nodeset v(xdut.xclk.ta)={vddd-0.3} v(xdut.xclk.tb)={vddd} v(xdut.xclk.ba)={vddd} v(xdut.xclk.cs)={vddd} v(xdut.xclk.bb)=0
+
+* reference levels for the charge-held nodes
+.control
+op
+let ic_bn_value = v(xdut.vbn_ref)
+let ic_bp_value = v(xdut.vbp_ref)
+let ic_ctrl_value = v(xdut.vctrl_ref)
+let ic_cmo_value = v(xdut.vcmo)
+let ic_bst_value = 2.25 * v(xdut.vbref)
+alterparam ic_bn = $&ic_bn_value
+alterparam ic_bp = $&ic_bp_value
+alterparam ic_ctrl = $&ic_ctrl_value
+alterparam ic_cmo = $&ic_cmo_value
+alterparam ic_bst = $&ic_bst_value
+reset
+.endc

@@ -19,20 +19,6 @@ Vrange range 0 pwl(0 0 1205n 0 1206n {vddd})
 .control
 option method=gear reltol=1e-4
 
-* reference levels for the charge-held nodes
-op
-let ic_bn_value = v(xdut.vbn_ref)
-let ic_bp_value = v(xdut.vbp_ref)
-let ic_ctrl_value = v(xdut.vctrl_ref)
-let ic_cmo_value = v(xdut.vcmo)
-let ic_bst_value = 2.25 * v(xdut.vbref)
-alterparam ic_bn = $&ic_bn_value
-alterparam ic_bp = $&ic_bp_value
-alterparam ic_ctrl = $&ic_ctrl_value
-alterparam ic_cmo = $&ic_cmo_value
-alterparam ic_bst = $&ic_bst_value
-reset
-
 * The expanded netlist gives measure.stress every MOS device with its nodes, by the
 * same names as the raw file. It goes to a file, because its model cards hold '='.
 * ngspice warns for each model card that it cuts short there. The device lines are

@@ -44,23 +44,21 @@ def assert_fails(done, words):
 
 
 # peak in both orders
-@pytest.mark.parametrize("case", ["stress_drain.raw", "stress_drain_ascii.raw"])
-def test_gate_to_drain_peak_of_the_first_device(case, records):
+@pytest.mark.parametrize("case, vmax, worst, time, second", [
+    ("stress_drain.raw", 1.55, "x1.xn (sg13_lv_nmos), VGD -1.5500 V from gate on in to drain on out", "0.0040",
+     "x2.xp (sg13_lv_pmos), VDB -1.5000 V"),
+    ("stress_drain_ascii.raw", 1.55, "x1.xn (sg13_lv_nmos), VGD -1.5500 V from gate on in to drain on out", "0.0040",
+     "x2.xp (sg13_lv_pmos), VDB -1.5000 V"),
+    ("stress_well.raw", 1.58, "x2.xp (sg13_lv_pmos), VDB -1.5800 V from drain on x2.mid to body on x2.well", "0.0070",
+     "x1.xn (sg13_lv_nmos), VGD -1.5000 V"),
+])
+def test_largest_pair_and_its_device(case, vmax, worst, time, second, records):
     done, figures = measure(records / case)
     assert done.returncode == 0, done.stderr
-    assert figures == {"vmax_v": pytest.approx(1.55, abs=1e-9)}
-    assert worst_line(done).startswith("worst: x1.xn (sg13_lv_nmos), VGD -1.5500 V from gate on in to drain on out")
-    assert "at 0.0040 us" in worst_line(done)
-    assert "2: x2.xp (sg13_lv_pmos), VDB -1.5000 V" in done.stdout
-
-
-def test_drain_to_body_peak_of_the_last_device(records):
-    done, figures = measure(records / "stress_well.raw")
-    assert done.returncode == 0, done.stderr
-    assert figures == {"vmax_v": pytest.approx(1.58, abs=1e-9)}
-    assert worst_line(done).startswith("worst: x2.xp (sg13_lv_pmos), VDB -1.5800 V from drain on x2.mid to body on x2.well")
-    assert "at 0.0070 us" in worst_line(done)
-    assert "2: x1.xn (sg13_lv_nmos), VGD -1.5000 V" in done.stdout
+    assert figures == {"vmax_v": pytest.approx(vmax, abs=1e-9)}
+    assert worst_line(done).startswith(f"worst: {worst}")
+    assert f"at {time} us" in worst_line(done)
+    assert f"2: {second}" in done.stdout
 
 
 def test_only_sg13_lv_devices_count(records):
