@@ -12,19 +12,18 @@ Switches and the boost
 
 The first bench swept the on-resistance of every switch of the switch table at
 the voltage it passes. At ss_m40C_1v08 an unboosted transmission gate of 4 um
-NMOS and 12 um PMOS reads 10.5 kohm at 0.5 V, and widening the gate only moves
-the dead zone, because neither device is on there. Well-tied PMOS bodies help
-the top of the input range but not the middle. So every NMOS that passes a
-mid-supply voltage takes a boosted gate phase (P1H, P2H): the input TGs, the
+NMOS and 12 um PMOS reads 10.5 kohm at 0.5 V. Neither device is on there, so
+width and well-tied PMOS bodies cannot close the gap. Every NMOS that passes
+a mid-supply voltage therefore takes a boosted gate phase (P1H, P2H): the input TGs, the
 bottom-plate short, the output and X shorts and the level-shift and CMFB
 refresh switches. The top-plate, range and park switches pass VCMI (about
 0.3 V) and stay on plain phases.
 
 clkgen makes VBST with a two-phase charge pump and an error amplifier that
 holds VBST at 9/4 of VBREF, which the bias block makes from 10 uA in an rppd
-resistor. VBST is never taken from VDDA, so it stays under the 1.6 V terminal
-limit at 1.32 V. VBREF follows the rppd corner, which puts VBST highest at ss
-(where the switches need it) and lowest at ff.
+resistor. VBST does not follow the supply, which keeps it under the 1.6 V
+terminal limit at 1.32 V. VBREF follows the rppd corner, which puts VBST
+highest at ss (where the switches need it) and lowest at ff.
 
 Figures from ``signoff sim signoff/pgsh.toml clkgen switches --corner ...``
 on the schematic, after the last change to bias and clkgen:
@@ -239,11 +238,11 @@ in ``signoff/pending``, which CI prints.
 CI time
 -------
 
-The whole of ``.ci/run`` took 915 s on a clean clone with 8 cores, against
-the 30-minute budget: 25 s of tests and 887 s of ``signoff run``, which used
-113 CPU-minutes. The stage transient costs 35 to 45 s of CPU a simulated
-microsecond. The times of one run of each bench, from the run folders of that
-CI run, are below (seconds, one corner, the four corners alike within 10%).
+The whole of ``.ci/run`` took 879 s on a clean clone with 8 cores, against
+the 30-minute budget, of which ``signoff run`` took 852 s and 110
+CPU-minutes. The stage transient costs 35 to 45 s of CPU a simulated
+microsecond. The times of one run of each bench, from the run folders of an
+earlier CI run of the same circuit (915 s in all), are below (seconds, one corner, the four corners alike within 10%).
 
 .. list-table::
    :header-rows: 1

@@ -109,8 +109,8 @@ Second review
        the plan's noise total did not hold it. With 0.15 pF of level-shift
        capacitance it would add about 200 uV input-referred at gain 4.
      - The noise estimate adds sqrt(2kT/Cls) times the simulated gain from a
-       level-shift charge error in p1 to the held output (ls_gain, 0.5 to
+       level-shift charge error in p1 to the held output (ls_gain, 0.6 to
        1.5 V/V over the corners). Cls is 0.75 pF a side with a 0.25 pF refresh
-       capacitor, so the term is 13 to 30 uV.
+       capacitor, so the term is 16 to 30 uV.
      - ``noise`` at every corner: noise_g4, and the own row
        noise_level_shift (ls_uvrms at most 100 uV).
