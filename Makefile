@@ -4,10 +4,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/pgsh.toml
 TYPICAL := tt_27C_1v20
-BENCHES := function settle settle20 gain sfdr power startup clockgap stress \
-	stability noise openloop switches clkgen
+BENCHES := function settle settle20 gain sfdr power startup startup20 gaplow \
+	gaphigh stress stability noise openloop switches clkgen
 
-.PHONY: all deps typical test signoff crossings $(addprefix bench-,$(BENCHES)) clean
+.PHONY: all deps typical test signoff crossings model-records $(addprefix bench-,$(BENCHES)) clean
 
 all: test signoff
 
@@ -16,30 +16,80 @@ deps:
 
 # The stage at the typical corner, both ranges, with its results
 STAGE := function settle gain sfdr power noise stability
-typical: deps
+typical: deps layout flow
 	$(SIGNOFF) sim $(CONFIG) $(STAGE) --corner $(TYPICAL) --samples 0 -j 4
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
+signoff: deps layout flow
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/core.toml
 
 # One bench at the typical corner, e.g. make bench-settle
-$(addprefix bench-,$(BENCHES)): bench-%: deps
+$(addprefix bench-,$(BENCHES)): bench-%: deps layout flow
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(TYPICAL)
 
-# Crossings that the locked corners leave out, in plain ngspice, one run a core
-CROSSINGS := "sf -40 1.08" "fs -40 1.08" "ff 125 1.08" "ff 125 1.32" \
-	"ss -40 1.08 bcs bcs" "ff -40 1.32 wcs wcs"
-CROSSING_DECKS := benches/switches.sp benches/openloop.sp benches/stability.sp benches/clkgen.sp
+# Crossings that the locked corners leave out, through signoff with the
+# project's own benches and post scripts; CI does not run them
+CROSSING_CONFIG := crossings/crossings.toml
+CROSSING_CORNERS := ff_125C_1v08,ff_125C_1v32,sf_m40C_1v08,fs_m40C_1v08,ss_m40C_1v32,sf_m40C_1v32,ss_m40C_1v08_bcs,ss_125C_1v08_bcs,ff_m40C_1v32_wcs
+CROSSING_BENCHES ?= $(BENCHES)
 JOBS ?= 6
 
-crossings:
-	@for deck in $(CROSSING_DECKS); do \
-	  for corner in $(CROSSINGS); do echo "$$deck $$corner"; done; \
-	done | xargs -P $(JOBS) -L 1 sh -c 'tools/crossing.sh "$$@" > /dev/null || echo "crossing failed: $$*"' crossing
-	@$(PYTHON) tools/crossings_table.py build/crossings
+crossings: deps layout flow
+	mkdir -p build
+	$(SIGNOFF) sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		--samples 0 -j $(JOBS) --out build/crossings > build/crossings.log 2>&1; \
+		status=$$?; cat build/crossings.log; exit $$status
+
+# Records too long for CI, on the model: its parameters from a run of the
+# model bench at one corner, then a 4096-sample spectrum and two ramps
+MODEL_CORNER ?= $(TYPICAL)
+MODEL_RUN := build/model_run/spec/model/$(MODEL_CORNER)
+
+model-records: deps layout flow
+	$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNER) --out build/model_run
+	$(PYTHON) -m model.records $(MODEL_RUN)/model_params.svh build/model_records
 
 clean:
 	rm -rf build
+
+# Core layout from the kit's generators, with the EXTBlock that Magic omits
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-png
+layout: deps build/layout/core.gds build/extracted/core_merged.spice
+
+build/layout/core.gds: layout/core.tcl layout/extblock.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 \
+		|| { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON) layout/extblock.py build/layout/core_magic.gds $@
+
+# Magic's extraction with its LVS match, then one device for each set of
+# parallel fingers, which the stage benches simulate
+build/extracted/core_merged.spice: build/layout/core.gds layout/merge_fingers.py
+	$(SIGNOFF) extract layout/extract.toml core
+	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice $@
+
+layout-png: build/layout/core.gds
+	$(PYTHON) layout/png.py build/layout/core.gds doc/core_layout.png
+
+# Control logic through the kit's stock ORFS flow, timed at the slow and fast
+# corners, and its netlist of kit cells for the stage benches
+FLOW_SOURCES := rtl/ctrl.sv flow/config.mk flow/ctrl.sdc flow/tracks.tcl flow/fastroute.tcl \
+	flow/timing.tcl flow/spice.py flow/run.sh
+FLOW_RESULTS := build/flow/ctrl.spice build/flow/timing_slow.rpt build/flow/timing_fast.rpt
+
+.PHONY: flow flow-figures
+flow: $(FLOW_RESULTS)
+
+$(FLOW_RESULTS) &: $(FLOW_SOURCES)
+	flow/run.sh
+
+# Absolute paths, because the measure scripts take relative ones from the run
+# folder of the sign-off bench that calls this target
+flow-figures: $(FLOW_RESULTS)
+	$(PYTHON) -m measure.flow $(CURDIR)/build/flow/timing_slow.rpt $(CURDIR)/build/flow/timing_fast.rpt \
+		--route $(CURDIR)/build/flow/orfs/logs/ihp-sg13g2/ctrl/base/5_2_route.json

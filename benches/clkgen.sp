@@ -8,13 +8,13 @@ Vana vana 0 PWL(0 0 0.2u {vdd})
 
 * boost reference from the bias block
 Ibias vana ibias 10u
-Xbias vana 0 ibias vbp vcp vcn vbn vcmi vcmo vctrl_ref vbn_ref vbp_ref vbref bias
+Xbias vana 0 ibias vbp vcp vcn vbn vcmi vcmo vctrl_ref vbn_ref vbp_ref vx_ref vbst vctl bias
 
 * clock
 Vclk clkin 0 PULSE(0 {vddd} 25n 1n 1n 49n 100n)
 Xbuf clk clkin vaux 0 sg13g2_buf_4
 
-Xdut vdut 0 clk vbref p1 p1b p1a p2 p2b p1h p2h clkgen
+Xdut vdut 0 clk vbst vctl p1 p1b p1a p2 p2b p1h p2h clkgen
 
 * switch gate loads
 XL1h 0 p1h 0 0 sg13_lv_nmos w=60u l=0.13u ng=6
@@ -36,24 +36,24 @@ XW2 p2 0 cparasitic c=20f
 
 .control
 set num_threads=1
-save v(vdut) v(vbref) v(clk) v(p1) v(p1b) v(p1a) v(p2) v(p2b) v(p1h) v(p2h) i(vdut)
-+ v(xdut.vbst) v(xdut.ta) v(xdut.tb) v(xdut.ba) v(xdut.bb) v(xdut.s1) v(xdut.s1b) v(xdut.s2) v(xdut.s2b)
-+ v(xdut.h1n) v(xdut.h2n) v(xdut.a1) v(xdut.n1) v(xdut.a2) v(xdut.n2) v(xdut.fb) v(xdut.r1) v(xdut.vctl) v(xdut.cs) v(xdut.q1b) v(xdut.q2b)
-tran 10p 4u 0 20p
+save v(vdut) v(xbias.vcmb) v(xbias.brs) v(clk) v(p1) v(p1b) v(p1a) v(p2) v(p2b) v(p1h) v(p2h) i(vdut)
++ v(vbst) v(xdut.ta) v(xdut.tb) v(xdut.ba) v(xdut.bb) v(xdut.s1) v(xdut.s1b) v(xdut.s2) v(xdut.s2b)
++ v(xdut.h1n) v(xdut.h2n) v(xdut.a1) v(xdut.n1) v(xdut.a2) v(xdut.n2) v(xdut.vctl) v(xdut.cs) v(xdut.q1b) v(xdut.q2b)
+tran 10p 4u 0 250p
 
 * steady-state window
 let tw0 = 3u
 let tw1 = 4u
 let vs = v(vdut)[length(time)-1]
 let half = vs/2
-meas tran vbst_avg avg v(xdut.vbst) from=3u to=4u > /dev/null
-meas tran vbst_hi max v(xdut.vbst) from=3u to=4u > /dev/null
-meas tran vbst_lo min v(xdut.vbst) from=3u to=4u > /dev/null
+meas tran vbst_avg avg v(vbst) from=3u to=4u > /dev/null
+meas tran vbst_hi max v(vbst) from=3u to=4u > /dev/null
+meas tran vbst_lo min v(vbst) from=3u to=4u > /dev/null
 let vbst_v = vbst_avg
 let vbst_ripple_mv = (vbst_hi - vbst_lo)*1000
 
 * start-up: last time VBST is off its final value by more than 5%
-let off = abs(v(xdut.vbst) - vbst_avg) gt 0.05*vbst_avg
+let off = abs(v(vbst) - vbst_avg) gt 0.05*vbst_avg
 let vbst_up_us = (vecmax(time*off) - 0.2u)*1e6
 
 * non-overlap, mid-high window then mid-low window
@@ -101,13 +101,13 @@ let edge_max_ns = 1e9*edge
 * largest voltage across two terminals of any device on a boosted node
 let vmax_v = 0
 let odd = 1
-foreach node v(xdut.vbst) 0 v(xdut.vbst) v(vdut) v(xdut.r1) 0
-+ v(xdut.s1) 0 v(xdut.s1) v(xdut.a1) v(xdut.s1b) 0 v(xdut.s1b) v(xdut.n1) v(xdut.s1) v(xdut.s1b) v(xdut.s1) v(xdut.vbst) v(xdut.s1b) v(xdut.vbst)
-+ v(xdut.h1n) v(xdut.s1b) v(xdut.h1n) v(xdut.vbst) v(xdut.h1n) 0 v(p1h) v(xdut.h1n) v(p1h) v(xdut.vbst) v(p1h) 0
-+ v(xdut.s2) 0 v(xdut.s2) v(xdut.a2) v(xdut.s2b) 0 v(xdut.s2b) v(xdut.n2) v(xdut.s2) v(xdut.s2b) v(xdut.s2) v(xdut.vbst) v(xdut.s2b) v(xdut.vbst)
-+ v(xdut.h2n) v(xdut.s2b) v(xdut.h2n) v(xdut.vbst) v(xdut.h2n) 0 v(p2h) v(xdut.h2n) v(p2h) v(xdut.vbst) v(p2h) 0
-+ v(xdut.ta) v(xdut.vbst) v(xdut.ta) v(xdut.h1n) v(xdut.ta) v(xdut.h2n) v(xdut.ta) v(vdut) v(xdut.h2n) v(vdut) v(xdut.ta) v(xdut.ba)
-+ v(xdut.tb) v(xdut.vbst) v(xdut.tb) v(xdut.h2n) v(xdut.tb) v(xdut.h1n) v(xdut.tb) v(vdut) v(xdut.h1n) v(vdut) v(xdut.tb) v(xdut.bb)
+foreach node v(vbst) 0 v(vbst) v(vdut) v(vbst) v(xbias.brs)
++ v(xdut.s1) 0 v(xdut.s1) v(xdut.a1) v(xdut.s1b) 0 v(xdut.s1b) v(xdut.n1) v(xdut.s1) v(xdut.s1b) v(xdut.s1) v(vbst) v(xdut.s1b) v(vbst)
++ v(xdut.h1n) v(xdut.s1b) v(xdut.h1n) v(vbst) v(xdut.h1n) 0 v(p1h) v(xdut.h1n) v(p1h) v(vbst) v(p1h) 0
++ v(xdut.s2) 0 v(xdut.s2) v(xdut.a2) v(xdut.s2b) 0 v(xdut.s2b) v(xdut.n2) v(xdut.s2) v(xdut.s2b) v(xdut.s2) v(vbst) v(xdut.s2b) v(vbst)
++ v(xdut.h2n) v(xdut.s2b) v(xdut.h2n) v(vbst) v(xdut.h2n) 0 v(p2h) v(xdut.h2n) v(p2h) v(vbst) v(p2h) 0
++ v(xdut.ta) v(vbst) v(xdut.ta) v(xdut.h1n) v(xdut.ta) v(xdut.h2n) v(xdut.ta) v(vdut) v(xdut.h2n) v(vdut) v(xdut.ta) v(xdut.ba)
++ v(xdut.tb) v(vbst) v(xdut.tb) v(xdut.h2n) v(xdut.tb) v(xdut.h1n) v(xdut.tb) v(vdut) v(xdut.h1n) v(vdut) v(xdut.tb) v(xdut.bb)
 + v(xdut.ba) v(xdut.h1n) v(xdut.ba) v(xdut.cs) v(xdut.ba) v(vdut) v(xdut.h1n) v(xdut.cs) v(xdut.ba) v(xdut.q1b) v(xdut.ba) 0
 + v(xdut.bb) v(xdut.h2n) v(xdut.bb) v(xdut.cs) v(xdut.bb) v(vdut) v(xdut.h2n) v(xdut.cs) v(xdut.bb) v(xdut.q2b) v(xdut.bb) 0
   if odd = 1

@@ -19,13 +19,13 @@ Vrange range 0 {vddd}
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-option method=gear reltol=1e-4
+option method=gear reltol=1e-3 chgtol=1e-16
 
-save v(clk) v(outp) v(outn) v(xdut.vcmo) v(xdut.vbref) v(xdut.xclk.vbst) v(xdut.p1h) v(xdut.p2h)
-+ v(xdut.vbn_ref) v(xdut.vbp_ref) v(xdut.vctrl_ref)
-+ v(xdut.xcore.xamp.xp) v(xdut.xcore.xamp.xn) v(xdut.xcore.xamp.gpp) v(xdut.xcore.xamp.gpn)
-+ v(xdut.xcore.xcm.vctrl)
-tran 0.1n 7.51u
+save v(clk) v(outp) v(outn) v(xdut.vcmo) v(xdut.xbias.vcmb) v(xdut.vbst) v(xdut.p1h) v(xdut.p2h)
++ v(xdut.vx_ref) v(xdut.vbp_ref) v(xdut.vctrl_ref)
++ v(xdut.xcore.xamp_xp) v(xdut.xcore.xamp_xn) v(xdut.xcore.xamp_gpp) v(xdut.xcore.xamp_gpn)
++ v(xdut.xcore.xcm_vctrl)
+tran 0.5n 7.01u 0 2n
 
 let clk = v(clk)
 let vod = v(outp) - v(outn)
@@ -34,20 +34,20 @@ wrdata gaplow.txt clk vod voc
 
 * charge-held nodes, for diagnosis
 let vcmo = v(xdut.vcmo)
-let vbref = v(xdut.vbref)
-let vbst = v(xdut.xclk.vbst)
+let vcmb = v(xdut.xbias.vcmb)
+let vbst = v(xdut.vbst)
 let p1h = v(xdut.p1h)
 let p2h = v(xdut.p2h)
-let ls_ref = v(xdut.vbn_ref) - v(xdut.vbp_ref)
-let lsp = v(xdut.xcore.xamp.xp) - v(xdut.xcore.xamp.gpp)
-let lsn = v(xdut.xcore.xamp.xn) - v(xdut.xcore.xamp.gpn)
-let vctrl = v(xdut.xcore.xcm.vctrl)
+let ls_ref = v(xdut.vx_ref) - v(xdut.vbp_ref)
+let lsp = v(xdut.xcore.xamp_xp) - v(xdut.xcore.xamp_gpp)
+let lsn = v(xdut.xcore.xamp_xn) - v(xdut.xcore.xamp_gpn)
+let vctrl = v(xdut.xcore.xcm_vctrl)
 let vctrl_ref = v(xdut.vctrl_ref)
-wrdata gaplow_nodes.txt clk voc vcmo vbref vbst p1h p2h ls_ref lsp lsn vctrl vctrl_ref
+wrdata gaplow_nodes.txt clk voc vcmo vcmb vbst p1h p2h ls_ref lsp lsn vctrl vctrl_ref
 
 * boost sag over the gap, and the held output across it
-meas tran vbst_before find v(xdut.xclk.vbst) at=0.9498u > /dev/null
-meas tran vbst_low min v(xdut.xclk.vbst) from=0.95u to=7.5u > /dev/null
+meas tran vbst_before find v(xdut.vbst) at=0.9498u > /dev/null
+meas tran vbst_low min v(xdut.vbst) from=0.95u to=7u > /dev/null
 meas tran held_before find vod at=0.9998u > /dev/null
 meas tran held_after find vod at=5.9998u > /dev/null
 let vbst_before_v = vbst_before

@@ -36,10 +36,10 @@ Vrange range 0 {vddd}
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-option method=gear reltol=1e-4
+option method=gear reltol=1e-3 chgtol=1e-16
 
 save v(clk) v(outp) v(outn)
-tran 0.1n 1.21u
+tran 0.5n 1.21u
 let clk = v(clk)
 let vod = v(outp) - v(outn)
 wrdata settle20.txt clk vod

@@ -15,10 +15,10 @@ Vrange range 0 {vddd}
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-option method=gear reltol=1e-4
+option method=gear reltol=1e-3 chgtol=1e-16
 
 save v(clk) v(outp) v(outn)
-tran 0.1n 6.81u
+tran 0.5n 6.81u 0 2n
 let clk = v(clk)
 let vod = v(outp) - v(outn)
 wrdata sfdr.txt clk vod

@@ -1,35 +1,42 @@
 pgsh stability: differential and common-mode loop gain of the hold network
 .include circuit/pgsh.sp
+.include circuit/sampler.sp
+.include circuit/bias.sp
+* The common-mode loop needs the op-amp and the CMFB apart, so it runs on
+* their schematics even where the core is extracted.
+.include circuit/opamp.sp
+.include circuit/cmfb.sp
 
 * Loop gain by Middlebrook's double injection: a series probe source and a shunt
 * current at the op-amp outputs, antisymmetric for the differential loop and
 * symmetric for the common-mode loop. The result is exact for any break point.
 * The clock phases are static in .ac, so DC sources at clkgen's levels hold them.
-.param vbst=1.45
 .param phase1=0 range_level=1
 .param vxd=0 ixd=0 vxc=0 ixc=0
 
 Vdda vdda 0 {vdd}
 Ibias vdda ibias 10u
-Xbias vdda 0 ibias vbp vcp vcn vbn vcmi vcmo vctrl_ref vbn_ref vbp_ref vbref bias
+Xbias vdda 0 ibias vbp vcp vcn vbn vcmi vcmo vctrl_ref vbn_ref vbp_ref vx_ref vbst vctl bias
 
 * phases: p2 when phase1 is 0, p1 when it is 1
-Vp1h p1h 0 {phase1*vbst}
+.include benches/boost.inc
+Ep1h p1h 0 vbst 0 {phase1}
 Vp1b p1b 0 {(1-phase1)*vdd}
 Vp1a p1a 0 {phase1*vdd}
 Vp1 p1 0 {phase1*vdd}
-Vp2h p2h 0 {(1-phase1)*vbst}
+Ep2h p2h 0 vbst 0 {1-phase1}
 Vp2b p2b 0 {phase1*vdd}
 Vp2 p2 0 {(1-phase1)*vdd}
 Vrange range 0 {range_level*vdd}
+Vrangeb rangeb 0 {(1-range_level)*vdd}
 
 * Differential loop: the core as one block, probed at its ports
 Vinpd sinpd 0 {vdd/2}
 Vinnd sinnd 0 {vdd/2}
 Rinpd sinpd inpd 50
 Rinnd sinnd innd 50
-Xsampd vdda 0 inpd innd vgpd vgnd outpd outnd vcmi range p1 p1b p1a p2 p2b p1h p2h sampler
-Xcored vdda 0 vgpd vgnd oapd oand vbp vcp vcn vbn vcmo vctrl_ref vbn_ref vbp_ref p1b p2b p1h p2h core
+Xsampd vdda 0 inpd innd vgpd vgnd outpd outnd vcmi range rangeb p1 p1b p1a p2 p2b p1h p2h sampler
+Xcored vdda 0 vgpd vgnd oapd oand vbp vcp vcn vbn vcmo vctrl_ref vbn_ref vbp_ref vx_ref p1b p2b p1h p2h core
 Vxpd oapd outpd dc 0 ac {vxd}
 Vxnd oand outnd dc 0 ac {-vxd}
 Ixpd 0 outpd dc 0 ac {ixd}
@@ -42,8 +49,8 @@ Vinpc sinpc 0 {vdd/2}
 Vinnc sinnc 0 {vdd/2}
 Rinpc sinpc inpc 50
 Rinnc sinnc innc 50
-Xsampc vdda 0 inpc innc vgpc vgnc outpc outnc vcmi range p1 p1b p1a p2 p2b p1h p2h sampler
-Xampc vdda 0 vgpc vgnc oapc oanc icmc vbp vcp vcn vbn vbn_ref vbp_ref p1b p2b p1h p2h opamp
+Xsampc vdda 0 inpc innc vgpc vgnc outpc outnc vcmi range rangeb p1 p1b p1a p2 p2b p1h p2h sampler
+Xampc vdda 0 vgpc vgnc oapc oanc icmc vbp vcp vcn vbn vbn_ref vbp_ref vx_ref p1b p2b p1h p2h opamp
 Xcmc vdda 0 outpc outnc vcmo vctrl_ref icmc p1b p2b p1h p2h cmfb
 Vxpc oapc outpc dc 0 ac {vxc}
 Vxnc oanc outnc dc 0 ac {vxc}
@@ -56,10 +63,14 @@ Xlnc outnc 0 cap_cmim w=36.5u l=36.5u
 * Each is tied through a noiseless resistor to the level that the refresh gives it.
 * The resistors are 10 Mohm and more against impedances under 0.3 Mohm above
 * 1 MHz, so they move the margin by well under 0.1 degree.
-Elspd lspd 0 vol='v(xcored.xamp.xp)-v(vbn_ref)+v(vbp_ref)'
-Elsnd lsnd 0 vol='v(xcored.xamp.xn)-v(vbn_ref)+v(vbp_ref)'
+Elspd lspd 0 vol='v(xcored.xamp.xp)-v(vx_ref)+v(vbp_ref)'
+Elsnd lsnd 0 vol='v(xcored.xamp.xn)-v(vx_ref)+v(vbp_ref)'
 Rlspd lspd xcored.xamp.gpp 10meg noisy=0
 Rlsnd lsnd xcored.xamp.gpn 10meg noisy=0
+Elnpd lnpd 0 vol='v(xcored.xamp.xp)-v(vx_ref)+v(vbn_ref)'
+Elnnd lnnd 0 vol='v(xcored.xamp.xn)-v(vx_ref)+v(vbn_ref)'
+Rlnpd lnpd xcored.xamp.gnp 10meg noisy=0
+Rlnnd lnnd xcored.xamp.gnn 10meg noisy=0
 Ecmd cmd 0 vol='v(vctrl_ref)+(v(outpd)+v(outnd))/2-v(vcmo)'
 Rcmd cmd xcored.xcm.vctrl 10meg noisy=0
 Egpd dcvgpd 0 vol='v(vcmi)+(v(outpd)-v(outnd))/2'
@@ -68,10 +79,14 @@ Rgpd dcvgpd vgpd 100meg noisy=0
 Rgnd dcvgnd vgnd 100meg noisy=0
 Rbpd xsampd.bp vcmo 100meg noisy=0
 Rbnd xsampd.bn vcmo 100meg noisy=0
-Elspc lspc 0 vol='v(xampc.xp)-v(vbn_ref)+v(vbp_ref)'
-Elsnc lsnc 0 vol='v(xampc.xn)-v(vbn_ref)+v(vbp_ref)'
+Elspc lspc 0 vol='v(xampc.xp)-v(vx_ref)+v(vbp_ref)'
+Elsnc lsnc 0 vol='v(xampc.xn)-v(vx_ref)+v(vbp_ref)'
 Rlspc lspc xampc.gpp 10meg noisy=0
 Rlsnc lsnc xampc.gpn 10meg noisy=0
+Elnpc lnpc 0 vol='v(xampc.xp)-v(vx_ref)+v(vbn_ref)'
+Elnnc lnnc 0 vol='v(xampc.xn)-v(vx_ref)+v(vbn_ref)'
+Rlnpc lnpc xampc.gnp 10meg noisy=0
+Rlnnc lnnc xampc.gnn 10meg noisy=0
 Ecmc cmc 0 vol='v(vctrl_ref)+(v(outpc)+v(outnc))/2-v(vcmo)'
 Rcmc cmc xcmc.vctrl 10meg noisy=0
 Egpc dcvgpc 0 vol='v(vcmi)+(v(outpc)-v(outnc))/2'
@@ -106,6 +121,9 @@ let dm_pm_deg = 180 + dm_phase
 let dm_ugf_mhz = dm_ugf/1e6
 let dm_p2_mhz = dm_f135/1e6
 print dm_pm_deg dm_ugf_mhz dm_p2_mhz
+set wr_singlescale
+set wr_vecnames
+wrdata stability_dm.txt loop_db loop_deg
 alterparam ixd=0
 
 * common-mode loop, both phases and both ranges; the worst margin is kept

@@ -12,46 +12,80 @@ Xclkbuf clk clkin vddd 0 sg13g2_buf_4
 Rsp sp inp 50
 Rsn sn inn 50
 
-Xdut vdda vddd 0 inp inn outp outn clk range ibias pgsh
+* RST_N is low for the operating point, so every flop of ctrl has its reset
+* state, and is released before the first rising edge. The range switches
+* follow RANGE from the fourth rising edge on, and stay at gain 1 before it.
+Vrst rst_n 0 pwl(0 0 2n 0 3n {vddd})
+
+Xdut vdda vddd 0 inp inn outp outn clk range rst_n range_q ibias pgsh
 
 * next stage, 2 pF a side
 Xloadp outp 0 cap_cmim w=36.5u l=36.5u
 Xloadn outn 0 cap_cmim w=36.5u l=36.5u
 
-* refreshed state of the charge-held nodes
-.param ic_bn=0.5 ic_bp=0.6 ic_ctrl=0.4 ic_cmo=0.6 ic_bst=1.45
+* refreshed state of the charge-held nodes, in p1
+* The core's inner nets are named as in its extracted netlist (xamp_xp for
+* xamp/xp), because signoff maps schematic names in a deck's own lines and
+* not in an included file, so the stage decks need the drawn core.
+.param ic_gn=0.5 ic_gp=0.6 ic_x=0.65 ic_ctrl=0.4 ic_cmo=0.6 ic_bst=1.45
 .ic v(outp)={ic_cmo} v(outn)={ic_cmo}
-.ic v(xdut.xcore.xamp.xp)={ic_bn} v(xdut.xcore.xamp.xn)={ic_bn}
-.ic v(xdut.xcore.xamp.gpp)={ic_bp} v(xdut.xcore.xamp.gpn)={ic_bp}
-.ic v(xdut.xcore.xamp.rtp)={ic_bn} v(xdut.xcore.xamp.rtn)={ic_bn}
-.ic v(xdut.xcore.xamp.rbp)={ic_bp} v(xdut.xcore.xamp.rbn)={ic_bp}
-.ic v(xdut.xcore.xcm.vctrl)={ic_ctrl}
-.ic v(xdut.xcore.xcm.rtp)={ic_cmo} v(xdut.xcore.xcm.rtn)={ic_cmo}
-.ic v(xdut.xcore.xcm.rbp)={ic_ctrl} v(xdut.xcore.xcm.rbn)={ic_ctrl}
-.ic v(xdut.xclk.vbst)={ic_bst}
+.ic v(xdut.xcore.xamp_xp)={ic_x} v(xdut.xcore.xamp_xn)={ic_x}
+.ic v(xdut.xcore.xamp_gpp)={ic_gp} v(xdut.xcore.xamp_gpn)={ic_gp}
+.ic v(xdut.xcore.xamp_gnp)={ic_gn} v(xdut.xcore.xamp_gnn)={ic_gn}
+.ic v(xdut.xcore.xamp_rtp)={ic_x} v(xdut.xcore.xamp_rtn)={ic_x}
+.ic v(xdut.xcore.xamp_rbp)={ic_gp} v(xdut.xcore.xamp_rbn)={ic_gp}
+.ic v(xdut.xcore.xamp_ntp)={ic_x} v(xdut.xcore.xamp_ntn)={ic_x}
+.ic v(xdut.xcore.xamp_nbp)={ic_gn} v(xdut.xcore.xamp_nbn)={ic_gn}
+.ic v(xdut.xcore.xcm_vctrl)={ic_ctrl}
+.ic v(xdut.xcore.xcm_rtp)={ic_cmo} v(xdut.xcore.xcm_rtn)={ic_cmo}
+.ic v(xdut.xcore.xcm_rbp)={ic_ctrl} v(xdut.xcore.xcm_rbn)={ic_ctrl}
+.ic v(xdut.vbst)={ic_bst}
 
-* clkgen latch in its p1 state and its pump at rest, so the operating point
-* with CLK high converges at ss_m40C_1v08, where gmin and source stepping both
-* fail without it
+* clkgen latch in its p1 state and its pump at rest
 .nodeset v(xdut.xclk.clkb)=0 v(xdut.xclk.dl1)={vddd} v(xdut.xclk.dl2)=0 v(xdut.xclk.clkd)={vddd}
 .nodeset v(xdut.xclk.n1)=0 v(xdut.xclk.a1)={vddd} v(xdut.xclk.a1n)=0 v(xdut.xclk.q1b)=0
 .nodeset v(xdut.xclk.n2)={vddd} v(xdut.xclk.a2)=0 v(xdut.xclk.a2n)={vddd} v(xdut.xclk.q2b)={vddd}
-.nodeset v(xdut.xclk.vbst)={vddd-0.3} v(xdut.xclk.s1)=0 v(xdut.xclk.s1b)={vddd-0.3} v(xdut.xclk.h1n)=0
+.nodeset v(xdut.xclk.s1)=0 v(xdut.xclk.s1b)={vddd-0.3} v(xdut.xclk.h1n)=0
 .nodeset v(xdut.xclk.s2)={vddd-0.3} v(xdut.xclk.s2b)=0 v(xdut.xclk.h2n)={vddd-0.3}
 .nodeset v(xdut.xclk.ta)={vddd-0.3} v(xdut.xclk.tb)={vddd} v(xdut.xclk.ba)={vddd} v(xdut.xclk.cs)={vddd} v(xdut.xclk.bb)=0
 
-* reference levels for the charge-held nodes
+* holds for the first operating point only
+* With the pump at rest VBST sits a PMOS threshold below VDDD, and the boosted
+* drivers on it leave the operating point to ngspice's transient fallback at
+* ss, -40 C, 1.08 V. The output gates and VCTRL have no DC path, so they are
+* held where their refresh leaves them, which makes this operating point the
+* refreshed p1 state. The holds are gone once opfix is cleared.
+.param opfix=1
+.if (opfix == 1)
+Eopbst opbst 0 vol='v(xdut.xbias.vcmb)+0.8'
+Ropbst xdut.vbst opbst 1k
+Eopgpp opgpp 0 vol='v(xdut.xcore.xamp_xp)-v(xdut.vx_ref)+v(xdut.vbp_ref)'
+Eopgpn opgpn 0 vol='v(xdut.xcore.xamp_xn)-v(xdut.vx_ref)+v(xdut.vbp_ref)'
+Eopgnp opgnp 0 vol='v(xdut.xcore.xamp_xp)-v(xdut.vx_ref)+v(xdut.vbn_ref)'
+Eopgnn opgnn 0 vol='v(xdut.xcore.xamp_xn)-v(xdut.vx_ref)+v(xdut.vbn_ref)'
+Eopctrl opctrl 0 vol='v(xdut.vctrl_ref)+(v(outp)+v(outn))/2-v(xdut.vcmo)'
+Ropgpp xdut.xcore.xamp_gpp opgpp 10meg
+Ropgpn xdut.xcore.xamp_gpn opgpn 10meg
+Ropgnp xdut.xcore.xamp_gnp opgnp 10meg
+Ropgnn xdut.xcore.xamp_gnn opgnn 10meg
+Ropctrl xdut.xcore.xcm_vctrl opctrl 10meg
+.endif
+
+* refreshed levels from that operating point
 .control
 op
-let ic_bn_value = v(xdut.vbn_ref)
-let ic_bp_value = v(xdut.vbp_ref)
-let ic_ctrl_value = v(xdut.vctrl_ref)
-let ic_cmo_value = v(xdut.vcmo)
-let ic_bst_value = 2.25 * v(xdut.vbref)
-alterparam ic_bn = $&ic_bn_value
-alterparam ic_bp = $&ic_bp_value
+let ic_x_value = v(xdut.xcore.xamp_xp)
+let ic_gp_value = v(xdut.xcore.xamp_gpp)
+let ic_gn_value = v(xdut.xcore.xamp_gnp)
+let ic_ctrl_value = v(xdut.xcore.xcm_vctrl)
+let ic_cmo_value = (v(outp) + v(outn)) / 2
+let ic_bst_value = v(xdut.vbst) + v(xdut.xbias.vcmb) - v(xdut.xbias.brs)
+alterparam ic_x = $&ic_x_value
+alterparam ic_gp = $&ic_gp_value
+alterparam ic_gn = $&ic_gn_value
 alterparam ic_ctrl = $&ic_ctrl_value
 alterparam ic_cmo = $&ic_cmo_value
 alterparam ic_bst = $&ic_bst_value
+alterparam opfix = 0
 reset
 .endc

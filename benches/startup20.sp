@@ -12,7 +12,10 @@ Xclkbuf clk clkin vddd 0 sg13g2_buf_4
 Rsp sp inp 50
 Rsn sn inn 50
 
-Xdut vdda vddd 0 inp inn outp outn clk range ibias pgsh
+* reset held until the supplies are up
+Vrst rst_n 0 pwl(0 0 110n 0 111n {vddd})
+
+Xdut vdda vddd 0 inp inn outp outn clk range rst_n range_q ibias pgsh
 
 * next stage, 2 pF a side
 Xloadp outp 0 cap_cmim w=36.5u l=36.5u
@@ -32,15 +35,16 @@ Vrange range 0 pwl(0 0 100n {vddd})
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-option method=gear reltol=1e-4
+option method=gear reltol=1e-3 chgtol=1e-16
 
-* No .ic and uic, so every node starts at 0 V. The run ends 10 ns past 3 us to close the last hold.
-save v(clk) v(outp) v(outn) v(xdut.vcmo) v(xdut.vbref) v(xdut.xclk.vbst)
-+ v(xdut.vbn_ref) v(xdut.vbp_ref) v(xdut.vctrl_ref)
-+ v(xdut.xcore.xamp.xp) v(xdut.xcore.xamp.xn) v(xdut.xcore.xamp.gpp) v(xdut.xcore.xamp.gpn)
-+ v(xdut.xcore.xamp.rtp) v(xdut.xcore.xamp.rtn) v(xdut.xcore.xamp.rbp) v(xdut.xcore.xamp.rbn)
-+ v(xdut.xcore.xcm.vctrl) v(xdut.xcore.xcm.rtp) v(xdut.xcore.xcm.rtn) v(xdut.xcore.xcm.rbp) v(xdut.xcore.xcm.rbn)
-tran 0.1n 3.01u uic
+* No .ic and uic, so every node starts at 0 V. The run ends 10 ns past 1.5 us to close the last hold,
+* so a start-up slower than about 1.35 us fails the row although its limit is 5 us.
+save v(clk) v(outp) v(outn) v(xdut.vcmo) v(xdut.xbias.vcmb) v(xdut.vbst) v(xdut.xbias.brs)
++ v(xdut.vx_ref) v(xdut.vbp_ref) v(xdut.vctrl_ref)
++ v(xdut.xcore.xamp_xp) v(xdut.xcore.xamp_xn) v(xdut.xcore.xamp_gpp) v(xdut.xcore.xamp_gpn)
++ v(xdut.xcore.xamp_rtp) v(xdut.xcore.xamp_rtn) v(xdut.xcore.xamp_rbp) v(xdut.xcore.xamp_rbn)
++ v(xdut.xcore.xcm_vctrl) v(xdut.xcore.xcm_rtp) v(xdut.xcore.xcm_rtn) v(xdut.xcore.xcm_rbp) v(xdut.xcore.xcm_rbn)
+tran 0.5n 1.51u 0 2n uic
 
 let clk = v(clk)
 let vod = v(outp) - v(outn)
@@ -49,28 +53,29 @@ wrdata startup20.txt clk vod voc
 
 * charge-held nodes, for diagnosis
 let vcmo = v(xdut.vcmo)
-let vbref = v(xdut.vbref)
-let vbst = v(xdut.xclk.vbst)
-let ls_ref = v(xdut.vbn_ref) - v(xdut.vbp_ref)
-let lsp = v(xdut.xcore.xamp.xp) - v(xdut.xcore.xamp.gpp)
-let lsn = v(xdut.xcore.xamp.xn) - v(xdut.xcore.xamp.gpn)
-let lsrp = v(xdut.xcore.xamp.rtp) - v(xdut.xcore.xamp.rbp)
-let lsrn = v(xdut.xcore.xamp.rtn) - v(xdut.xcore.xamp.rbn)
-let vctrl = v(xdut.xcore.xcm.vctrl)
+let vcmb = v(xdut.xbias.vcmb)
+let vbst = v(xdut.vbst)
+let ls_ref = v(xdut.vx_ref) - v(xdut.vbp_ref)
+let lsp = v(xdut.xcore.xamp_xp) - v(xdut.xcore.xamp_gpp)
+let lsn = v(xdut.xcore.xamp_xn) - v(xdut.xcore.xamp_gpn)
+let lsrp = v(xdut.xcore.xamp_rtp) - v(xdut.xcore.xamp_rbp)
+let lsrn = v(xdut.xcore.xamp_rtn) - v(xdut.xcore.xamp_rbn)
+let vctrl = v(xdut.xcore.xcm_vctrl)
 let vctrl_ref = v(xdut.vctrl_ref)
-let cmrp = v(xdut.xcore.xcm.rtp) - v(xdut.xcore.xcm.rbp)
-let cmrn = v(xdut.xcore.xcm.rtn) - v(xdut.xcore.xcm.rbn)
-wrdata startup20_nodes.txt clk voc vcmo vbref vbst ls_ref lsp lsn lsrp lsrn vctrl vctrl_ref cmrp cmrn
+let cmrp = v(xdut.xcore.xcm_rtp) - v(xdut.xcore.xcm_rbp)
+let cmrn = v(xdut.xcore.xcm_rtn) - v(xdut.xcore.xcm_rbn)
+wrdata startup20_nodes.txt clk voc vcmo vcmb vbst ls_ref lsp lsn lsrp lsrn vctrl vctrl_ref cmrp cmrn
 
 * boost and CMFB at the last sample
-meas tran vbst_end find v(xdut.xclk.vbst) at=2.9998u > /dev/null
-meas tran vbref_end find v(xdut.vbref) at=2.9998u > /dev/null
-meas tran voc_end find voc at=2.9998u > /dev/null
-meas tran vcmo_end find v(xdut.vcmo) at=2.9998u > /dev/null
-meas tran vctrl_end find v(xdut.xcore.xcm.vctrl) at=2.9998u > /dev/null
-meas tran vctrl_ref_end find v(xdut.vctrl_ref) at=2.9998u > /dev/null
+meas tran vbst_end find v(xdut.vbst) at=1.4998u > /dev/null
+meas tran vcmb_end find v(xdut.xbias.vcmb) at=1.4998u > /dev/null
+meas tran rs_end find v(xdut.xbias.brs) at=1.4998u > /dev/null
+meas tran voc_end find voc at=1.4998u > /dev/null
+meas tran vcmo_end find v(xdut.vcmo) at=1.4998u > /dev/null
+meas tran vctrl_end find v(xdut.xcore.xcm_vctrl) at=1.4998u > /dev/null
+meas tran vctrl_ref_end find v(xdut.vctrl_ref) at=1.4998u > /dev/null
 let vbst_end_v = vbst_end
-let vbst_target_v = 2.25 * vbref_end
+let regulation_mv = 1000 * (rs_end - vcmb_end)
 let cm_offset_mv = 1000 * (voc_end - vcmo_end)
 let vctrl_offset_mv = 1000 * (vctrl_end - vctrl_ref_end)
 
@@ -78,6 +83,6 @@ let vctrl_offset_mv = 1000 * (vctrl_end - vctrl_ref_end)
 let off = abs(vbst - vbst_end) gt 0.02 * vbst_end
 let vbst_up_us = 1e6 * vecmax(time * off)
 
-print vbst_end_v vbst_target_v vbst_up_us cm_offset_mv vctrl_offset_mv
+print vbst_end_v regulation_mv vbst_up_us cm_offset_mv vctrl_offset_mv
 .endc
 .end

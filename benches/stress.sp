@@ -5,19 +5,20 @@ pgsh stress: over-range and rail inputs at both gains, largest voltage across an
 * 10 MS/s
 Vclk clkin 0 pulse({vddd} 0 49.5n 1n 1n 49n 100n)
 
-* three cycles per case, each input change in p2
-* from 60n: +0.6 g4, 360n: -0.6 g4, 660n: INP 0 INN vdd g4, 960n: reversed g4,
-* 1260n: INP 0 INN vdd g1, 1560n: reversed g1
-Vsp sp 0 pwl(0 {vdd/2} 60n {vdd/2} 62n {vdd/2+0.3} 360n {vdd/2+0.3} 362n {vdd/2-0.3}
-+ 660n {vdd/2-0.3} 662n 0 960n 0 962n {vdd} 1260n {vdd} 1262n 0 1560n 0 1562n {vdd})
-Vsn sn 0 pwl(0 {vdd/2} 60n {vdd/2} 62n {vdd/2-0.3} 360n {vdd/2-0.3} 362n {vdd/2+0.3}
-+ 660n {vdd/2+0.3} 662n {vdd} 960n {vdd} 962n 0 1260n 0 1262n {vdd} 1560n {vdd} 1562n 0)
+* three cycles per case, each input change in p2, from the fifth cycle on
+* because the range switches stay at gain 1 for the first four
+* from 460n: +0.6 g4, 760n: -0.6 g4, 1060n: INP 0 INN vdd g4, 1360n: reversed g4,
+* 1660n: INP 0 INN vdd g1, 1960n: reversed g1
+Vsp sp 0 pwl(0 {vdd/2} 460n {vdd/2} 462n {vdd/2+0.3} 760n {vdd/2+0.3} 762n {vdd/2-0.3}
++ 1060n {vdd/2-0.3} 1062n 0 1360n 0 1362n {vdd} 1660n {vdd} 1662n 0 1960n 0 1962n {vdd})
+Vsn sn 0 pwl(0 {vdd/2} 460n {vdd/2} 462n {vdd/2-0.3} 760n {vdd/2-0.3} 762n {vdd/2+0.3}
++ 1060n {vdd/2+0.3} 1062n {vdd} 1360n {vdd} 1362n 0 1660n 0 1662n {vdd} 1960n {vdd} 1962n 0)
 
-* gain 4, then gain 1 from early p1 of cycle 12
-Vrange range 0 pwl(0 0 1205n 0 1206n {vddd})
+* gain 4 at the switches from cycle 4, gain 1 again from cycle 16
+Vrange range 0 pwl(0 0 1405n 0 1406n {vddd})
 
 .control
-option method=gear reltol=1e-4
+option method=gear reltol=1e-3 chgtol=1e-16
 
 * The expanded netlist gives measure.stress every MOS device with its nodes, by the
 * same names as the raw file. It goes to a file, because its model cards hold '='.
@@ -28,7 +29,7 @@ listing e > stress.lst
 * Every node voltage goes to the raw file, without the model-internal nodes of the
 * PSP devices, which would triple its size. The 0.2 ns step limit keeps short peaks.
 save nointernals
-tran 0.2n 1.9u 0 0.2n
+tran 0.2n 2.3u 0 0.2n
 write stress.raw
 .endc
 .end

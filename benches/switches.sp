@@ -10,11 +10,12 @@
 Vdda vdda 0 {vdd}
 Vhigh high 0 {vdd}
 
-* Boosted gate level. clkgen regulates VBST to 9/4 of VBREF, so the bench
-* takes VBREF from the bias block at this corner and scales it.
+* Boosted gate level from clkgen's replica reference at this corner, with its
+* mismatch in a mismatch run
 Ibias vdda ibias 10u
-Xbias vdda 0 ibias vbp vcp vcn vbn vcmi vcmo vctrl_ref vbn_ref vbp_ref vbref bias
-Eboost boost 0 vbref 0 2.25
+Xbias vdda 0 ibias vbp vcp vcn vbn vcmi vcmo vctrl_ref vbn_ref vbp_ref vx_ref vbst vctl bias
+.include benches/boost.inc
+Eboost boost 0 vbst 0 1
 
 * Each switch has its ends held at V+5 mV and V-5 mV, so R = 10 mV / I.
 

@@ -42,7 +42,7 @@ XC1 out vss cap_cmim w=3u l=3u
 XC2 outb vss cap_cmim w=3u l=3u
 .ends clkgen_shift
 
-.subckt clkgen VDDD VSS CLK VBREF P1 P1B P1A P2 P2B P1H P2H
+.subckt clkgen VDDD VSS CLK VBST VCTL P1 P1B P1A P2 P2B P1H P2H
 
 * clock input
 Xin CLK clkb VDDD VSS clkgen_inv wn=1u wp=2u
@@ -92,44 +92,33 @@ Xsh2 a2 n2 s2 s2b VBST VSS clkgen_shift
 Xh2 s2b h2n VBST VSS clkgen_inv wn=2u wp=4u ngn=2 ngp=2
 Xh2o h2n P2H VBST VSS clkgen_inv wn=4u wp=8u ngn=2 ngp=4
 
-* boost regulator
-* VBST is 9/4 of VBREF. VBREF follows the rppd corner, so VBST sits highest at
-* ss, where the switches need it, and lowest at ff.
-XR1a VBST r1 VSS rppd w=0.5u l=106u
-XR1b r1 r2 VSS rppd w=0.5u l=106u
-XR1c r2 r3 VSS rppd w=0.5u l=106u
-XR1d r3 r4 VSS rppd w=0.5u l=106u
-XR1e r4 fb VSS rppd w=0.5u l=106u
-XR2a fb r6 VSS rppd w=0.5u l=106u
-XR2b r6 r7 VSS rppd w=0.5u l=106u
-XR2c r7 r8 VSS rppd w=0.5u l=106u
-XR2d r8 VSS VSS rppd w=0.5u l=106u
-
-* error amplifier
-XM1 dg fb tail VSS sg13_lv_nmos w=2u l=0.5u
-XM2 vctl VBREF tail VSS sg13_lv_nmos w=2u l=0.5u
-XM3 dg dg VDDD VDDD sg13_lv_pmos w=1u l=0.5u
-XM4 vctl dg VDDD VDDD sg13_lv_pmos w=1u l=0.5u
-XRt tail VSS VSS rppd w=0.5u l=131u
-
 * pump current source and steering
-XMcs cs vctl VDDD VDDD sg13_lv_pmos w=6u l=0.5u ng=2
-XSA bA h1n cs VDDD sg13_lv_pmos w=2u l=0.13u
-XSB bB h2n cs VDDD sg13_lv_pmos w=2u l=0.13u
-XRA bA q1b VSS VSS sg13_lv_nmos w=0.5u l=0.26u
-XRB bB q2b VSS VSS sg13_lv_nmos w=0.5u l=0.26u
+* The bias block's boost reference sets VCTL.
+XMcs cs VCTL VDDD VDDD sg13_lv_pmos w=12u l=0.5u ng=4
+XSA bA h1n cs VDDD sg13_lv_pmos w=4u l=0.13u ng=2
+XSB bB h2n cs VDDD sg13_lv_pmos w=4u l=0.13u ng=2
+XRA bA q1b VSS VSS sg13_lv_nmos w=2u l=0.13u
+XRB bB q2b VSS VSS sg13_lv_nmos w=2u l=0.13u
 
-* flying capacitors
-XCA tA bA cap_cmim w=36u l=36u
-XCB tB bB cap_cmim w=36u l=36u
-XCpA bA VSS cparasitic c=100f
-XCpB bB VSS cparasitic c=100f
+* flying capacitors, 7.8 pF each
+* They carry the replica's 50 uA besides the gate charge, which is about three
+* times what one 2 pF unit delivers at 10 MS/s and 1.08 V.
+XCA1 tA bA cap_cmim w=36u l=36u
+XCA2 tA bA cap_cmim w=36u l=36u
+XCA3 tA bA cap_cmim w=36u l=36u
+XCA4 tA bA cap_cmim w=36u l=36u
+XCB1 tB bB cap_cmim w=36u l=36u
+XCB2 tB bB cap_cmim w=36u l=36u
+XCB3 tB bB cap_cmim w=36u l=36u
+XCB4 tB bB cap_cmim w=36u l=36u
+XCpA bA VSS cparasitic c=400f
+XCpB bB VSS cparasitic c=400f
 
 * top-plate switches
-XTA VBST h1n tA VBST sg13_lv_pmos w=4u l=0.13u ng=2
-XQA tA h2n VDDD VBST sg13_lv_pmos w=4u l=0.13u ng=2
-XTB VBST h2n tB VBST sg13_lv_pmos w=4u l=0.13u ng=2
-XQB tB h1n VDDD VBST sg13_lv_pmos w=4u l=0.13u ng=2
+XTA VBST h1n tA VBST sg13_lv_pmos w=8u l=0.13u ng=4
+XQA tA h2n VDDD VBST sg13_lv_pmos w=8u l=0.13u ng=4
+XTB VBST h2n tB VBST sg13_lv_pmos w=8u l=0.13u ng=4
+XQB tB h1n VDDD VBST sg13_lv_pmos w=8u l=0.13u ng=4
 
 * reservoir and start-up
 XRES VSS VBST VSS VSS sg13_lv_nmos w=240u l=10u ng=12

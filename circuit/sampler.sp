@@ -2,18 +2,18 @@
 
 * Input TG. The boosted NMOS carries most of the input range and the PMOS
 * its top. The spread over the range is worst at ss, -40 C, 1.08 V, where
-* it needs the boosted gate at 1.40 V or more. The PMOS body stays on VDDA. A body tied to INP would forward-bias against
+* it sets the boost level. The PMOS body stays on VDDA. A body tied to INP would forward-bias against
 * BP, which sits at the input common mode in p2, by up to 0.3 V.
 .subckt sampler_tg_in A B GN GP VDDA VSS
 * wide fingers, because 2 um fingers lose about 20% of their conductance
-XN B GN A VSS sg13_lv_nmos w=14u l=0.13u ng=2
-XP B GP A VDDA sg13_lv_pmos w=40u l=0.13u ng=4
+XN B GN A VSS sg13_lv_nmos w=24u l=0.13u ng=4
+XP B GP A VDDA sg13_lv_pmos w=80u l=0.13u ng=8
 .ends sampler_tg_in
 
 * Bottom-plate short
 .subckt sampler_tg_short A B GN GP VDDA VSS
 * NMOS does the work at mid-supply, sized to stay under 500 ohm down to a 1.35 V boost
-XN B GN A VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XN B GN A VSS sg13_lv_nmos w=12u l=0.13u ng=2
 XP B GP A VDDA sg13_lv_pmos w=12u l=0.13u ng=2
 .ends sampler_tg_short
 
@@ -35,14 +35,11 @@ XN A GN B VSS sg13_lv_nmos w=12u l=0.13u ng=2
 XN A GN B VSS sg13_lv_nmos w=4u l=0.13u ng=2
 .ends sampler_sw_park
 
-.subckt sampler VDDA VSS INP INN VGP VGN OUTP OUTN VCMI RANGE P1 P1B P1A P2 P2B P1H P2H
+.subckt sampler VDDA VSS INP INN VGP VGN OUTP OUTN VCMI RANGE RANGEB P1 P1B P1A P2 P2B P1H P2H
 * P1 and P2 are not used here. Every NMOS that passes the input or the
 * bottom plates takes the boosted P1H or P2H instead.
 
-* range inverter
-XINVN RANGEB RANGE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XINVP RANGEB RANGE VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
-
+* RANGE and RANGEB come from ctrl, which moves them only at the start of p1
 * input switches
 XTGP INP BP P1H P1B VDDA VSS sampler_tg_in
 XTGN INN BN P1H P1B VDDA VSS sampler_tg_in

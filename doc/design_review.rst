@@ -34,8 +34,9 @@ First review
      - serious
      - A boost that follows VDDA reaches 1.77 V at 1.32 V, past the 1.6 V limit
        between any two terminals.
-     - VBST is regulated to 9/4 of VBREF (1.28 to 1.50 V over the corners) and
-       never follows VDDA. The level-shifter pull-downs and the clkgen feedback
+     - VBST is regulated (first to 9/4 of VBREF, now one replica gate-source
+       voltage above VCMB, see RV1) to at most 1.50 V, and rises by only
+       about 0.14 V over the supply range. The level-shifter pull-downs and the clkgen feedback
        buffers were resized to keep below-VSS kicks out of the stress.
      - ``stress`` (own row device_stress), ``clkgen`` (vmax_v), and the stress
        deck in plain ngspice at ff, 125 C, 1.32 V.
@@ -65,7 +66,7 @@ First review
      - Every deck but startup presets the charge-held nodes with .ic at the
        reference levels from an operating point, and shows it.
      - ``function`` (own row refreshed_start) and the first_tenth_mv figure of
-       ``settle``, ``settle20`` and ``gain``. Run times in the design notes.
+       ``settle`` and ``settle20``. Run times in the design notes.
    * - DR7
      - moderate
      - The gain-4 load left out the parked Cf units, and the CM loop was
@@ -114,3 +115,236 @@ Second review
        capacitor, so the term is 16 to 30 uV.
      - ``noise`` at every corner: noise_g4, and the own row
        noise_level_shift (ls_uvrms at most 100 uV).
+
+Review of the first landing
+---------------------------
+
+The landed stage was read against its netlists, benches and a clean CI run,
+and the gain, settle and sfdr benches were run once at crossings that the
+locked corners leave out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - serious
+     - Finite op-amp gain at the swing ends. Gain 4 read -0.66% at ff, 125 C,
+       1.08 V and -0.55% at 1.32 V, and 61.5 dB at the swing ends at
+       ss_125C_1v08.
+     - Both output gates hang on level shifts, so X sits near mid-supply. The
+       fold sinks are long and run at 20 uA of cascode current, the output
+       devices are wider at 250 uA quiescent, and the PMOS loads keep about
+       0.22 V (see RV7 to RV10 below for the numbers).
+     - ``openloop`` (openloop_ends, now at least 70 dB) at every corner, the
+       own rows gain_error_g1_ff_125C_1v08 and the three like it, the
+       16-sample rows gain_error_g1_hot_mismatch and gain_error_g4_hot_mismatch
+       at ss_125C_1v08, and ``make crossings``.
+   * - L2
+     - serious
+     - VBST followed the rppd corner. With ss transistors and bcs passives at
+       -40 C and 1.08 V it fell to 1.19 V and the stage failed (gain 1 -10.2%).
+       With ff transistors and wcs passives one device saw 1.62 V.
+     - VBST is one gate-source voltage of a replica of the switch NMOS above
+       VCMB, a copy of VCMO (see RV1 to RV3).
+     - ``switches``, ``clkgen``, ``stress`` and the stage benches at both
+       passive crossings in ``make crossings``, and device_stress.
+   * - L3
+     - moderate
+     - The first operating point of the stage decks at ss_m40C_1v08 converged
+       only by ngspice's transient fallback.
+     - With the pump at rest VBST sat a PMOS threshold below VDDD and the
+       boosted drivers were barely on. For the first operating point only,
+       ``benches/stage.inc`` holds VBST through 1 kohm near its level, and the
+       hold is removed (``.if`` on a parameter cleared before ``reset``)
+       before the transient.
+     - The signoff notes of a clean CI run, which hold no transient fallback.
+   * - L4
+     - moderate
+     - ``make crossings`` rebuilt signoff's decks in its own script and could
+       not run the post scripts, so the stage decks never ran at a crossing.
+     - ``crossings/crossings.toml`` includes ``signoff/pgsh.toml`` and adds the
+       crossing corners, and ``make crossings`` runs every bench through
+       ``signoff sim``.
+     - The crossing tables in ``doc/design_notes.rst``.
+   * - L5
+     - minor
+     - Offset of 16 mV one sigma at the gain-4 output.
+     - Reported as it is.
+     - offset_g1, offset_g4.
+   * - L6
+     - minor
+     - The noise estimate had 48 uV of margin, and the extracted core adds VG
+       capacitance.
+     - Watched on the extracted core.
+     - noise_g4 on the extracted core.
+
+Review of the amended plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV1
+     - serious
+     - The clock kicks put the largest device voltage 0.05 to 0.07 V above
+       VBST, and a VCMO-referred replica sits highest at ss and sf, -40 C and
+       1.32 V.
+     - The replica runs at a current (50 uA into four 0.5 um by 0.13 um
+       devices) that puts VBST at 1.34 V at ss_m40C_1v08 and 1.48 V at
+       ss, -40 C, 1.32 V. The switches were widened (input TG NMOS 24 um and
+       PMOS 80 um, short 12 um, output short 6 um, refresh NMOS 1.5 um) so
+       that they meet their bounds at that level. boost_level now has a
+       ceiling of 1.50 V.
+     - ``switches`` and ``clkgen`` at every corner and crossing, device_stress.
+   * - RV2
+     - serious
+     - The replica's current through the VCMO divider would move VCMO by
+       25 mV per uA.
+     - VCMB is a divider of its own that only the boost error amplifier's gate
+       sees. The replica's current returns through a sink at the fold-sink
+       density.
+     - ``startup`` (cm_offset_mv), ``function`` and ``gain``.
+   * - RV3
+     - moderate
+     - A narrow replica's threshold spread leaves VBST short at 3 sigma, and
+       the old pump gave about 30 uA.
+     - Four replica instances average their own mismatch draws, the error
+       amplifier pair is 4 um by 1 um, and the pump has four times the flying
+       capacitance (7.8 pF a side) with wider switches.
+     - The own rows switch_input_spread_mismatch and
+       switch_level_shift_mismatch (16 samples at ss_m40C_1v08).
+   * - RV4
+     - serious
+     - The gain-error line summed to more than 0.5% with a 68 dB floor.
+     - 70 dB at the swing ends, and the mismatch term measured at the worst
+       corner.
+     - openloop_ends and gain_error_g4_hot_mismatch.
+   * - RV5
+     - serious
+     - X at the output NMOS gate-source voltage left the NMOS cascodes 0.14
+       to 0.17 V at ff and 125 C.
+     - The output NMOS gets its own level shift and X sits near VX_REF.
+     - ``openloop``, which prints the sink and cascode drain-source voltages
+       (sink_vds_v, ncas_vds_v, pcas_vds_v, load_vds_v).
+   * - RV6
+     - minor
+     - Two swapped cascodes on shared nets make no layout fault.
+     - The layout fault joins a cascode gate to VBN, which LVS sees.
+     - The [[fault]] of ``signoff/core.toml``.
+
+Review of the level-shifted output stage
+----------------------------------------
+
+The change of the op-amp (both output gates on level shifts, X at VX_REF,
+fold node raised) was given with the specification to a fresh reviewer before
+it was simulated. The reviewer worked by reading, arithmetic and
+single-device ngspice runs with ideal holds of its own, and the findings
+below were then checked on the stage. Figures in the fix column are from the openloop, gain and stability runs of
+the stopped ``.ci/run`` of commit a4160af on the extracted core, unless
+another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV7
+     - serious
+     - The first stage made only 40 to 47 dB at X = VX_REF, because the NMOS
+       side (40 um by 0.5 um sinks at 100 uA, ro about 12 kohm, cascode
+       gm/gds about 20) set its output resistance. The simulated stage agreed:
+       40.1 dB at ss_125C_1v08.
+     - The fold sinks are 96 um by 1.5 um at 80 uA and the cascodes run at
+       20 uA, with the PMOS loads and cascodes halved to match. The first
+       stage now makes 45.6 dB at ss_125C_1v08 and 51.3 dB at ff_m40C_1v32.
+       Gain-boosted cascodes were not needed for the 70 dB row.
+     - ``openloop`` (first_ends_db, gain_ends_db) at every corner and
+       crossing.
+   * - RV8
+     - serious
+     - The whole op-amp made 61.5 to 70 dB at mid-swing and about 57 dB at the
+       swing ends, so gain 4 would read near -0.65% at ff, 125 C, 1.08 V.
+     - With RV7, wider output devices (60 um and 135 um by 0.35 um) at
+       250 uA quiescent and all PMOS loads on the CMFB mirror, the swing-end
+       gain is at least 72.0 dB at the four corners. Gain 4 reads -0.28% at
+       ss_125C_1v08 and -0.33% at ff, 125 C, 1.08 V, and -0.22% to -0.41%
+       over 16 mismatch samples at ss_125C_1v08.
+     - openloop_ends, gain_error_g4_ff_125C_1v08 and the rows like it,
+       gain_error_g4_hot_mismatch.
+   * - RV9
+     - moderate
+     - Each floating output gate is loaded by its device's Cgd times the
+       stage gain, so at low frequency X reaches the gates with 0.57 to 0.76
+       (NMOS) and 0.19 to 0.49 (PMOS), and the output stage loses about 2 dB.
+     - Left as it is. The openloop bench holds the gates at their refreshed
+       DC level, so its figure is the DC gain, while the gain and settle
+       benches run the real switched network and carry the loss.
+     - ``gain`` and ``settle`` at every corner, which meet their rows.
+   * - RV10
+     - moderate
+     - The PMOS cascode kept about 0.237 V at 1.08 V with wcs passives, under
+       0.25 V and under its saturation voltage plus 50 mV.
+     - The PMOS load drop is 26 kohm and X sits near VX_REF (0.56 VDDA). The
+       openloop bench prints the least drain-source voltage over the swing:
+       PMOS cascode 0.250 V at ss_m40C_1v08, NMOS cascode 0.262 V at
+       ss_125C_1v08, sinks at least 0.294 V. The saturation voltages are not
+       printed, so the plus-50 mV part of the rule is not checked.
+     - ``openloop`` (pcas_vds_v, ncas_vds_v, sink_vds_v) at every corner and
+       crossing.
+   * - RV11
+     - moderate
+     - With single-finger 1/50 replicas X sits 16 to 23 mV below VX_REF.
+     - Accepted. The replicas are now 1/25 (2.4 um and 5.4 um by 0.35 um),
+       still single fingers. The headroom figures of the openloop bench are
+       read on the real X over the whole swing, so they include the offset.
+     - ``openloop`` at every corner and crossing.
+   * - RV12
+     - moderate
+     - The PMOS loads had 0.193 to 0.201 V at bcs and 1.08 V, out of
+       saturation at ff and fs, 125 C.
+     - The PMOS cascode reference drop went from 84 to 100 squares, which
+       gives the loads 0.21 to 0.23 V at the locked corners.
+     - ``openloop`` (load_vds_v) and pm_cm at every corner and crossing.
+   * - RV13
+     - minor
+     - Each p1 share removes only about a fifth of a level-shift error once
+       the gate capacitance is counted, so start-up takes about 3 us.
+     - Left as it is. The start-up row is 5 us.
+     - ``startup``, ``startup20``, ``gaplow`` and ``gaphigh``.
+   * - RV14
+     - minor
+     - The split of 50 dB and 18 dB adds up to 68 dB, not 70 dB.
+     - The row is the total. The stages are printed apart (first_ends_db,
+       second_ends_db), and at ss_125C_1v08 they are 45.6 and 26.4 dB.
+     - ``openloop``.
+   * - RV15
+     - minor
+     - The level-shift noise term was derived from the refresh share and not
+       from kT/Cls.
+     - The estimate carries sqrt(2kT/Cls) of both level shifts through the
+       simulated p1 gain onto Cf. Since the output gates are shorted pairwise
+       in p1 (a later fix for the drift of the extracted core), that gain is
+       near zero and the term reads 0.003 uV, in line with the reviewer's
+       point that the term is negligible.
+     - noise_level_shift and noise_g4.
+   * - RV16
+     - minor
+     - The quiescent current was 530 to 620 uA a side against 500 uA.
+     - The output stage now runs at 250 uA a side.
+     - power_tt.

@@ -48,7 +48,7 @@ def main(argv):
     parser = Parser(prog="python3 -m measure.function", description=__doc__)
     parser.add_argument("file", help="wrdata file with time, the clock, the ideal input and the output")
     source = parser.add_mutually_exclusive_group(required=True)
-    source.add_argument("--gain-column", help="column holding the ideal gain")
+    source.add_argument("--gain-column", help="column holding the ideal gain of the held sample")
     source.add_argument("--gain-schedule", help="GAIN@SECONDS entries, e.g. 4@0,1@2.05e-6")
     parser.add_argument("--sample-clock", default="clk", help="column whose fall is the sampling instant (p1a)")
     parser.add_argument("--skip", type=int, default=0, help="held samples dropped at the start")
@@ -69,7 +69,9 @@ def main(argv):
         raise MeasureError(f"{wave.path} holds no sample after the first {args.skip}")
     output = wave.at(args.signal, holds.samples[args.skip:])
     sampled = wave.at(args.input, instants)
-    gain = scheduled_gain(entries, instants) if entries else wave.at(args.gain_column, instants)
+    # A gain column names the range of the held sample, as RANGE_Q does, so it is
+    # read where the sample is held and not at the sampling instant.
+    gain = scheduled_gain(entries, instants) if entries else wave.at(args.gain_column, holds.samples[args.skip:])
 
     error = 100 * np.abs(output - gain * sampled) / args.full_scale
     worst = int(np.argmax(error))

@@ -45,13 +45,16 @@ def main(argv):
     parser.add_argument("--clock", default="clk")
     parser.add_argument("--signal", default="vod")
     parser.add_argument("--guard", type=float, default=0.2e-9, help="seconds before the CLK rising edge")
+    parser.add_argument("--skip", type=int, default=0, help="held samples dropped at the start, before those of --steps")
     args = parser.parse_args(argv)
     expected = signs(args.steps)
+    if args.skip < 0:
+        raise MeasureError("--skip must be at least 0")
 
     wave = Waveform(args.file)
     holds = wave.holds(args.clock, args.guard, open_end=True)
-    values = wave.at(args.signal, holds.samples)
-    report(settling(values, expected, holds.ends - holds.starts))
+    values = wave.at(args.signal, holds.samples)[args.skip:]
+    report(settling(values, expected, (holds.ends - holds.starts)[args.skip:]))
 
 
 if __name__ == "__main__":

@@ -54,3 +54,10 @@ def test_undecidable_input_fails(args):
     done, figures = measure(CASES / "function_errors_a.txt", "--sample-clock", "p1a", *args)
     assert done.returncode != 0 and not figures
     assert len(done.stderr.strip().splitlines()) == 1
+
+
+def test_gain_column_read_at_the_hold():
+    # the column turns just after each sampling instant, as RANGE_Q does
+    done, figures = measure(CASES / "function_late_gain.txt", "--gain-column", "gain", "--sample-clock", "p1a")
+    assert done.returncode == 0, done.stderr
+    assert figures["worst_error_pct"] == pytest.approx(0.0, abs=1e-9)

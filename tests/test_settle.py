@@ -64,3 +64,14 @@ def test_wrong_step_list_fails(steps):
 def test_regular_last_hold_fails():
     done, figures = measure(CASES / "settle_not_stretched.txt", f"--steps={STEPS}")
     assert done.returncode != 0 and not figures
+
+
+def test_reset_holds_skipped():
+    done, figures = measure(CASES / "settle_reset_holds.txt", f"--steps={STEPS}", "--skip", 4)
+    assert done.returncode == 0, done.stderr
+    assert figures["error_pct"] == pytest.approx(FAST, rel=1e-6)
+
+
+def test_reset_holds_counted_fail():
+    done, figures = measure(CASES / "settle_reset_holds.txt", f"--steps={STEPS}")
+    assert done.returncode != 0 and not figures

@@ -68,14 +68,14 @@ TAU = 7e-9
 TAU_SLOW = 8e-9
 
 
-def settle_record(signs, taus, level=0.6, drift=0.0, open_end=False, stretch=1e-6):
+def settle_record(signs, taus, level=0.6, drift=0.0, open_end=False, stretch=1e-6, reset_holds=0):
     times, clock, output = [], [], []
     fall = PERIOD / 2 + EDGE / 2
     for k, (sign, tau) in enumerate(zip(signs, taus)):
         start = k * PERIOD
         last = k == len(signs) - 1
         rise = start + (stretch if last else PERIOD)
-        amplitude = sign * (level + drift * k)
+        amplitude = sign * (level / 4 if k < reset_holds else level + drift * k)
         settle_start = start + fall
         sample = rise - 0.15e-9
         inside = [settle_start + offset for offset in (0.05e-9, 1e-9, 3e-9, 10e-9, 25e-9)] + [sample]
@@ -104,7 +104,7 @@ def sine(t):
     return 0.12 * np.sin(2 * np.pi * SINE * t + 0.2)
 
 
-def function_record(errors):
+def function_record(errors, late_gain=False):
     rows = []
     count = 20
     for k in range(count):
@@ -113,14 +113,16 @@ def function_record(errors):
         instant = start + PERIOD / 2 + P1A_FALL + EDGE / 2
         held = gain * sine(instant) + errors.get(k, 0.0)
         previous, previous_gain = (rows[-1][3], rows[-1][4]) if rows else (0.0, gain)
+        # a late gain column turns just after the sampling instant, as RANGE_Q does
+        early = previous_gain if late_gain else gain
         rows += [
             (start, 0.0, 0.0, previous, previous_gain),
-            (start + EDGE, HIGH, HIGH, 0.0, gain),
-            (start + PERIOD / 2, HIGH, HIGH, 0.0, gain),
-            (start + PERIOD / 2 + EDGE / 2, HIGH / 2, HIGH, 0.0, gain),
-            (start + PERIOD / 2 + EDGE, 0.0, HIGH, 0.0, gain),
-            (start + PERIOD / 2 + P1A_FALL, 0.0, HIGH, 0.0, gain),
-            (instant, 0.0, HIGH / 2, 0.0, gain),
+            (start + EDGE, HIGH, HIGH, 0.0, early),
+            (start + PERIOD / 2, HIGH, HIGH, 0.0, early),
+            (start + PERIOD / 2 + EDGE / 2, HIGH / 2, HIGH, 0.0, early),
+            (start + PERIOD / 2 + EDGE, 0.0, HIGH, 0.0, early),
+            (start + PERIOD / 2 + P1A_FALL, 0.0, HIGH, 0.0, early),
+            (instant, 0.0, HIGH / 2, 0.0, early),
             (start + PERIOD / 2 + P1A_FALL + EDGE, 0.0, 0.0, held, gain),
         ]
     end = count * PERIOD
@@ -176,6 +178,8 @@ def main():
     write("settle_drift.txt", settle_record(alternating, [TAU] * 21, drift=25e-6))
     write("settle_open_end.txt", settle_record(alternating, [TAU] * 21, open_end=True))
     write("settle_not_stretched.txt", settle_record(alternating, [TAU] * 21, stretch=PERIOD))
+    write("settle_reset_holds.txt", settle_record([1.0, -1.0] * 2 + alternating, [TAU_SLOW] * 4 + [TAU] * 21,
+                                                 reset_holds=4))
 
     levels = np.array([0.0, 0.075, 0.15, -0.075, -0.15])
     write_table("gain_slope_4p02.txt", levels, 4.02 * levels + 3e-3)
@@ -185,6 +189,7 @@ def main():
 
     write("function_errors_a.txt", function_record({3: 6e-3, 14: -9e-3}))
     write("function_errors_b.txt", function_record({3: -9e-3, 14: 6e-3}))
+    write("function_late_gain.txt", function_record({}, late_gain=True))
 
     write("startup_vod_last.txt", startup_record("vod"))
     write("startup_voc_last.txt", startup_record("voc"))

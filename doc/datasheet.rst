@@ -1,0 +1,265 @@
+pgsh datasheet
+==============
+
+pgsh is a fully differential switched-capacitor sample-and-hold with a gain of
+1 or 4, made for the phase-current ADC of a motor-drive chip on IHP SG13G2.
+It samples at 10 MS/s and hands a held differential output of up to 1.2 Vpp
+to the next ADC stage, which loads each output with 2 pF. Gain 1 takes
++-0.6 V differential at the input and gain 4 takes +-150 mV. Every device is
+an sg13_lv transistor, a cap_cmim or an rppd resistor of the kit, and the
+range control is kit standard cells.
+
+Operation
+---------
+
+The clock period is split into two phases. While CLK is high (p1) the input
+transmission gates track the input onto the bottom plates of Cs (four 250 fF
+units a side), and the op-amp output is reset. The advanced phase p1a opens
+the top-plate switches first, which fixes the charge on the virtual grounds,
+so the fall of p1a is the sampling instant. While CLK is low (p2) the bottom
+plates are shorted together and the charge moves onto Cf (one unit at gain 4,
+four at gain 1). The output settles to Cs/Cf times the sample and is valid at
+the next rising edge of CLK, where the next stage takes it.
+
+The op-amp is a PMOS-input folded cascode with a class-AB output. Both output
+gates hang on switched-capacitor level shifts from the first-stage output, so
+slew current comes without quiescent current, and the first stage sits near
+mid-supply where its cascodes keep their headroom. Miller capacitors with rppd
+nulling resistors compensate it, and the common-mode feedback senses the
+outputs through cap_cmim dividers. Every NMOS switch that passes a mid-supply
+voltage has a boosted gate, one replica gate-source voltage above a copy of
+the input common mode, so its overdrive follows the NMOS threshold.
+
+::
+
+              +-----------+  p1 p1a p2, complements, boosted p1h p2h
+    CLK ----->|  clkgen   |-------------------------+
+              +-----------+                         |
+              +-----------+  biases, VCMI, VCMO     |
+    IBIAS --->|   bias    |--------------+          |
+              +-----------+              |          |
+              +-----------+   VGP, VGN   v          v
+    INP ----->|  sampler  |<-------->+--------------------+----> OUTP --- 2 pF
+    INN ----->| TG, Cs, Cf|          | core: opamp + cmfb |----> OUTN --- 2 pF
+              | range sw. |<---------+--------------------+
+              +-----------+   OUTP, OUTN (Cf returns)
+                    ^ RANGE_SW, RANGE_SW_N
+              +-----------+
+    RANGE --->|   ctrl    |----> RANGE_Q
+    RST_N --->|           |<---- CLK
+              +-----------+
+
+Range control
+-------------
+
+RANGE is asynchronous to CLK. ctrl synchronises it with two flops and moves
+the range switches only at a rising edge of CLK, the start of p1, so a held
+sample is never disturbed. A change of RANGE therefore applies from the
+sample taken after the second rising edge that follows it. RANGE_Q copies the
+switches at the falling edge of CLK and so names the range of the sample that
+the next stage takes at the following rising edge, half a period either side.
+For example, RANGE falling 30 ns into p1 of period 2 moves the switches at
+the start of period 4, and the sample held at the end of period 4 is the first
+at gain 4, with RANGE_Q low from the fall of CLK in period 4.
+
+RST_N clears ctrl at once and is released at a rising edge. In reset the
+stage runs at gain 1 with RANGE_Q high, and RANGE reaches the switches from
+the fourth rising edge after the release.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - VDDA
+     - supply
+     - 1.08 to 1.32 V
+     - op-amp, CMFB, bias and sampler
+   * - VDDD
+     - supply
+     - equal to VDDA
+     - clock generator and ctrl
+   * - VSS
+     - ground
+     - 0 V
+     - ground and substrate
+   * - INP, INN
+     - input
+     - common mode VDDA/2, 1.2 Vpp (gain 1) or 0.3 Vpp (gain 4) differential
+     - input, tracked in p1 and taken at the fall of p1a
+   * - OUTP, OUTN
+     - output
+     - common mode VDDA/2, 1.2 Vpp differential, 2 pF a side
+     - held output, valid at the rising edge of CLK
+   * - CLK
+     - input
+     - CMOS on VDDD, 50% duty, 10 MS/s
+     - sample clock, high in p1
+   * - RANGE
+     - input
+     - CMOS on VDDD, asynchronous
+     - 1 selects gain 1, 0 gain 4
+   * - RST_N
+     - input
+     - CMOS on VDDD, asynchronous
+     - 0 resets ctrl (gain 1), released at a rising edge of CLK
+   * - RANGE_Q
+     - output
+     - CMOS on VDDD
+     - range of the held sample, 1 for gain 1
+   * - IBIAS
+     - input
+     - 10 uA into the pin
+     - reference current
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply VDDA and VDDD
+     - 1.08 to 1.32 V, equal
+   * - Temperature
+     - -40 to 125 C
+   * - Clock
+     - 10 MS/s, 50% duty (20 MS/s is a stretch case at gain 1)
+   * - Source impedance
+     - 50 ohm a side
+   * - Load
+     - 2 pF a side
+   * - Reference current
+     - 10 uA
+
+Sign-off corners are tt_27C_1v20, ss_125C_1v08 (slowest), ss_m40C_1v08
+(least headroom) and ff_m40C_1v32, with 16 mismatch samples at tt_27C_1v20
+for gain and offset.
+
+Performance
+-----------
+
+The figures come from the ``.ci/run`` of commit de99e41 on a clean clone
+(3417 s on 8 cores), and the tables are written from its run folders by
+doc/results.py. Both signoff/pgsh.toml and signoff/core.toml ended with
+SIGNOFF PASS, every run of every bench finished, and every planted fault was
+caught: the input TG width (switch_input at 1274 ohm), the Cf unit size
+(model_gain_error_g1 at -1.92%) and the range phase of ctrl (36 failures of
+the logic bench), plus the layout fault of the core.
+
+The start-up benches end their records at 2.5 us (10 MS/s) and 1.5 us (20
+MS/s) to save CI time, so a start-up slower than about 2.2 us or 1.35 us
+would fail its row although the limit is 5 us. The worst figures are 1.1 us
+and 0.55 us.
+
+Every row of the specification and every row of the project's own is listed
+with its limit, least, typical (tt_27C_1v20) and worst figure, and the corner
+or sample of the worst. The source column says what was simulated. "Extracted
+core" means the whole stage with the op-amp and CMFB from the drawn layout
+(Magic's capacitance extraction), the other analog blocks as schematics with
+estimated wire and plate loads, and ctrl as its routed kit cells. "Schematic"
+means a block bench without the core. "Model" means the real-number model with
+its parameters from block simulations at the same corner. Noise is an
+estimate from .noise plus kT/C, because ngspice has no periodic noise
+analysis. The offset rows are reported, untrimmed, as the standard deviation
+of 16 mismatch samples at tt_27C_1v20.
+
+.. include:: results_table.rst
+
+Unmet rows and open items
+-------------------------
+
+Every binding row is met. The stretch row settle_g1_20m (gain 1 at 20 MS/s)
+misses its 0.1%: it reads 0.53% at ss_m40C_1v08 and 0.51% at ss_125C_1v08,
+against 0.065% and 0.0015% at the other two corners. It gates nothing, was
+not worked on, and is listed in signoff/pending. Also listed there are the CI
+time (57 minutes on 8 cores against an aim of 30) and VBST at the ff, 125 C,
+1.08 V crossing (1.159 V against the project's own floor of 1.2 V).
+
+Layout
+------
+
+The core (opamp and cmfb) is drawn by layout/core.tcl from the kit's Magic
+device generators and covers 29,706 um2 (figure core.area_um2 of
+``signoff run signoff/core.toml`` in the same CI run). It passes DRC with
+zero errors and LVS with a match, and its own rule script finds the farthest N+ area 7.0 um from a substrate
+tie and no wide-line spacing violation. The input pair sits on the axis of
+symmetry, and the capacitor array above it is mirrored about the same axis.
+
+.. image:: core_layout.png
+   :width: 90%
+
+The control logic is routed by the kit's stock OpenROAD flow in 21 cells on a
+100.8 um by 105.84 um die.
+
+Crossings
+---------
+
+The crossings that the locked corners leave out (ff at 125 C and both supply
+ends, sf and fs at -40 C and 1.08 V, ss and sf at -40 C and 1.32 V, ss
+transistors with bcs passives at both temperature ends, ff transistors with
+wcs passives at -40 C and 1.32 V) ran through ``make crossings`` before ctrl
+was in the stage decks. Their tables are in the design notes. The gain error
+at ff, 125 C is held in CI by own rows on both supply ends. The one crossing
+figure outside the project's own bounds is VBST at ff, 125 C, 1.08 V (1.159 V
+against a floor of 1.2 V), where every switch still meets its bound.
+
+Model records
+-------------
+
+The records that CI cannot afford run on the model with ``make
+model-records``. The run below is on commit 2adcffe, with the model's
+parameters from its bench at tt_27C_1v20 (agreement with the stage 0.72 mV).
+Since then neither the model nor the block decks that set its parameters have
+changed, and only the stage decks' tolerances and the reference pin's
+capacitor have.
+The model's only nonlinearity is the op-amp's static transfer, so these
+figures show what the op-amp adds. The distortion of the sampling switches
+shows only in the 64-sample transistor record (SFDR in the table above). No
+record failed.
+
+.. list-table:: Model records, tt_27C_1v20 (model)
+   :header-rows: 1
+
+   * - Record
+     - Figure
+   * - 4096-sample coherent spectrum, gain 1, 1.2 Vpp, tone in bin 449 (1.096 MHz)
+     - SFDR 111.4 dB, largest spur in bin 1347 (third harmonic)
+   * - 4096-step full-scale ramp, gain 1 (+-0.6 V)
+     - INL -0.0088 LSB (-2.6 uV), DNL -2.8e-5 LSB, slope 0.99976
+   * - 4096-step full-scale ramp, gain 4 (+-0.15 V)
+     - INL -0.022 LSB (-6.4 uV), DNL -6.8e-5 LSB, slope 3.99697
+
+Here an LSB is one ramp step at the output, 0.293 mV, the step of a 12-bit
+code over 1.2 V.
+
+Plots
+-----
+
+The plots are made by doc/plots.py from the run folders of the same CI run
+and from ``make model-records``.
+
+.. figure:: settle_g4.png
+   :width: 90%
+
+   Full-scale steps at gain 4 at ff_m40C_1v32, the corner of the worst
+   settling error (extracted core).
+
+.. figure:: sfdr.png
+   :width: 90%
+
+   Spectrum of the 64-sample transistor record at ss_m40C_1v08, the corner of
+   the lowest SFDR (extracted core), and of the 4096-sample model record at
+   tt_27C_1v20 (model).
+
+.. figure:: loop_gain.png
+   :width: 90%
+
+   Differential loop gain at gain 1 in p2 with the next stage as load, at
+   ff_m40C_1v32, the corner of the least phase margin (extracted core).

@@ -1,0 +1,27 @@
+pgsh model: the stage on the steps that the model runs
+.include header.spice
+.include cells.spice
+.include circuit/pgsh.sp
+.include benches/stage.inc
+
+* 10 MS/s
+Vclk clkin 0 pulse({vddd} 0 49.5n 1n 1n 49n 100n)
+
+* Vsp, Vsn and Vrange, and the stop time, written by model/bench.py from its
+* step list, which the model runs too
+.include stimulus.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+option method=gear reltol=1e-3 chgtol=1e-16
+
+save v(clk) v(outp) v(outn) v(range_q)
+tran 0.5n $&stop_time 0 2n
+let clk = v(clk)
+let vod = v(outp) - v(outn)
+let range_q = v(range_q)
+wrdata stage.txt clk vod range_q
+.endc
+.end

@@ -4,10 +4,18 @@ pgsh is a fully differential switched-capacitor sample-and-hold with a gain of
 1 or 4, for the phase-current ADC of a motor-drive chip on IHP SG13G2. It
 samples at 10 MS/s and hands a held differential output to the next ADC stage,
 which loads each output with 2 pF. A PMOS-input folded-cascode op-amp drives a
-class-AB output whose PMOS gate is fed through a switched-capacitor level shift
-refreshed every phase, so slew current comes without quiescent current.
-Common-mode feedback is switched-capacitor too. Every device is an sg13_lv
-transistor, a cap_cmim or an rppd resistor of the kit.
+class-AB output whose two gates are fed from the first-stage output through
+switched-capacitor level shifts refreshed every phase, so slew current comes
+without quiescent current and the first stage sits near mid-supply.
+Common-mode feedback is switched-capacitor too. Every NMOS switch that passes
+a mid-supply voltage has a boosted gate, one replica gate-source voltage above
+a copy of VCMO, so its overdrive tracks the NMOS threshold. Every device is an
+sg13_lv transistor, a cap_cmim or an rppd resistor of the kit. The op-amp with
+its common-mode feedback (the core) is drawn, and every stage bench simulates
+its extracted netlist. The range control (rtl/ctrl.sv) goes through the kit's
+stock OpenROAD flow, and its routed netlist of kit cells runs as transistors in
+every stage bench. A real-number model (model/pgsh.sv) takes its parameters
+from block simulations at each corner.
 
 ```
             +-----------+  P1 P1A P2, complements, boosted P1H P2H
@@ -19,8 +27,13 @@ transistor, a cap_cmim or an rppd resistor of the kit.
             +-----------+   VGP, VGN   v          v
   INP ----->|  sampler  |<-------->+--------------------+----> OUTP --- 2 pF
   INN ----->| TG, Cs, Cf|          | core: opamp + cmfb |----> OUTN --- 2 pF
-  RANGE --->| range sw. |<---------+--------------------+
+            | range sw. |<---------+--------------------+
             +-----------+   OUTP, OUTN (Cf returns)
+                  ^ RANGE_SW, RANGE_SW_N
+            +-----------+
+  RANGE --->|   ctrl    |----> RANGE_Q
+  RST_N --->|           |<---- CLK
+            +-----------+
 ```
 
 During P1 (CLK high) the input TGs track the input onto the bottom plates of
@@ -28,6 +41,11 @@ Cs while the op-amp is reset. P1A falls first and fixes the charge on the
 virtual grounds, which is the sampling instant. During P2 the bottom plates are
 shorted and the charge moves onto Cf, so the output settles to Cs/Cf times the
 sample and is valid at the rising edge of CLK. RANGE high selects gain 1.
+ctrl synchronises RANGE with two flops and moves the range switches only at a
+rising edge of CLK, the start of P1, so a change of RANGE takes effect for the
+sample taken two rising edges later and never disturbs a held sample. RANGE_Q
+follows the switches at the falling edge and names the range of the sample
+that the next stage takes. While RST_N is low the stage runs at gain 1.
 
 ## Getting started
 
@@ -36,12 +54,20 @@ make typical   # the whole stage at tt_27C_1v20, both ranges, with its figures
 make test      # installs numpy and pytest, then runs the measurement tests
 ```
 
-`make signoff` runs the whole sign-off (`signoff run signoff/pgsh.toml`), and
-`make bench-NAME` one bench at typical. `.ci/run` is what CI runs: the tests,
+Both build the core's GDS first (`make layout`, Magic with the kit's device
+generators, into `build/layout/`). `make signoff` runs the whole sign-off
+(`signoff run` on `signoff/pgsh.toml` and `signoff/core.toml`), `make
+flow` the OpenROAD flow of ctrl into `build/flow/`, `make
+bench-NAME` one bench at typical, `make model-records` the 4096-sample
+spectrum and the ramps on the model, and `make crossings` every bench at the
+crossings that the locked corners leave out (`crossings/crossings.toml`,
+outside CI). `make layout-png` draws `doc/core_layout.png`. `.ci/run` is what CI runs: the tests,
 then `signoff run` on every configuration in `signoff/`, then the pending list.
 
-The project needs ngspice 45 with the IHP SG13G2 kit in `$PDK_ROOT`, Python 3
-with numpy, and the sign-off command `signoff`. Only a run whose last line is
+The project needs ngspice 45, Magic, Icarus Verilog 13, Yosys with read_slang,
+OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`) and the IHP SG13G2 kit in
+`$PDK_ROOT`, Python 3 with numpy and the klayout module, and the sign-off
+command `signoff`. Only a run whose last line is
 `SIGNOFF PASS` is signed off. While rows stay open in `signoff/pending` the
 verdict is `SIGNOFF OPEN`. The measurement scripts use numpy alone, because
 none of them needs scipy.
@@ -51,47 +77,92 @@ none of them needs scipy.
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | VDDA | supply | 1.08 to 1.32 V | op-amp, CMFB, bias and sampler |
-| VDDD | supply | equal to VDDA | clock generator |
+| VDDD | supply | equal to VDDA | clock generator and ctrl |
 | VSS | ground | 0 V | ground and substrate |
 | INP, INN | input | common mode VDDA/2, 1.2 Vpp (gain 1) or 0.3 Vpp (gain 4) differential | input |
 | OUTP, OUTN | output | common mode VDDA/2, 1.2 Vpp differential | held output, valid at the rising CLK edge |
 | CLK | input | CMOS on VDDD, 10 MS/s | sample clock |
-| RANGE | input | CMOS on VDDD | 1 selects gain 1, 0 gain 4 |
+| RANGE | input | CMOS on VDDD, asynchronous | 1 selects gain 1, 0 gain 4, from the second rising CLK edge on |
+| RST_N | input | CMOS on VDDD, asynchronous | 0 resets ctrl at once (gain 1), released at a rising CLK edge |
+| RANGE_Q | output | CMOS on VDDD | range of the held sample (1 for gain 1), valid around the rising CLK edge |
 | IBIAS | input | 10 uA into the pin | reference current |
 
 ## Results
 
-Every figure below is the worst over the four corners (tt_27C_1v20,
-ss_125C_1v08, ss_m40C_1v08, ff_m40C_1v32) from the `signoff run
-signoff/pgsh.toml` of one `.ci/run` on a clean clone, simulated on the
-schematic with estimated wire and plate loads. No
-figure comes from a layout or from the model yet, because neither exists.
+The table lists every row of `signoff/pgsh.toml` and `signoff/core.toml`
+with its worst figure and where it sits, the typical figure at tt_27C_1v20
+where one was run, and what was simulated. "Extracted core" means the whole
+stage with the drawn core's capacitance extraction, the other analog blocks as
+schematics and ctrl as its routed kit cells. "Schematic" means a block bench
+without the core, and "model" the real-number model with its parameters from
+block simulations at the same corner. The datasheet (`doc/datasheet.rst`) has
+the same rows with their least figures, the further figures and the plots.
+Rows that stay open are in `signoff/pending` with their figures.
 
-| Row | Limit | Figure | Worst corner | Source |
-|---|---|---|---|---|
-| Settling error, gain 4, 10 MS/s (settle_g4) | at most 0.1% | 0.015% | ss_125C_1v08 | schematic |
-| Gain error, gain 1 (gain_error_g1) | within 0.5% | -0.15% | ss_125C_1v08 | schematic |
-| Gain error, gain 4 (gain_error_g4) | within 0.5% | -0.40% | ss_125C_1v08 | schematic |
-| Gain error, gain 1, 16 mismatch samples | within 0.5% | -0.19% | tt_27C_1v20 | schematic |
-| Gain error, gain 4, 16 mismatch samples | within 0.5% | -0.44% | tt_27C_1v20 | schematic |
-| SFDR, gain 1 (sfdr_g1) | at least 62 dB | 77.5 dB | ff_m40C_1v32 | schematic |
-| Phase margin, gain 1 (pm_g1) | at least 55 deg | 71.8 deg | ff_m40C_1v32 | schematic |
-| Input-referred noise, gain 4 (noise_g4) | at most 250 uVrms | 202 uVrms | ss_125C_1v08 | schematic, .noise plus kT/C estimate |
-| Power at tt (power_tt) | at most 6 mW | 1.92 mW | tt_27C_1v20 | schematic |
-| Whole stage, worst sample error (function) | at most 2% | 0.18% | ss_125C_1v08 | schematic |
-| Common-mode phase margin (pm_cm) | at least 45 deg | 53.3 deg | ff_m40C_1v32 | schematic |
-| Start-up time (startup) | at most 5 us | 1.3 us | ff_m40C_1v32 | schematic |
-| Start-up time at 20 MS/s (own row startup_20m) | at most 5 us | 0.95 us | ss_m40C_1v08 | schematic |
-| Recovery after CLK held low / high for 5 us (own rows) | at most 3 us | 0.70 us / 0.55 us (7 / 6 cycles) | ss_m40C_1v08 | schematic |
-| Output offset, one sigma (offset_g1, offset_g4) | reported | 8.1 mV, 16.1 mV | tt_27C_1v20 | schematic |
-| SFDR stretch (sfdr_g1_stretch) | at least 68 dB | 77.5 dB | ff_m40C_1v32 | schematic |
-| Settling, gain 1, 20 MS/s, stretch (settle_g1_20m) | at most 0.1% | 0.40%, missed | ss_m40C_1v08 | schematic |
+<!-- results: generated by doc/results.py -->
+From the .ci/run of commit de99e41 on a clean clone.
 
-The op-amp's open-loop gain at the swing ends (own row openloop_ends) is
-61.5 dB at ss_125C_1v08 against 68 dB, and stays open in `signoff/pending`.
-The model, the control logic and the drawn core are not built yet, so their
-rows have no figure. `doc/design_notes.rst` gives the block figures and the
-design history, and `doc/design_review.rst` the review table.
+| Row | Limit | Worst | Where | Typical | Unit | Status | Source |
+|---|---|---|---|---|---|---|---|
+| settle_g4 | at most 0.1 | 0.0073504 | ff_m40C_1v32 | 0.006209 | % | met | extracted core |
+| gain_error_g1 | at least -0.5, at most 0.5 | -0.10949 | ss_125C_1v08 | -0.07228 | % | met | extracted core |
+| gain_error_g4 | at least -0.5, at most 0.5 | -0.28064 | ss_125C_1v08 | -0.1846 | % | met | extracted core |
+| gain_error_g1_mismatch | at least -0.5, at most 0.5 | -0.14276 | tt_27C_1v20 sample 3 |  | % | met | extracted core |
+| gain_error_g4_mismatch | at least -0.5, at most 0.5 | -0.2993 | tt_27C_1v20 sample 3 |  | % | met | extracted core |
+| sfdr_g1 | at least 62 | 79.181 | ss_m40C_1v08 | 82.4 | dB | met | extracted core |
+| pm_g1 | at least 55 | 58.11 | ff_m40C_1v32 | 59.14 | deg | met | extracted core |
+| noise_g4 | at most 250 | 186.86 | ss_125C_1v08 | 166 | uVrms | met | extracted core, estimate |
+| power_tt | at most 6 | 1.4174 | tt_27C_1v20 | 1.417 | mW | met | extracted core |
+| function_tt | at most 2 | 0.14277 | tt_27C_1v20 | 0.1428 | % | met | extracted core |
+| function | at most 2 | 0.22181 | ss_m40C_1v08 | 0.1428 | % | met | extracted core |
+| pm_cm | at least 45 | 56.974 | ff_m40C_1v32 | 60.33 | deg | met | schematic op-amp and CMFB |
+| startup | at most 5 | 1.1 | ff_m40C_1v32 | 0.8 | us | met | extracted core |
+| model_agreement | at most 2 | 0.79565 | ff_m40C_1v32 | 0.7172 | mV | met | model |
+| logic_bench | at most 0 | 0 | tt_27C_1v20 | 0 |  | met | RTL in Icarus |
+| logic_reset | at most 0 | 0 | tt_27C_1v20 | 0 |  | met | RTL in Icarus |
+| flow_setup | at least 0 | 4.6178 | tt_27C_1v20 | 4.618 | ns | met | routed netlist |
+| flow_hold | at least 0 | 0.1465 | tt_27C_1v20 | 0.1465 | ns | met | routed netlist |
+| flow_route | at most 0 | 0 | tt_27C_1v20 | 0 |  | met | routed netlist |
+| offset_g1 | reported | 2.8681 | tt_27C_1v20, sigma of 16 samples |  | mV | stretch, measured | extracted core |
+| offset_g4 | reported | 6.7764 | tt_27C_1v20, sigma of 16 samples |  | mV | stretch, measured | extracted core |
+| sfdr_g1_stretch | at least 68 | 79.181 | ss_m40C_1v08 | 82.4 | dB | stretch, met | extracted core |
+| settle_g1_20m | at most 0.1 | 0.52527 | ss_m40C_1v08 | 0.06518 | % | stretch, missed | extracted core |
+| refreshed_start | at least -0.2, at most 0.2 | -0.0091 | tt_27C_1v20 | -0.0091 | mV | met | extracted core |
+| device_stress | at most 1.6 | 1.5661 | ff_m40C_1v32 | 1.416 | V | met | extracted core |
+| openloop_ends | at least 70 | 72.023 | ss_125C_1v08 | 78.41 | dB | met | extracted core |
+| gain_error_g1_hot_mismatch | at least -0.5, at most 0.5 | -0.17899 | ss_125C_1v08 sample 3 |  | % | met | extracted core |
+| gain_error_g4_hot_mismatch | at least -0.5, at most 0.5 | -0.39 | ss_125C_1v08 sample 3 |  | % | met | extracted core |
+| gain_error_g1_ff_125C_1v08 | at least -0.5, at most 0.5 | -0.12885 | ff_m40C_1v32 temp=125 vdd=1.08 vddd=1.08 |  | % | met | extracted core |
+| gain_error_g1_ff_125C_1v32 | at least -0.5, at most 0.5 | -0.0932 | ff_m40C_1v32 temp=125 vdd=1.32 vddd=1.32 |  | % | met | extracted core |
+| gain_error_g4_ff_125C_1v08 | at least -0.5, at most 0.5 | -0.32659 | ff_m40C_1v32 temp=125 vdd=1.08 vddd=1.08 |  | % | met | extracted core |
+| gain_error_g4_ff_125C_1v32 | at least -0.5, at most 0.5 | -0.23209 | ff_m40C_1v32 temp=125 vdd=1.32 vddd=1.32 |  | % | met | extracted core |
+| switch_input | at most 300 | 141.45 | ss_m40C_1v08 | 74.79 | ohm | met | schematic |
+| switch_input_spread | at most 150 | 110.99 | ss_m40C_1v08 | 42 | ohm | met | schematic |
+| switch_input_spread_mismatch | at most 150 | 130.52 | ss_m40C_1v08 sample 6 |  | ohm | met | schematic |
+| switch_level_shift_mismatch | at most 5 | 4.2248 | ss_m40C_1v08 sample 16 |  | ns | met | schematic |
+| switch_short | at most 500 | 289.64 | ss_125C_1v08 | 230.6 | ohm | met | schematic |
+| switch_top | at most 500 | 356.51 | ss_m40C_1v08 | 205.4 | ohm | met | schematic |
+| switch_range | at most 200 | 157.76 | ss_m40C_1v08 | 94.94 | ohm | met | schematic |
+| switch_output_short | at most 2000 | 506.84 | ss_125C_1v08 | 402.7 | ohm | met | schematic |
+| switch_x_short | at most 200000 | 4579.6 | ss_m40C_1v08 | 2306 | ohm | met | schematic |
+| switch_level_shift | at most 5 | 3.8012 | ss_m40C_1v08 | 2.043 | ns | met | schematic |
+| switch_cmfb | at most 5 | 2.6439 | ss_m40C_1v08 | 1.19 | ns | met | schematic |
+| clock_nonoverlap_min | at least 0.5 | 0.78921 | ff_m40C_1v32 | 1.066 | ns | met | schematic |
+| clock_nonoverlap_max | at most 2 | 1.6733 | ss_m40C_1v08 | 1.099 | ns | met | schematic |
+| clock_p1a_lead | at least 0.3 | 0.7176 | ff_m40C_1v32 | 0.958 | ns | met | schematic |
+| clock_p2_width | at least 46 | 46.942 | ss_m40C_1v08 | 48.01 | ns | met | schematic |
+| clock_edges | at most 0.3 | 0.12282 | ss_125C_1v08 | 0.09112 | ns | met | schematic |
+| boost_level | at least 1.2, at most 1.5 | 1.2668 | ss_125C_1v08 | 1.329 | V | met | schematic |
+| startup_20m | at most 5 | 0.55017 | ss_m40C_1v08 | 0.4 | us | met | extracted core |
+| gap_low_recovery | at most 3 | 0.30017 | ss_m40C_1v08 | 0.2 | us | met | extracted core |
+| gap_high_recovery | at most 3 | 0.35017 | ss_m40C_1v08 | 0.05003 | us | met | extracted core |
+| noise_level_shift | at most 100 | 0.099261 | ss_125C_1v08 | 0.05797 | uVrms | met | extracted core, estimate |
+| model_gain_error_g1 | at least -0.5, at most 0.5 | -0.042698 | ss_125C_1v08 | -0.02389 | % | met | model |
+| model_gain_error_g4 | at least -0.5, at most 0.5 | -0.2631 | ss_125C_1v08 | -0.07654 | % | met | model |
+| pm_g1 | at least 55 | 58.109 | ff_m40C_1v32 | 59.14 | deg | met | extracted core |
+| tie_distance | at most 20 | 7.02 | tt_27C_1v20 | 7.02 | um | met | drawn layout |
+| wide_line_spacing | at most 0 | 0 | tt_27C_1v20 | 0 |  | met | drawn layout |
+<!-- end of results -->
 
 ## Layout of the project
 
@@ -99,8 +170,12 @@ design history, and `doc/design_review.rst` the review table.
 |---|---|
 | `circuit/` | one hand-written SPICE subcircuit a block |
 | `benches/` | ngspice testbenches, one a row family |
-| `measure/` | measurement scripts used by the benches |
+| `measure/` | measurement scripts used by the benches, and the kit-rule script of the drawn core |
+| `layout/` | Magic Tcl script of the core, GDS post-step, PNG script |
+| `rtl/` | control logic and its Icarus benches |
+| `flow/` | OpenROAD flow of ctrl and the SPICE writer of its routed netlist |
+| `model/` | real-number model, its bench and its long records |
 | `tests/` | tests of the measurement scripts, cases, planted faults |
-| `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | design notes and the design review table |
-| `tools/` | plain ngspice runs at the crossings outside CI |
+| `signoff/` | sign-off configurations, locked limits, pending list |
+| `crossings/` | configuration of the crossings that CI leaves out |
+| `doc/` | datasheet, design notes, design review table, plots and the scripts that make them |
