@@ -32,7 +32,7 @@ Vrange range 0 pwl(0 {vddd} 230n {vddd} 231n 0 475n 0 476n {vddd} 849n {vddd} 85
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-option method=gear reltol=1e-3 chgtol=1e-16
+option method=gear reltol=2e-3 chgtol=1e-16
 
 save v(clk) v(xdut.p1a) v(inp) v(inn) v(outp) v(outn) v(range_q)
 tran 0.5n 1.31u 0 2n

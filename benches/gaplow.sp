@@ -19,7 +19,7 @@ Vrange range 0 {vddd}
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-option method=gear reltol=1e-3 chgtol=1e-16
+option method=gear reltol=2e-3 chgtol=1e-16
 
 save v(clk) v(outp) v(outn) v(xdut.vcmo) v(xdut.xbias.vcmb) v(xdut.vbst) v(xdut.p1h) v(xdut.p2h)
 + v(xdut.vx_ref) v(xdut.vbp_ref) v(xdut.vctrl_ref)

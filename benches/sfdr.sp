@@ -15,7 +15,7 @@ Vrange range 0 {vddd}
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-option method=gear reltol=1e-3 chgtol=1e-16
+option method=gear reltol=2e-3 chgtol=1e-16
 
 save v(clk) v(outp) v(outn)
 tran 0.5n 6.81u 0 2n

@@ -35,7 +35,7 @@ Vrange range 0 pwl(0 0 100n {vddd})
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-option method=gear reltol=1e-3 chgtol=1e-16
+option method=gear reltol=2e-3 chgtol=1e-16
 
 * No .ic and uic, so every node starts at 0 V. The run ends 10 ns past 2.5 us to close the last hold,
 * so a start-up slower than about 2.2 us fails the row although its limit is 5 us.

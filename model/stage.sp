@@ -15,7 +15,7 @@ Vclk clkin 0 pulse({vddd} 0 49.5n 1n 1n 49n 100n)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-option method=gear reltol=1e-3 chgtol=1e-16
+option method=gear reltol=2e-3 chgtol=1e-16
 
 save v(clk) v(outp) v(outn) v(range_q)
 tran 0.5n $&stop_time 0 2n
