@@ -11,7 +11,7 @@ Ibias vana ibias 10u
 Xbias vana 0 ibias vbp vcp vcn vbn vcmi vcmo vctrl_ref vbn_ref vbp_ref vx_ref vbst vctl bias
 
 * clock
-Vclk clkin 0 PULSE(0 {vddd} 25n 1n 1n 49n 100n)
+Vclk clkin 0 PULSE(0 {vddd} 25.3n 0.4n 0.4n 49.6n 100n)
 Xbuf clk clkin vaux 0 sg13g2_buf_4
 
 Xdut vdut 0 clk vbst vctl p1 p1b p1a p2 p2b p1h p2h clkgen

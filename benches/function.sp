@@ -3,7 +3,7 @@ pgsh function: both ranges, DC levels and range changes at several points of the
 .include benches/stage.inc
 
 * 10 MS/s
-Vclk clkin 0 pulse({vddd} 0 49.5n 1n 1n 49n 100n)
+Vclk clkin 0 pulse({vddd} 0 49.8n 0.4n 0.4n 49.6n 100n)
 
 * held levels, differential at the source; each changes in p2, after its sample
 * cycle:  0 +0.45 g1, 1 -0.45, 2 +0.30, 3 -0.15, 4 +0.12 g4, 5 -0.12, 6 +0.30 g1, 7 0,

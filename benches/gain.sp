@@ -3,7 +3,7 @@ pgsh gain: one held sample per level in both ranges
 .include benches/stage.inc
 
 * 10 MS/s
-Vclk clkin 0 pulse({vddd} 0 49.5n 1n 1n 49n 100n)
+Vclk clkin 0 pulse({vddd} 0 49.8n 0.4n 0.4n 49.6n 100n)
 
 * differential level of each sample, changed 10 ns into the hold before it
 * sample:  1 0 g1, 2 +0.6, 3 -0.6, 4 +0.3, 5 +0.15 g4, 6 -0.15, 7 0

@@ -4,7 +4,7 @@ pgsh gaphigh: CLK held high for 5 us after 1 us of sampling, then restarted, gai
 
 * 10 MS/s, with CLK high from 1 us to the restart at 6.05 us
 * The gate changes in the middle of a high phase, so it leaves no glitch on clkin.
-Vrun run 0 pulse({vddd} 0 49.5n 1n 1n 49n 100n)
+Vrun run 0 pulse({vddd} 0 49.8n 0.4n 0.4n 49.6n 100n)
 Vgate gate 0 pwl(0 1 1020n 1 1021n 0 6020n 0 6021n 1)
 Bclk clkin 0 v = v(run) * v(gate) + {vddd} * (1 - v(gate))
 

@@ -4,7 +4,7 @@ pgsh gaplow: CLK held low for 5 us after 1 us of sampling, then restarted, gain 
 
 * 10 MS/s, with CLK low from 0.95 us to the restart at 6 us
 * The gate changes in the middle of a low phase, so it leaves no glitch on clkin.
-Vrun run 0 pulse({vddd} 0 49.5n 1n 1n 49n 100n)
+Vrun run 0 pulse({vddd} 0 49.8n 0.4n 0.4n 49.6n 100n)
 Vgate gate 0 pwl(0 1 970n 1 971n 0 5970n 0 5971n 1)
 Bclk clkin 0 v = v(run) * v(gate)
 

@@ -3,7 +3,7 @@ pgsh power: gain 1, full-scale sine at 10 MS/s, both supplies over 14 periods
 .include benches/stage.inc
 
 * 10 MS/s
-Vclk clkin 0 pulse({vddd} 0 49.5n 1n 1n 49n 100n)
+Vclk clkin 0 pulse({vddd} 0 49.8n 0.4n 0.4n 49.6n 100n)
 
 * 1.09375 MHz, 0.6 V peak differential
 Vsp sp 0 sin({vdd/2} 0.3 1.09375meg)

@@ -4,27 +4,27 @@ pgsh settle20: gain 1 at 20 MS/s, alternating full-scale steps, the last hold st
 
 * 20 MS/s for 20 holds, then CLK stays low three periods longer for the final value
 Vclk clkin 0 pwl(0 {vddd}
-+ 24.5n {vddd} 25.5n 0 49.5n 0 50.5n {vddd}
-+ 74.5n {vddd} 75.5n 0 99.5n 0 100.5n {vddd}
-+ 124.5n {vddd} 125.5n 0 149.5n 0 150.5n {vddd}
-+ 174.5n {vddd} 175.5n 0 199.5n 0 200.5n {vddd}
-+ 224.5n {vddd} 225.5n 0 249.5n 0 250.5n {vddd}
-+ 274.5n {vddd} 275.5n 0 299.5n 0 300.5n {vddd}
-+ 324.5n {vddd} 325.5n 0 349.5n 0 350.5n {vddd}
-+ 374.5n {vddd} 375.5n 0 399.5n 0 400.5n {vddd}
-+ 424.5n {vddd} 425.5n 0 449.5n 0 450.5n {vddd}
-+ 474.5n {vddd} 475.5n 0 499.5n 0 500.5n {vddd}
-+ 524.5n {vddd} 525.5n 0 549.5n 0 550.5n {vddd}
-+ 574.5n {vddd} 575.5n 0 599.5n 0 600.5n {vddd}
-+ 624.5n {vddd} 625.5n 0 649.5n 0 650.5n {vddd}
-+ 674.5n {vddd} 675.5n 0 699.5n 0 700.5n {vddd}
-+ 724.5n {vddd} 725.5n 0 749.5n 0 750.5n {vddd}
-+ 774.5n {vddd} 775.5n 0 799.5n 0 800.5n {vddd}
-+ 824.5n {vddd} 825.5n 0 849.5n 0 850.5n {vddd}
-+ 874.5n {vddd} 875.5n 0 899.5n 0 900.5n {vddd}
-+ 924.5n {vddd} 925.5n 0 949.5n 0 950.5n {vddd}
-+ 974.5n {vddd} 975.5n 0 999.5n 0 1000.5n {vddd}
-+ 1024.5n {vddd} 1025.5n 0 1199.5n 0 1200.5n {vddd})
++ 24.8n {vddd} 25.2n 0 49.8n 0 50.2n {vddd}
++ 74.8n {vddd} 75.2n 0 99.8n 0 100.2n {vddd}
++ 124.8n {vddd} 125.2n 0 149.8n 0 150.2n {vddd}
++ 174.8n {vddd} 175.2n 0 199.8n 0 200.2n {vddd}
++ 224.8n {vddd} 225.2n 0 249.8n 0 250.2n {vddd}
++ 274.8n {vddd} 275.2n 0 299.8n 0 300.2n {vddd}
++ 324.8n {vddd} 325.2n 0 349.8n 0 350.2n {vddd}
++ 374.8n {vddd} 375.2n 0 399.8n 0 400.2n {vddd}
++ 424.8n {vddd} 425.2n 0 449.8n 0 450.2n {vddd}
++ 474.8n {vddd} 475.2n 0 499.8n 0 500.2n {vddd}
++ 524.8n {vddd} 525.2n 0 549.8n 0 550.2n {vddd}
++ 574.8n {vddd} 575.2n 0 599.8n 0 600.2n {vddd}
++ 624.8n {vddd} 625.2n 0 649.8n 0 650.2n {vddd}
++ 674.8n {vddd} 675.2n 0 699.8n 0 700.2n {vddd}
++ 724.8n {vddd} 725.2n 0 749.8n 0 750.2n {vddd}
++ 774.8n {vddd} 775.2n 0 799.8n 0 800.2n {vddd}
++ 824.8n {vddd} 825.2n 0 849.8n 0 850.2n {vddd}
++ 874.8n {vddd} 875.2n 0 899.8n 0 900.2n {vddd}
++ 924.8n {vddd} 925.2n 0 949.8n 0 950.2n {vddd}
++ 974.8n {vddd} 975.2n 0 999.8n 0 1000.2n {vddd}
++ 1024.8n {vddd} 1025.2n 0 1199.8n 0 1200.2n {vddd})
 
 * +0.6 V for odd holds, -0.6 V for even ones, changed 10 ns into each hold
 Vsp sp 0 pulse({vdd/2+0.3} {vdd/2-0.3} 35n 1n 1n 49n 100n)

@@ -3,7 +3,7 @@ pgsh sfdr: gain 1, 1.09375 MHz at full scale, 4 settling samples and a 64-sample
 .include benches/stage.inc
 
 * 10 MS/s, so the tone falls in bin 7 of 64
-Vclk clkin 0 pulse({vddd} 0 49.5n 1n 1n 49n 100n)
+Vclk clkin 0 pulse({vddd} 0 49.8n 0.4n 0.4n 49.6n 100n)
 
 * 0.6 V peak differential
 Vsp sp 0 sin({vdd/2} 0.3 1.09375meg)

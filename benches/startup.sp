@@ -22,7 +22,7 @@ Xloadp outp 0 cap_cmim w=36.5u l=36.5u
 Xloadn outn 0 cap_cmim w=36.5u l=36.5u
 
 * 10 MS/s from t=0
-Vclk clkin 0 pulse({vddd} 0 49.5n 1n 1n 49n 100n)
+Vclk clkin 0 pulse({vddd} 0 49.8n 0.4n 0.4n 49.6n 100n)
 
 * +0.6 V differential, ramping with the supplies
 Vsp sp 0 pwl(0 0 100n {vdd/2+0.3})

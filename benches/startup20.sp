@@ -22,7 +22,7 @@ Xloadp outp 0 cap_cmim w=36.5u l=36.5u
 Xloadn outn 0 cap_cmim w=36.5u l=36.5u
 
 * 20 MS/s from t=0
-Vclk clkin 0 pulse({vddd} 0 24.5n 1n 1n 24n 50n)
+Vclk clkin 0 pulse({vddd} 0 24.8n 0.4n 0.4n 24.6n 50n)
 
 * +0.6 V differential, ramping with the supplies
 Vsp sp 0 pwl(0 0 100n {vdd/2+0.3})

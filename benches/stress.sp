@@ -3,7 +3,7 @@ pgsh stress: over-range and rail inputs at both gains, largest voltage across an
 .include benches/stage.inc
 
 * 10 MS/s
-Vclk clkin 0 pulse({vddd} 0 49.5n 1n 1n 49n 100n)
+Vclk clkin 0 pulse({vddd} 0 49.8n 0.4n 0.4n 49.6n 100n)
 
 * three cycles per case, each input change in p2, from the fifth cycle on
 * because the range switches stay at gain 1 for the first four

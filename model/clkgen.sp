@@ -8,7 +8,7 @@ Ibias vdda ibias 10u
 Xbias vdda 0 ibias vbp vcp vcn vbn vcmi vcmo vctrl_ref vbn_ref vbp_ref vx_ref vbst vctl bias
 
 * CLK as the stage benches make it
-Vclk clkin 0 pulse({vddd} 0 49.5n 1n 1n 49n 100n)
+Vclk clkin 0 pulse({vddd} 0 49.8n 0.4n 0.4n 49.6n 100n)
 Xbuf clk clkin vddd 0 sg13g2_buf_4
 Xdut vddd 0 clk vbst vctl p1 p1b p1a p2 p2b p1h p2h clkgen
 

@@ -5,7 +5,7 @@ pgsh model: the stage on the steps that the model runs
 .include benches/stage.inc
 
 * 10 MS/s
-Vclk clkin 0 pulse({vddd} 0 49.5n 1n 1n 49n 100n)
+Vclk clkin 0 pulse({vddd} 0 49.8n 0.4n 0.4n 49.6n 100n)
 
 * Vsp, Vsn and Vrange, and the stop time, written by model/bench.py from its
 * step list, which the model runs too
