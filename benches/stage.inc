@@ -7,7 +7,7 @@ Vddd vddd 0 {vddd}
 Ibias vdda ibias 10u
 
 * CLK from a kit buffer; clkin starts high, so the operating point is taken in p1.
-* The decks ramp clkin in 0.4 ns, which gives CLK edges near 80 ps, as a clock
+* The decks ramp clkin in 0.4 ns, which gives CLK edges near 60 ps, as a clock
 * tree would. With 1 ns ramps CLK rose in about 0.2 ns, and ctrl's flops switching
 * on that edge made ngspice stop with 'timestep too small' (design notes).
 Xclkbuf clk clkin vddd 0 sg13g2_buf_4

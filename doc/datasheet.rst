@@ -131,6 +131,10 @@ Operating conditions
      - -40 to 125 C
    * - Clock
      - 10 MS/s, 50% duty (20 MS/s is a stretch case at gain 1)
+   * - CLK edge at the pin
+     - from a kit sg13g2_buf_4 driven by a 0.4 ns ramp: about 60 ps rise and
+       fall, 10% to 90% (gain record at tt_27C_1v20 of the CI run named
+       below); slower edges were not simulated in the stage
    * - Source impedance
      - 50 ohm a side
    * - Load
@@ -145,8 +149,8 @@ for gain and offset.
 Performance
 -----------
 
-The figures come from the ``.ci/run`` of commit de99e41 on a clean clone
-(3417 s on 8 cores), and the tables are written from its run folders by
+The figures come from the ``.ci/run`` of commit 552c4c3 on a clean clone
+(1466 s on 8 cores), and the tables are written from its run folders by
 doc/results.py. Both signoff/pgsh.toml and signoff/core.toml ended with
 SIGNOFF PASS, every run of every bench finished, and every planted fault was
 caught: the input TG width (switch_input at 1274 ohm), the Cf unit size
@@ -176,11 +180,11 @@ Unmet rows and open items
 -------------------------
 
 Every binding row is met. The stretch row settle_g1_20m (gain 1 at 20 MS/s)
-misses its 0.1%: it reads 0.53% at ss_m40C_1v08 and 0.51% at ss_125C_1v08,
-against 0.065% and 0.0015% at the other two corners. It gates nothing, was
-not worked on, and is listed in signoff/pending. Also listed there are the CI
-time (57 minutes on 8 cores against an aim of 30) and VBST at the ff, 125 C,
-1.08 V crossing (1.159 V against the project's own floor of 1.2 V).
+misses its 0.1%: it reads 0.52% at ss_m40C_1v08 and 0.50% at ss_125C_1v08,
+against 0.065% and 0.0014% at the other two corners. It gates nothing, was
+not worked on, and is listed in signoff/pending. Also listed there is VBST at
+the ff, 125 C, 1.08 V crossing (1.159 V against the project's own floor of
+1.2 V). The CI run took 24 minutes on 8 cores, within the aim of 30.
 
 Layout
 ------
@@ -214,11 +218,9 @@ Model records
 -------------
 
 The records that CI cannot afford run on the model with ``make
-model-records``. The run below is on commit 2adcffe, with the model's
-parameters from its bench at tt_27C_1v20 (agreement with the stage 0.72 mV).
-Since then neither the model nor the block decks that set its parameters have
-changed, and only the stage decks' tolerances and the reference pin's
-capacitor have.
+model-records``. The run below is on commit 552c4c3 (the commit of the CI
+run above), with the model's parameters from its bench at tt_27C_1v20
+(agreement with the stage 0.705 mV).
 The model's only nonlinearity is the op-amp's static transfer, so these
 figures show what the op-amp adds. The distortion of the sampling switches
 shows only in the 64-sample transistor record (SFDR in the table above). No
@@ -234,7 +236,7 @@ record failed.
    * - 4096-step full-scale ramp, gain 1 (+-0.6 V)
      - INL -0.0088 LSB (-2.6 uV), DNL -2.8e-5 LSB, slope 0.99976
    * - 4096-step full-scale ramp, gain 4 (+-0.15 V)
-     - INL -0.022 LSB (-6.4 uV), DNL -6.8e-5 LSB, slope 3.99697
+     - INL -0.022 LSB (-6.4 uV), DNL -6.5e-5 LSB, slope 3.99697
 
 Here an LSB is one ramp step at the output, 0.293 mV, the step of a 12-bit
 code over 1.2 V.

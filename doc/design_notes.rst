@@ -8,6 +8,11 @@ from the schematic unless said otherwise. Since the core was drawn, every stage
 bench runs its extracted netlist, and since the control logic went through its
 flow, every stage bench runs ctrl as kit cells.
 
+Commits 7f5f2e0, 2adcffe, 10a5131, 09dd9f7, a4b94ef, a4160af, e33d648,
+e1941bb and de99e41, named below with their runs, were made on a working
+history that did not land as it was; their content is in commit 2ed2f6e, and
+their runs are recorded here as they were made.
+
 Switches and the boost
 ----------------------
 
@@ -288,6 +293,39 @@ Timestep too small with ctrl in the decks
    but each of them only moves the time points, so we kept the tighter charge
    tolerance, which loosens nothing. The shunt stays in, since the tolerance
    was tried with it.
+
+   The stops came back when the stage decks moved to reltol=2e-3 (CI run of
+   commit 4f1e9c2: the stress deck at tt_27C_1v20 stopped at 599.9 ns, inside
+   a rising CLK ramp, with ibias named). To find the cause, the gain deck at
+   tt_27C_1v20 was run in ngspice outside signoff over 32 tolerance variants
+   (reltol from 1e-3 to 3e-3, chgtol from 1e-16 to 3e-14); 4 of them stopped,
+   each at a CLK edge. Then one part was changed at a time on the same 32:
+
+   - ctrl taken out (its range outputs tied to the supplies): no stop in 16;
+   - ``vntol=1e-5``: 1 stop in 32; ``abstol=1e-10``: 1 in 16; ``gmin=1e-11``:
+     3 in 16;
+   - clkin ramped in 0.4 ns in place of 1 ns: no stop in 32.
+
+   A deck of the bench's kit buffer and ctrl alone shows the same: with 1 ns
+   ramps 4 of 200 variants stopped, with 0.4 ns ramps none of 150, with CLK
+   from an ideal source (0.1 ns edges) none of 50, and the buffer with a
+   20 fF load in place of ctrl none of 50. With 1 ns ramps the buffer's edge
+   at CLK is slow (214 ps rise, 131 ps fall, 10% to 90%, tt_27C_1v20), and
+   ctrl's flops switch on it with their master and slave gates both half on.
+   Once a Newton solve fails there, ngspice cuts the step and solves again; the
+   kit's MOS models (PSP, loaded through OSDI) are linearised at the solver's
+   previous vector (``prev_solve = CKTrhsOld`` in ngspice's osdiload.c, read,
+   not traced), so each retry may start from the failed iterate rather than
+   the last good point, and no step is small enough to recover. This reading
+   of the mechanism is not proven; the counts above are what was measured.
+
+   The fix is in the benches: every deck now ramps clkin in 0.4 ns, so the
+   kit buffer gives CLK edges of 78 ps and 63 ps with ctrl alone as its load
+   and about 60 ps in the stage (gain record at tt_27C_1v20 of the CI run of
+   commit 552c4c3), as a clock tree would, and the tighter charge tolerance
+   stays. A slow CLK edge is not a condition the
+   specification sets, and the datasheet states the CLK edge the figures were
+   made with.
 
 Drawn core
 ----------
@@ -1289,8 +1327,64 @@ the earlier settings on the same deck in ngspice, outside signoff:
 Trapezoidal integration was about twice as fast again, but it read the SFDR
 at ss_m40C_1v08 as 73.0 dB, so gear stays. The ``.ci/run`` of commit de99e41
 took 3417 s on 8 cores and 22,743 s of processor time, with ``signoff run
-signoff/pgsh.toml`` at 2841 s for its rows and 312 s for its planted faults.
-That is still well over the 30 minutes that CI aims at, so the CI time stays
-on the pending list. The longest decks left (sfdr with 68 held samples at
-about 890 s, and the gain bench with 38 runs at two mismatch corners) are
-what the rows ask for.
+signoff/pgsh.toml`` at 2841 s for its rows and 312 s for its planted faults,
+well over the 30 minutes that CI aims at.
+
+Commit 4f1e9c2 cut it again in three ways, each checked on the same deck and
+corner, with the figures in the table below (ngspice on the deck that signoff
+wrote, outside signoff, unless a signoff run is named):
+
+- The stage decks run at reltol=2e-3 (chgtol=1e-16 kept). reltol=3e-3 read
+  the SFDR at ss_m40C_1v08 as 81.4 dB, 2.2 dB better than at 1e-3, so it was
+  not taken.
+- The gain deck holds seven samples in place of nine: 0, +0.6 V, -0.6 V and
+  +0.3 V at gain 1, then +0.15 V, -0.15 V and 0 at gain 4. Full scale of both
+  signs stays in each range, and the line through three or four levels reads
+  the gain error slightly larger than through five (signoff sim of gain at
+  tt_27C_1v20, reltol=1e-3: -0.0726% and -0.1853% against -0.0723% and
+  -0.1846%, and -0.3007% against -0.2984% at 125 C, 1.08 V).
+- The stress deck runs with the 2 ns step limit of the other stage decks in
+  place of 0.2 ns, since its peaks come at clock edges, where the step is
+  near 10 ps anyway.
+
+.. list-table:: Figures at reltol=1e-3 and 2e-3, same deck and corner
+   :header-rows: 1
+
+   * - Deck and corner
+     - Figure
+     - reltol=1e-3 (run time)
+     - reltol=2e-3 (run time)
+   * - gain, tt_27C_1v20 (nine samples)
+     - gain error g1 / g4
+     - -0.0723% / -0.1846% (58 s)
+     - -0.0721% / -0.1849% (45 s)
+   * - sfdr, ss_m40C_1v08
+     - SFDR
+     - 79.18 dB (signoff sim, 540 s)
+     - 79.17 dB (387 s)
+   * - settle20, ss_125C_1v08
+     - settling error
+     - 0.509% (signoff sim, 170 s)
+     - 0.506% (116 s)
+   * - settle, ff_m40C_1v32
+     - settling error
+     - 0.00735% (signoff sim, 202 s)
+     - 0.00798% (148 s)
+   * - stress, ff_m40C_1v32 (step limit)
+     - largest device voltage
+     - 1.5661 V at 0.2 ns (signoff sim, 211 s)
+     - 1.5660 V at 2 ns, reltol=1e-3 (161 s)
+
+The run times were taken with other runs on the machine, so they compare
+within a row only. The ``.ci/run`` of commit 4f1e9c2 took 1438 s on 8 cores
+and 8,901 s of processor time, but the stress deck at tt_27C_1v20 stopped
+with 'timestep too small' (see the design failure above), so signoff failed
+it. Commit 552c4c3 ramps the bench clock in 0.4 ns, and its ``.ci/run`` on a
+clean clone took 1466 s on 8 cores (9,226 s of processor time), every run of
+every bench finished, and both configurations ended with SIGNOFF PASS:
+``signoff run signoff/pgsh.toml`` took 1118 s for its rows and 189 s for its
+planted faults. By the sum of run times per bench (run folders of that run),
+gain took 1814 s, sfdr 1355 s, settle 734 s, startup20 674 s, gaplow 550 s,
+stress 531 s, settle20 514 s, gaphigh 513 s, startup 457 s, clkgen 376 s and
+function 299 s. KLU in place of the default solver ran the gain deck at tt
+6% quicker (67.5 s against 71.8 s) and was not taken.

@@ -44,16 +44,19 @@ First review
      - serious
      - X short in the dead zone leaves about 15 times the offset on Cf.
      - The X short is a boosted switch, bound Rx Ro under 1 Mohm squared.
-     - ``switches`` (own row switch_x_short). The gain bench with 16 mismatch
-       samples at ss_m40C_1v08 is not run yet (pending).
+     - ``switches`` (own row switch_x_short), and ``gain`` with 16 mismatch
+       samples at tt_27C_1v20 (offset_g1, offset_g4 and the mismatch gain
+       rows) and at ss_125C_1v08 (own rows gain_error_g1_hot_mismatch and
+       gain_error_g4_hot_mismatch). A mismatch gain run at ss_m40C_1v08 is
+       not made.
    * - DR4
      - serious
      - The differential margin closes near 53 deg with the fold pole at
        400 MHz and 500 ohm range switches.
      - Output stage near 6 mS, range switches under 200 ohms, the real range
        switches in the stability bench.
-     - ``stability`` (pm_g1) at every corner. The extracted core is not drawn
-       yet (pending).
+     - ``stability`` (pm_g1) at every corner on the extracted core, and on
+       the core alone in ``signoff/core.toml``.
    * - DR5
      - serious
      - 60 dB at the swing ends gives 0.56% gain error at gain 4.
@@ -252,8 +255,9 @@ fold node raised) was given with the specification to a fresh reviewer before
 it was simulated. The reviewer worked by reading, arithmetic and
 single-device ngspice runs with ideal holds of its own, and the findings
 below were then checked on the stage. Figures in the fix column are from the openloop, gain and stability runs of
-the stopped ``.ci/run`` of commit a4160af on the extracted core, unless
-another run is named.
+the stopped ``.ci/run`` of commit a4160af on the extracted core (a commit of
+a working history whose content landed in commit 2ed2f6e), unless another run
+is named.
 
 .. list-table::
    :header-rows: 1
