@@ -3,17 +3,9 @@
 import json
 import math
 
-from measure.waveform import MeasureError, Parser, report, resolve, run
+from measure.waveform import MeasureError, Parser, read_text, report, run
 
 ROUTE_KEY = "detailedroute__route__drc_errors"
-
-
-def read_text(path):
-    path = resolve(path)
-    try:
-        return path, path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}") from None
 
 
 def timing(path):

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from measure.waveform import MeasureError, Parser, report, resolve, run
+from measure.waveform import MeasureError, Parser, read_text, report, resolve, run
 
 # The kit's sg13_lv_nmos and sg13_lv_pmos are subcircuits around one PSP device, which
 # ngspice's expanded listing names n.<instance>.nsg13_lv_nmos, nodes in the order d g s b.
@@ -29,14 +29,6 @@ class Stress:
     pair: str
     value: float
     time: float
-
-
-def read_text(path):
-    path = resolve(path)
-    try:
-        return path, path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}") from None
 
 
 def read_devices(path):

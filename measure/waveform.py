@@ -50,12 +50,16 @@ def number_list(text):
     return values
 
 
-def read_lines(path):
+def read_text(path):
     path = resolve(path)
     try:
-        text = path.read_text()
+        return path, path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}") from None
+
+
+def read_lines(path):
+    path, text = read_text(path)
     numbered = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
 
     # Leading comment lines name the generator of a test case
