@@ -47,8 +47,9 @@ First review
      - ``switches`` (own row switch_x_short), and ``gain`` with 16 mismatch
        samples at tt_27C_1v20 (offset_g1, offset_g4 and the mismatch gain
        rows) and at ss_125C_1v08 (own rows gain_error_g1_hot_mismatch and
-       gain_error_g4_hot_mismatch). A mismatch gain run at ss_m40C_1v08 is
-       not made.
+       gain_error_g4_hot_mismatch). The gain bench with 16 mismatch samples at
+       ss_m40C_1v08 ran once, on the first landing's circuit and outside CI
+       (design notes, Mismatch at ss_m40C_1v08).
    * - DR4
      - serious
      - The differential margin closes near 53 deg with the fold pole at
