@@ -29,8 +29,9 @@ listing e > stress.lst
 * Every node voltage goes to the raw file, without the model-internal nodes of the
 * PSP devices, which would triple its size. The peaks come at the clock edges,
 * where the truncation error holds the step near 10 ps, so the 2 ns step limit
-* of the other stage decks serves: at ff_m40C_1v32 the largest voltage read
-* 1.5660 V with it and 1.5661 V with a 0.2 ns limit.
+* of the other stage decks serves: at ff_m40C_1v32, with reltol=1e-3 and 1 ns
+* clock ramps, the largest voltage read 1.5660 V with it and 1.5661 V with a
+* 0.2 ns limit (ngspice outside signoff, design notes, CI time).
 save nointernals
 tran 0.2n 2.3u 0 2n
 write stress.raw

@@ -160,7 +160,7 @@ the logic bench), plus the layout fault of the core.
 The start-up benches end their records at 2.5 us (10 MS/s) and 1.5 us (20
 MS/s) to save CI time, so a start-up slower than about 2.2 us or 1.35 us
 would fail its row although the limit is 5 us. The worst figures are 1.1 us
-and 0.55 us.
+and 0.55 us (extracted core, same CI run).
 
 Every row of the specification and every row of the project's own is listed
 with its limit, least, typical (tt_27C_1v20) and worst figure, and the corner
