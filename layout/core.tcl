@@ -30,7 +30,7 @@ array set size {
   ls_p   {pmos 1     1 0.13}
   cm_n   {nmos 0.5   1 0.13}
   cm_p   {pmos 1     1 0.13}
-  rz     {rppd 2     1 4}
+  rz     {rppd 2     1 12}
   cap    {cmim 12.85 1 12.85}
   cmcap  {cmim 8.15  1 8.15}
 }
