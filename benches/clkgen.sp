@@ -12,9 +12,12 @@ Xbias vana 0 ibias vbp vcp vcn vbn vcmi vcmo vctrl_ref vbn_ref vbp_ref vx_ref vb
 
 * clock
 Vclk clkin 0 PULSE(0 {vddd} 25.3n 0.4n 0.4n 49.6n 100n)
-Xbuf clk clkin vaux 0 sg13g2_buf_4
+* 1 ns from 10 to 90% at the pin, as in the stage decks
+Xbuf clkbuf clkin vaux 0 sg13g2_buf_4
+Rclk clkbuf clk 450
+Cclk clk 0 1p
 
-Xdut vdut 0 clk vbst vctl p1 p1b p1a p2 p2b p1h p2h clkgen
+Xdut vdut 0 clk vbst vctl p1 p1b p1a p2 p2b p1h p2h cki clkgen
 
 * switch gate loads
 XL1h 0 p1h 0 0 sg13_lv_nmos w=60u l=0.13u ng=6
@@ -23,6 +26,8 @@ XL1a 0 p1a 0 0 sg13_lv_nmos w=24u l=0.13u ng=4
 XL1b vaux p1b vaux vaux sg13_lv_pmos w=80u l=0.13u ng=8
 XL2b vaux p2b vaux vaux sg13_lv_pmos w=40u l=0.13u ng=4
 XL1 0 p1 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+* ctrl's clock pins
+XLck 0 cki 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 XL2 0 p2 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
 XW1h p1h 0 cparasitic c=20f
 XW2h p2h 0 cparasitic c=20f

@@ -6,11 +6,12 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Ibias vdda ibias 10u
 
-* CLK from a kit buffer; clkin starts high, so the operating point is taken in p1.
-* The decks ramp clkin in 0.4 ns, which gives CLK edges near 60 ps, as a clock
-* tree would. With 1 ns ramps CLK rose in about 0.2 ns, and ctrl's flops switching
-* on that edge made ngspice stop with 'timestep too small' (design notes).
-Xclkbuf clk clkin vddd 0 sg13g2_buf_4
+* CLK from a kit buffer through 450 ohm into 1 pF of clock wiring, so its edges
+* take 1 ns from 10 to 90% at the pin; clkin starts high, so the operating
+* point is taken in p1.
+Xclkbuf clkbuf clkin vddd 0 sg13g2_buf_4
+Rclk clkbuf clk 450
+Cclk clk 0 1p
 
 Rsp sp inp 50
 Rsn sn inn 50

@@ -7,7 +7,10 @@ Vdda vdda 0 pwl(0 0 100n {vdd})
 Vddd vddd 0 pwl(0 0 100n {vddd})
 Ibias vdda ibias pwl(0 0 100n 10u)
 
-Xclkbuf clk clkin vddd 0 sg13g2_buf_4
+* 1 ns CLK edges at the pin, as in stage.inc
+Xclkbuf clkbuf clkin vddd 0 sg13g2_buf_4
+Rclk clkbuf clk 450
+Cclk clk 0 1p
 
 Rsp sp inp 50
 Rsn sn inn 50

@@ -42,7 +42,7 @@ XC1 out vss cap_cmim w=3u l=3u
 XC2 outb vss cap_cmim w=3u l=3u
 .ends clkgen_shift
 
-.subckt clkgen VDDD VSS CLK VBST VCTL P1 P1B P1A P2 P2B P1H P2H
+.subckt clkgen VDDD VSS CLK VBST VCTL P1 P1B P1A P2 P2B P1H P2H CKI
 
 * clock input
 Xin CLK clkb VDDD VSS clkgen_inv wn=1u wp=2u
@@ -78,6 +78,12 @@ Xo1 a1n P1 VDDD VSS clkgen_inv wn=3u wp=6u ngn=2 ngp=4
 Xo1b a1 P1B VDDD VSS clkgen_inv wn=8u wp=16u ngn=4 ngp=8
 Xo2 a2n P2 VDDD VSS clkgen_inv wn=3u wp=6u ngn=2 ngp=4
 Xo2b a2 P2B VDDD VSS clkgen_inv wn=4u wp=8u ngn=2 ngp=4
+
+* clock of ctrl, rising at the start of p1
+* ctrl takes its edge here and not from the pin, so a slow edge at CLK reaches
+* only the input inverter, and the range switches move inside p1.
+Xck1 a1 ckn VDDD VSS clkgen_inv wn=0.5u wp=1u
+Xck2 ckn CKI VDDD VSS clkgen_inv wn=1u wp=2u
 
 * advanced phase
 Xnr clkb a1n p1an VDDD VSS clkgen_nor2 wn=1u wp=4u

@@ -10,7 +10,7 @@ Xbias vdda 0 ibias vbp vcp vcn vbn vcmi vcmo vctrl_ref vbn_ref vbp_ref vx_ref vb
 * CLK as the stage benches make it
 Vclk clkin 0 pulse({vddd} 0 49.8n 0.4n 0.4n 49.6n 100n)
 Xbuf clk clkin vddd 0 sg13g2_buf_4
-Xdut vddd 0 clk vbst vctl p1 p1b p1a p2 p2b p1h p2h clkgen
+Xdut vddd 0 clk vbst vctl p1 p1b p1a p2 p2b p1h p2h cki clkgen
 
 * switch gate loads of the sampler and the core
 XL1h 0 p1h 0 0 sg13_lv_nmos w=60u l=0.13u ng=6
