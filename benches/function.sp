@@ -1,4 +1,4 @@
-pgsh function: both ranges, DC levels and range changes at several points of the period
+pgsh function: all three ranges, DC levels and gain changes at several points of the period
 .include circuit/pgsh.sp
 .include benches/stage.inc
 
@@ -6,25 +6,33 @@ pgsh function: both ranges, DC levels and range changes at several points of the
 Vclk clkin 0 pulse({vddd} 0 49.8n 0.4n 0.4n 49.6n 100n)
 
 * held levels, differential at the source; each changes in p2, after its sample
-* cycle:  0 +0.45 g1, 1 -0.45, 2 +0.30, 3 -0.15, 4 +0.12 g4, 5 -0.12, 6 +0.30 g1, 7 0,
-* 8 -0.30, 9 +0.45, 10 +0.06 g4, 11 -0.15, 12 -0.45 g1
-Vsp sp 0 pwl(0 {vdd/2+0.225} 60n {vdd/2+0.225} 62n {vdd/2-0.225} 160n {vdd/2-0.225} 162n {vdd/2+0.15} 260n {vdd/2+0.15}
-+ 262n {vdd/2-0.075} 360n {vdd/2-0.075} 362n {vdd/2+0.06} 460n {vdd/2+0.06} 462n {vdd/2-0.06} 560n {vdd/2-0.06}
-+ 562n {vdd/2+0.15} 660n {vdd/2+0.15} 662n {vdd/2} 760n {vdd/2} 762n {vdd/2-0.15} 860n {vdd/2-0.15}
-+ 862n {vdd/2+0.225} 960n {vdd/2+0.225} 962n {vdd/2+0.03} 1060n {vdd/2+0.03} 1062n {vdd/2-0.075} 1160n {vdd/2-0.075}
-+ 1162n {vdd/2-0.225} 1260n {vdd/2-0.225})
-Vsn sn 0 pwl(0 {vdd/2-0.225} 60n {vdd/2-0.225} 62n {vdd/2+0.225} 160n {vdd/2+0.225} 162n {vdd/2-0.15} 260n {vdd/2-0.15}
-+ 262n {vdd/2+0.075} 360n {vdd/2+0.075} 362n {vdd/2-0.06} 460n {vdd/2-0.06} 462n {vdd/2+0.06} 560n {vdd/2+0.06}
-+ 562n {vdd/2-0.15} 660n {vdd/2-0.15} 662n {vdd/2} 760n {vdd/2} 762n {vdd/2+0.15} 860n {vdd/2+0.15}
-+ 862n {vdd/2-0.225} 960n {vdd/2-0.225} 962n {vdd/2-0.03} 1060n {vdd/2-0.03} 1062n {vdd/2+0.075} 1160n {vdd/2+0.075}
-+ 1162n {vdd/2+0.225} 1260n {vdd/2+0.225})
+* samples 1 to 6 at gain 1: +0.45, -0.45, +0.30, -0.15, +0.12, -0.30
+* 7 and 8 at gain 4: +0.12, -0.15; 9 and 10 at gain 1: -0.30, +0.45
+* 11 and 12 at gain 2: +0.30, -0.20; 13 and 14 at gain 4: +0.06, -0.12
+* 15 and 16 at gain 2: +0.15, -0.30; 17 and 18 at gain 1: 0, -0.45
+Vsp sp 0 pwl(0 {vdd/2+0.225}
++ 60n {vdd/2+0.225} 62n {vdd/2-0.225} 160n {vdd/2-0.225} 162n {vdd/2+0.15} 260n {vdd/2+0.15} 262n {vdd/2-0.075}
++ 360n {vdd/2-0.075} 362n {vdd/2+0.06} 460n {vdd/2+0.06} 462n {vdd/2-0.15} 560n {vdd/2-0.15} 562n {vdd/2+0.06}
++ 660n {vdd/2+0.06} 662n {vdd/2-0.075} 760n {vdd/2-0.075} 762n {vdd/2-0.15} 860n {vdd/2-0.15} 862n {vdd/2+0.225}
++ 960n {vdd/2+0.225} 962n {vdd/2+0.15} 1060n {vdd/2+0.15} 1062n {vdd/2-0.1} 1160n {vdd/2-0.1} 1162n {vdd/2+0.03}
++ 1260n {vdd/2+0.03} 1262n {vdd/2-0.06} 1360n {vdd/2-0.06} 1362n {vdd/2+0.075} 1460n {vdd/2+0.075} 1462n {vdd/2-0.15}
++ 1560n {vdd/2-0.15} 1562n {vdd/2} 1660n {vdd/2} 1662n {vdd/2-0.225})
+Vsn sn 0 pwl(0 {vdd/2-0.225}
++ 60n {vdd/2-0.225} 62n {vdd/2+0.225} 160n {vdd/2+0.225} 162n {vdd/2-0.15} 260n {vdd/2-0.15} 262n {vdd/2+0.075}
++ 360n {vdd/2+0.075} 362n {vdd/2-0.06} 460n {vdd/2-0.06} 462n {vdd/2+0.15} 560n {vdd/2+0.15} 562n {vdd/2-0.06}
++ 660n {vdd/2-0.06} 662n {vdd/2+0.075} 760n {vdd/2+0.075} 762n {vdd/2+0.15} 860n {vdd/2+0.15} 862n {vdd/2-0.225}
++ 960n {vdd/2-0.225} 962n {vdd/2-0.15} 1060n {vdd/2-0.15} 1062n {vdd/2+0.1} 1160n {vdd/2+0.1} 1162n {vdd/2-0.03}
++ 1260n {vdd/2-0.03} 1262n {vdd/2+0.06} 1360n {vdd/2+0.06} 1362n {vdd/2-0.075} 1460n {vdd/2-0.075} 1462n {vdd/2+0.15}
++ 1560n {vdd/2+0.15} 1562n {vdd/2} 1660n {vdd/2} 1662n {vdd/2+0.225})
 
-* RANGE moves at four points of the period, each direction twice: mid p1 of
-* cycle 2, mid p2 of cycle 4, 1 ns before the fall in cycle 8 and 2 ns before
-* the rise that ends cycle 10. ctrl moves the switches at the second rising
-* edge after, so cycles 4, 5, 10 and 11 run at gain 4.
-Vrange range 0 pwl(0 {vddd} 230n {vddd} 231n 0 475n 0 476n {vddd} 849n {vddd} 850n 0
-+ 1098n 0 1099n {vddd})
+* GAIN moves six times, once in each direction between each pair of ranges,
+* at four points of the period: mid p1 (230 ns: 4, 625 ns: 2, 1230 ns: 1),
+* mid p2 (475 ns: 1), 1 ns before the fall (849 ns: 2 to 4, both bits) and
+* 2 ns before the rise (1098 ns: 4 to 2, both bits). ctrl moves the switches
+* at the fourth rising edge after each change and leaves reset at the second
+* edge, so every range holds two samples from sample 7 on.
+Vgain1 gain1 0 pwl(0 0 230n 0 231n {vddd} 475n {vddd} 476n 0 849n 0 850n {vddd} 1098n {vddd} 1099n 0)
+Vgain0 gain0 0 pwl(0 0 625n 0 626n {vddd} 849n {vddd} 850n 0 1098n 0 1099n {vddd} 1230n {vddd} 1231n 0)
 
 .csparam vddd_bench={vddd}
 
@@ -34,12 +42,12 @@ set wr_vecnames
 set numdgt=12
 option method=gear reltol=2e-3 chgtol=1e-16
 
-save v(clk) v(xdut.p1a) v(inp) v(inn) v(outp) v(outn) v(range_q)
-tran 0.5n 1.31u 0 2n
+save v(clk) v(xdut.p1a) v(inp) v(inn) v(outp) v(outn) v(gain_q1) v(gain_q0)
+tran 0.5n 1.81u 0 2n
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
-* RANGE_Q names the range of each held sample
-let gain = 4 - 3 * (v(range_q) gt vddd_bench/2)
+* GAIN_Q names the range of each held sample
+let gain = 1 + (v(gain_q0) gt vddd_bench/2) + 3 * (v(gain_q1) gt vddd_bench/2)
 let clk = v(clk)
 let p1a = v(xdut.p1a)
 wrdata function.txt clk p1a vid vod gain

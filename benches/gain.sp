@@ -1,4 +1,4 @@
-pgsh gain: one held sample per level in both ranges
+pgsh gain: held samples at full scale of both signs in each of the three ranges
 .include circuit/pgsh.sp
 .include benches/stage.inc
 
@@ -6,22 +6,28 @@ pgsh gain: one held sample per level in both ranges
 Vclk clkin 0 pulse({vddd} 0 49.8n 0.4n 0.4n 49.6n 100n)
 
 * differential level of each sample, changed 10 ns into the hold before it
-* sample:  1 0 g1, 2 +0.6, 3 -0.6, 4 +0.3, 5 +0.15 g4, 6 -0.15, 7 0
-* Full scale of both signs in each range, where the finite gain at the swing
-* ends bears most, and one level between them for the line fit.
+* samples 1 to 6 at gain 1: 0, +0.6, -0.6, +0.3, -0.3, 0
+* samples 7 to 9 at gain 2: +0.3, -0.3, 0
+* samples 10 to 12 at gain 4: +0.15, -0.15, 0
 Vsp sp 0 pwl(0 {vdd/2} 60n {vdd/2} 61n {vdd/2+0.3}
 + 160n {vdd/2+0.3} 161n {vdd/2-0.3} 260n {vdd/2-0.3} 261n {vdd/2+0.15}
-+ 360n {vdd/2+0.15} 361n {vdd/2+0.075} 460n {vdd/2+0.075} 461n {vdd/2-0.075}
-+ 560n {vdd/2-0.075} 561n {vdd/2})
++ 360n {vdd/2+0.15} 361n {vdd/2-0.15} 460n {vdd/2-0.15} 461n {vdd/2}
++ 560n {vdd/2} 561n {vdd/2+0.15} 660n {vdd/2+0.15} 661n {vdd/2-0.15}
++ 760n {vdd/2-0.15} 761n {vdd/2} 860n {vdd/2} 861n {vdd/2+0.075}
++ 960n {vdd/2+0.075} 961n {vdd/2-0.075} 1060n {vdd/2-0.075} 1061n {vdd/2})
 Vsn sn 0 pwl(0 {vdd/2} 60n {vdd/2} 61n {vdd/2-0.3}
 + 160n {vdd/2-0.3} 161n {vdd/2+0.3} 260n {vdd/2+0.3} 261n {vdd/2-0.15}
-+ 360n {vdd/2-0.15} 361n {vdd/2-0.075} 460n {vdd/2-0.075} 461n {vdd/2+0.075}
-+ 560n {vdd/2+0.075} 561n {vdd/2})
++ 360n {vdd/2-0.15} 361n {vdd/2+0.15} 460n {vdd/2+0.15} 461n {vdd/2}
++ 560n {vdd/2} 561n {vdd/2-0.15} 660n {vdd/2-0.15} 661n {vdd/2+0.15}
++ 760n {vdd/2+0.15} 761n {vdd/2} 860n {vdd/2} 861n {vdd/2-0.075}
++ 960n {vdd/2-0.075} 961n {vdd/2+0.075} 1060n {vdd/2+0.075} 1061n {vdd/2})
 
-* RANGE moves two rising edges ahead of sample 5, so the switches move at
-* the start of its p1; ctrl follows RANGE from the fourth rising edge on,
-* so sample 5 is the first that can be at gain 4
-Vrange range 0 pwl(0 {vddd} 205n {vddd} 206n 0)
+* GAIN is 1 (gain 2) from the start and 2 (gain 4) from 550 ns. ctrl leaves
+* reset at the second rising edge and moves the switches at the fourth edge
+* after a change, so samples 1 to 6 are at gain 1, the first gain-2 sample is
+* the seventh and the first gain-4 sample the tenth.
+Vgain1 gain1 0 pwl(0 0 550n 0 551n {vddd})
+Vgain0 gain0 0 pwl(0 {vddd} 550n {vddd} 551n 0)
 
 .control
 set wr_singlescale
@@ -30,7 +36,7 @@ set numdgt=12
 option method=gear reltol=2e-3 chgtol=1e-16
 
 save v(clk) v(outp) v(outn)
-tran 0.5n 0.71u 0 2n
+tran 0.5n 1.21u 0 2n
 let clk = v(clk)
 let vod = v(outp) - v(outn)
 wrdata gain.txt clk vod

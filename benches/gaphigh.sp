@@ -13,7 +13,8 @@ Vsp sp 0 {vdd/2+0.3}
 Vsn sn 0 {vdd/2-0.3}
 
 * gain 1
-Vrange range 0 {vddd}
+Vgain1 gain1 0 0
+Vgain0 gain0 0 0
 
 .control
 set wr_singlescale

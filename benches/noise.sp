@@ -22,14 +22,16 @@ Vp1 p1 0 {phase1*vdd}
 Ep2h p2h 0 vbst 0 {1-phase1}
 Vp2b p2b 0 {phase1*vdd}
 Vp2 p2 0 {(1-phase1)*vdd}
-Vrange range 0 0
-Vrangeb rangeb 0 {vdd}
+Vsw2 sw2 0 0
+Vsw2n sw2n 0 {vdd}
+Vsw34 sw34 0 0
+Vsw34n sw34n 0 {vdd}
 
 Vinp sinp 0 dc {vdd/2} ac 1
 Vinn sinn 0 {vdd/2}
 Rinp sinp inp 50
 Rinn sinn inn 50
-Xsamp vdda 0 inp inn vgp vgn outp outn vcmi range rangeb p1 p1b p1a p2 p2b p1h p2h sampler
+Xsamp vdda 0 inp inn vgp vgn outp outn vcmi sw2 sw2n sw34 sw34n p1 p1b p1a p2 p2b p1h p2h sampler
 Xcore vdda 0 vgp vgn outp outn vbp vcp vcn vbn vcmo vctrl_ref vbn_ref vbp_ref vx_ref p1b p2b p1h p2h core
 Xlp outp 0 cap_cmim w=36.5u l=36.5u
 Xln outn 0 cap_cmim w=36.5u l=36.5u

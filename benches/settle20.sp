@@ -30,7 +30,8 @@ Vclk clkin 0 pwl(0 {vddd}
 Vsp sp 0 pulse({vdd/2+0.3} {vdd/2-0.3} 35n 1n 1n 49n 100n)
 Vsn sn 0 pulse({vdd/2-0.3} {vdd/2+0.3} 35n 1n 1n 49n 100n)
 
-Vrange range 0 {vddd}
+Vgain1 gain1 0 0
+Vgain0 gain0 0 0
 
 .control
 set wr_singlescale

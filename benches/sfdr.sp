@@ -9,7 +9,8 @@ Vclk clkin 0 pulse({vddd} 0 49.8n 0.4n 0.4n 49.6n 100n)
 Vsp sp 0 sin({vdd/2} 0.3 1.09375meg)
 Vsn sn 0 sin({vdd/2} 0.3 1.09375meg 0 0 180)
 
-Vrange range 0 {vddd}
+Vgain1 gain1 0 0
+Vgain0 gain0 0 0
 
 .control
 set wr_singlescale

@@ -11,7 +11,7 @@ pgsh stability: differential and common-mode loop gain of the hold network
 * current at the op-amp outputs, antisymmetric for the differential loop and
 * symmetric for the common-mode loop. The result is exact for any break point.
 * The clock phases are static in .ac, so DC sources at clkgen's levels hold them.
-.param phase1=0 range_level=1
+.param phase1=0 sw2_level=1 sw34_level=1
 .param vxd=0 ixd=0 vxc=0 ixc=0
 
 Vdda vdda 0 {vdd}
@@ -27,15 +27,17 @@ Vp1 p1 0 {phase1*vdd}
 Ep2h p2h 0 vbst 0 {1-phase1}
 Vp2b p2b 0 {phase1*vdd}
 Vp2 p2 0 {(1-phase1)*vdd}
-Vrange range 0 {range_level*vdd}
-Vrangeb rangeb 0 {(1-range_level)*vdd}
+Vsw2 sw2 0 {sw2_level*vdd}
+Vsw2n sw2n 0 {(1-sw2_level)*vdd}
+Vsw34 sw34 0 {sw34_level*vdd}
+Vsw34n sw34n 0 {(1-sw34_level)*vdd}
 
 * Differential loop: the core as one block, probed at its ports
 Vinpd sinpd 0 {vdd/2}
 Vinnd sinnd 0 {vdd/2}
 Rinpd sinpd inpd 50
 Rinnd sinnd innd 50
-Xsampd vdda 0 inpd innd vgpd vgnd outpd outnd vcmi range rangeb p1 p1b p1a p2 p2b p1h p2h sampler
+Xsampd vdda 0 inpd innd vgpd vgnd outpd outnd vcmi sw2 sw2n sw34 sw34n p1 p1b p1a p2 p2b p1h p2h sampler
 Xcored vdda 0 vgpd vgnd oapd oand vbp vcp vcn vbn vcmo vctrl_ref vbn_ref vbp_ref vx_ref p1b p2b p1h p2h core
 Vxpd oapd outpd dc 0 ac {vxd}
 Vxnd oand outnd dc 0 ac {-vxd}
@@ -49,7 +51,7 @@ Vinpc sinpc 0 {vdd/2}
 Vinnc sinnc 0 {vdd/2}
 Rinpc sinpc inpc 50
 Rinnc sinnc innc 50
-Xsampc vdda 0 inpc innc vgpc vgnc outpc outnc vcmi range rangeb p1 p1b p1a p2 p2b p1h p2h sampler
+Xsampc vdda 0 inpc innc vgpc vgnc outpc outnc vcmi sw2 sw2n sw34 sw34n p1 p1b p1a p2 p2b p1h p2h sampler
 Xampc vdda 0 vgpc vgnc oapc oanc icmc vbp vcp vcn vbn vbn_ref vbp_ref vx_ref p1b p2b p1h p2h opamp
 Xcmc vdda 0 outpc outnc vcmo vctrl_ref icmc p1b p2b p1h p2h cmfb
 Vxpc oapc outpc dc 0 ac {vxc}
@@ -100,7 +102,8 @@ Rbnc xsampc.bn vcmo 100meg noisy=0
 
 * differential loop, gain 1, p2
 alterparam phase1=0
-alterparam range_level=1
+alterparam sw2_level=1
+alterparam sw34_level=1
 alterparam vxd=1
 reset
 ac dec 40 1e4 5e9
@@ -126,12 +129,22 @@ set wr_vecnames
 wrdata stability_dm.txt loop_db loop_deg
 alterparam ixd=0
 
-* common-mode loop, both phases and both ranges; the worst margin is kept
+* common-mode loop, both phases and all three ranges (Cf units in the loop
+* 4, 2 and 1); the worst margin is kept
 set margins = ( )
 foreach phase 0 1
-  foreach level 1 0
+  foreach units 4 2 1
     alterparam phase1=$phase
-    alterparam range_level=$level
+    if $units ge 2
+      alterparam sw2_level=1
+    else
+      alterparam sw2_level=0
+    end
+    if $units eq 4
+      alterparam sw34_level=1
+    else
+      alterparam sw34_level=0
+    end
     alterparam vxc=1
     alterparam ixc=0
     reset

@@ -21,7 +21,7 @@ Rsn sn inn 50
 * follow RANGE from the fourth rising edge on, and stay at gain 1 before it.
 Vrst rst_n 0 pwl(0 0 2n 0 3n {vddd})
 
-Xdut vdda vddd 0 inp inn outp outn clk range rst_n range_q ibias pgsh
+Xdut vdda vddd 0 inp inn outp outn clk gain1 gain0 rst_n gain_q1 gain_q0 ibias pgsh
 
 * next stage, 2 pF a side
 Xloadp outp 0 cap_cmim w=36.5u l=36.5u

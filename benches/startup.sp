@@ -18,7 +18,7 @@ Rsn sn inn 50
 * reset held until the supplies are up
 Vrst rst_n 0 pwl(0 0 110n 0 111n {vddd})
 
-Xdut vdda vddd 0 inp inn outp outn clk range rst_n range_q ibias pgsh
+Xdut vdda vddd 0 inp inn outp outn clk gain1 gain0 rst_n gain_q1 gain_q0 ibias pgsh
 
 * next stage, 2 pF a side
 Xloadp outp 0 cap_cmim w=36.5u l=36.5u
@@ -32,7 +32,8 @@ Vsp sp 0 pwl(0 0 100n {vdd/2+0.3})
 Vsn sn 0 pwl(0 0 100n {vdd/2-0.3})
 
 * gain 1
-Vrange range 0 pwl(0 0 100n {vddd})
+Vgain1 gain1 0 0
+Vgain0 gain0 0 0
 
 .control
 set wr_singlescale

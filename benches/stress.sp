@@ -5,8 +5,9 @@ pgsh stress: over-range and rail inputs at both gains, largest voltage across an
 * 10 MS/s
 Vclk clkin 0 pulse({vddd} 0 49.8n 0.4n 0.4n 49.6n 100n)
 
-* three cycles per case, each input change in p2, from the fifth cycle on
-* because the range switches stay at gain 1 for the first four
+* three cycles per case, each input change in p2. The switches stay at gain 1
+* for the first six samples while ctrl leaves reset, so the first case holds
+* one sample at gain 1 and two at gain 4.
 * from 460n: +0.6 g4, 760n: -0.6 g4, 1060n: INP 0 INN vdd g4, 1360n: reversed g4,
 * 1660n: INP 0 INN vdd g1, 1960n: reversed g1
 Vsp sp 0 pwl(0 {vdd/2} 460n {vdd/2} 462n {vdd/2+0.3} 760n {vdd/2+0.3} 762n {vdd/2-0.3}
@@ -14,8 +15,9 @@ Vsp sp 0 pwl(0 {vdd/2} 460n {vdd/2} 462n {vdd/2+0.3} 760n {vdd/2+0.3} 762n {vdd/
 Vsn sn 0 pwl(0 {vdd/2} 460n {vdd/2} 462n {vdd/2-0.3} 760n {vdd/2-0.3} 762n {vdd/2+0.3}
 + 1060n {vdd/2+0.3} 1062n {vdd} 1360n {vdd} 1362n 0 1660n 0 1662n {vdd} 1960n {vdd} 1962n 0)
 
-* gain 4 at the switches from cycle 4, gain 1 again from cycle 16
-Vrange range 0 pwl(0 0 1405n 0 1406n {vddd})
+* gain 4 at the switches from sample 7, gain 1 again from sample 17
+Vgain1 gain1 0 pwl(0 {vddd} 1250n {vddd} 1251n 0)
+Vgain0 gain0 0 0
 
 .control
 option method=gear reltol=2e-3 chgtol=1e-16

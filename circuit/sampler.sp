@@ -35,11 +35,12 @@ XN A GN B VSS sg13_lv_nmos w=12u l=0.13u ng=2
 XN A GN B VSS sg13_lv_nmos w=4u l=0.13u ng=2
 .ends sampler_sw_park
 
-.subckt sampler VDDA VSS INP INN VGP VGN OUTP OUTN VCMI RANGE RANGEB P1 P1B P1A P2 P2B P1H P2H
+.subckt sampler VDDA VSS INP INN VGP VGN OUTP OUTN VCMI SW2 SW2_N SW34 SW34_N P1 P1B P1A P2 P2B P1H P2H
 * P1 and P2 are not used here. Every NMOS that passes the input or the
 * bottom plates takes the boosted P1H or P2H instead.
 
-* RANGE and RANGEB come from ctrl, which moves them only at the start of p1
+* SW2 puts Cf2 in the loop (gains 1 and 2), SW34 Cf3 and Cf4 (gain 1). ctrl
+* moves them only at the start of p1.
 * input switches
 XTGP INP BP P1H P1B VDDA VSS sampler_tg_in
 XTGN INN BN P1H P1B VDDA VSS sampler_tg_in
@@ -68,24 +69,24 @@ XCFP1 VGP OUTP cap_cmim w=12.85u l=12.85u
 XCFP2 TP2 OUTP cap_cmim w=12.85u l=12.85u
 XCFP3 TP3 OUTP cap_cmim w=12.85u l=12.85u
 XCFP4 TP4 OUTP cap_cmim w=12.85u l=12.85u
-XRNGP2 VGP TP2 RANGE VSS sampler_sw_range
-XRNGP3 VGP TP3 RANGE VSS sampler_sw_range
-XRNGP4 VGP TP4 RANGE VSS sampler_sw_range
-XPARKP2 TP2 VCMI RANGEB VSS sampler_sw_park
-XPARKP3 TP3 VCMI RANGEB VSS sampler_sw_park
-XPARKP4 TP4 VCMI RANGEB VSS sampler_sw_park
+XRNGP2 VGP TP2 SW2 VSS sampler_sw_range
+XRNGP3 VGP TP3 SW34 VSS sampler_sw_range
+XRNGP4 VGP TP4 SW34 VSS sampler_sw_range
+XPARKP2 TP2 VCMI SW2_N VSS sampler_sw_park
+XPARKP3 TP3 VCMI SW34_N VSS sampler_sw_park
+XPARKP4 TP4 VCMI SW34_N VSS sampler_sw_park
 
 * Cf, negative side
 XCFN1 VGN OUTN cap_cmim w=12.85u l=12.85u
 XCFN2 TN2 OUTN cap_cmim w=12.85u l=12.85u
 XCFN3 TN3 OUTN cap_cmim w=12.85u l=12.85u
 XCFN4 TN4 OUTN cap_cmim w=12.85u l=12.85u
-XRNGN2 VGN TN2 RANGE VSS sampler_sw_range
-XRNGN3 VGN TN3 RANGE VSS sampler_sw_range
-XRNGN4 VGN TN4 RANGE VSS sampler_sw_range
-XPARKN2 TN2 VCMI RANGEB VSS sampler_sw_park
-XPARKN3 TN3 VCMI RANGEB VSS sampler_sw_park
-XPARKN4 TN4 VCMI RANGEB VSS sampler_sw_park
+XRNGN2 VGN TN2 SW2 VSS sampler_sw_range
+XRNGN3 VGN TN3 SW34 VSS sampler_sw_range
+XRNGN4 VGN TN4 SW34 VSS sampler_sw_range
+XPARKN2 TN2 VCMI SW2_N VSS sampler_sw_park
+XPARKN3 TN3 VCMI SW34_N VSS sampler_sw_park
+XPARKN4 TN4 VCMI SW34_N VSS sampler_sw_park
 
 * Plate loads. cap_cmim models none, and its bottom plate (MINUS) is on
 * Metal5. The kit's Magic extraction rules give 7.1 aF/um2 and 27.5 aF/um to

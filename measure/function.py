@@ -44,6 +44,31 @@ def sampling_instants(wave, sample_clock, holds):
     return np.array(instants)
 
 
+def held_time(wave, holds, signal, tolerance):
+    """Time after each hold's end (the CLK rising edge) for which the output stays within tolerance of its sample."""
+    values = wave.column(signal)
+    times = []
+    for index, (sample, end) in enumerate(zip(holds.samples, holds.ends)):
+        limit = holds.starts[index + 1] if index + 1 < len(holds.starts) else wave.time[-1]
+        after = (wave.time > end) & (wave.time <= limit)
+        if not np.any(after):
+            times.append(np.nan)
+            continue
+        held = wave.at(signal, [sample])[0]
+        window = np.flatnonzero(after)
+        outside = window[np.abs(values[window] - held) > tolerance]
+        if not outside.size:
+            times.append(limit - end)
+            continue
+        first = outside[0]
+        before, value = values[first - 1], values[first]
+        target = held + np.sign(value - held) * tolerance
+        fraction = (target - before) / (value - before) if value != before else 1.0
+        crossing = wave.time[first - 1] + np.clip(fraction, 0.0, 1.0) * (wave.time[first] - wave.time[first - 1])
+        times.append(max(crossing, end) - end)
+    return np.array(times)
+
+
 def main(argv):
     parser = Parser(prog="python3 -m measure.function", description=__doc__)
     parser.add_argument("file", help="wrdata file with time, the clock, the ideal input and the output")
@@ -75,7 +100,18 @@ def main(argv):
 
     error = 100 * np.abs(output - gain * sampled) / args.full_scale
     worst = int(np.argmax(error))
-    report({"worst_error_pct": error[worst], "worst_sample": worst + args.skip + 1, "samples": error.size})
+    figures = {"worst_error_pct": error[worst], "worst_sample": worst + args.skip + 1, "samples": error.size}
+
+    # How long each held sample stays within 0.1% of full scale after the CLK
+    # edge, apart for the holds whose next sample comes at another gain
+    held = held_time(wave, holds, args.signal, 1e-3 * args.full_scale)[args.skip:]
+    change = np.append(gain[1:] != gain[:-1], False)
+    known = np.isfinite(held)
+    if np.any(known & ~change):
+        figures["held_ns"] = 1e9 * np.min(held[known & ~change])
+    if np.any(known & change):
+        figures["held_change_ns"] = 1e9 * np.min(held[known & change])
+    report(figures)
 
 
 if __name__ == "__main__":

@@ -34,7 +34,7 @@ def fit(vin, vout, gain):
 def main(argv):
     parser = Parser(prog="python3 -m measure.gain", description=__doc__)
     parser.add_argument("file", help="table of vin_diff vout_diff, or a wrdata file with --levels")
-    parser.add_argument("--gain", type=float, required=True, choices=[1.0, 4.0])
+    parser.add_argument("--gain", type=float, required=True, choices=[1.0, 2.0, 4.0])
     parser.add_argument("--name", default="", help="suffix of the figures, e.g. g1")
     parser.add_argument("--levels", help="differential input of each held sample, in volts")
     parser.add_argument("--skip", type=int, default=0, help="held samples before the first level")

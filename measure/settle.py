@@ -1,5 +1,7 @@
 """Settling error at the end of hold for alternating full-scale steps."""
 
+import argparse
+
 import numpy as np
 
 from measure.waveform import MeasureError, Parser, Waveform, report, run
@@ -12,7 +14,7 @@ def signs(text):
     return np.array([1.0 if step == "+" else -1.0 for step in steps])
 
 
-def settling(values, expected, hold_lengths):
+def settling(values, expected, hold_lengths, first_tenth=True):
     if len(values) != len(expected):
         raise MeasureError(f"the record holds {len(values)} samples, but --steps lists {len(expected)}")
     wrong = np.flatnonzero(np.sign(values) != expected)
@@ -28,6 +30,9 @@ def settling(values, expected, hold_lengths):
     if not same_level.size:
         raise MeasureError("no regular hold has the level of the stretched hold")
     error_pct = np.max(100 * np.abs(values[same_level] - final) / abs(final))
+
+    if not first_tenth:
+        return {"error_pct": error_pct}
 
     # Refreshed-state check on the level of the first sample
     first_level = np.flatnonzero(expected[:-1] == expected[0])
@@ -46,15 +51,26 @@ def main(argv):
     parser.add_argument("--signal", default="vod")
     parser.add_argument("--guard", type=float, default=0.2e-9, help="seconds before the CLK rising edge")
     parser.add_argument("--skip", type=int, default=0, help="held samples dropped at the start, before those of --steps")
+    parser.add_argument("--count", type=int, help="held samples taken after --skip, the last one stretched (default: all)")
+    parser.add_argument("--name", default="", help="suffix of the figures, e.g. g2")
+    parser.add_argument("--first-tenth", action=argparse.BooleanOptionalAction, default=True,
+                        help="compare the first and tenth holds of the first level")
     args = parser.parse_args(argv)
+    if args.name and not args.name.isidentifier():
+        raise MeasureError(f"--name {args.name!r} cannot be part of a figure name")
     expected = signs(args.steps)
-    if args.skip < 0:
-        raise MeasureError("--skip must be at least 0")
+    if args.skip < 0 or (args.count is not None and args.count < 2):
+        raise MeasureError("--skip must be at least 0 and --count at least 2")
 
     wave = Waveform(args.file)
     holds = wave.holds(args.clock, args.guard, open_end=True)
-    values = wave.at(args.signal, holds.samples)[args.skip:]
-    report(settling(values, expected, (holds.ends - holds.starts)[args.skip:]))
+    stop = None if args.count is None else args.skip + args.count
+    if stop is not None and stop > len(holds.samples):
+        raise MeasureError(f"{wave.path} holds {len(holds.samples)} samples, short of {stop}")
+    values = wave.at(args.signal, holds.samples)[args.skip:stop]
+    figures = settling(values, expected, (holds.ends - holds.starts)[args.skip:stop], args.first_tenth)
+    suffix = f"_{args.name}" if args.name else ""
+    report({name.replace("_", suffix + "_", 1) if suffix else name: value for name, value in figures.items()})
 
 
 if __name__ == "__main__":

@@ -61,3 +61,12 @@ def test_gain_column_read_at_the_hold():
     done, figures = measure(CASES / "function_late_gain.txt", "--gain-column", "gain", "--sample-clock", "p1a")
     assert done.returncode == 0, done.stderr
     assert figures["worst_error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+# Holds that stay 2.5 ns after the CLK edge, first or last, and 4 ns before a change of gain
+@pytest.mark.parametrize("case", ["function_held_a.txt", "function_held_b.txt"])
+def test_held_time_after_the_edge(case):
+    done, figures = measure(CASES / case, "--gain-column", "gain", "--sample-clock", "p1a")
+    assert done.returncode == 0, done.stderr
+    assert figures["held_ns"] == pytest.approx(2.5, abs=0.03)
+    assert figures["held_change_ns"] == pytest.approx(4.0, abs=0.03)

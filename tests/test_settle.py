@@ -75,3 +75,16 @@ def test_reset_holds_skipped():
 def test_reset_holds_counted_fail():
     done, figures = measure(CASES / "settle_reset_holds.txt", f"--steps={STEPS}")
     assert done.returncode != 0 and not figures
+
+
+def test_named_segment_with_a_count():
+    done, figures = measure(CASES / "settle_tau.txt", f"--steps={STEPS[4:]}", "--skip", 4, "--count", len(STEPS) - 4,
+                            "--name", "g2", "--no-first-tenth")
+    assert done.returncode == 0, done.stderr
+    assert figures == {"error_g2_pct": pytest.approx(FAST, rel=1e-6)}
+
+
+def test_segment_that_ends_before_the_stretched_hold_fails():
+    done, figures = measure(CASES / "settle_tau.txt", f"--steps={STEPS[:-2]}", "--count", len(STEPS) - 2,
+                            "--no-first-tenth")
+    assert done.returncode != 0 and not figures

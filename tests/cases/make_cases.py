@@ -132,6 +132,39 @@ def function_record(errors, late_gain=False):
     return columns
 
 
+# Six holds of gain 4 then gain 1, each output held for its own time after the
+# CLK rising edge and then falling to zero in 1 ns
+def function_held_record(held_times):
+    rows = []
+    gains = [4.0, 4.0, 4.0, 1.0, 1.0, 1.0]
+    for k, gain in enumerate(gains):
+        start = k * PERIOD
+        instant = start + PERIOD / 2 + P1A_FALL + EDGE / 2
+        held = gain * sine(instant)
+        previous, previous_gain = (rows[-1][3], rows[-1][4]) if rows else (0.0, gain)
+        edge = start + EDGE / 2
+        stay = held_times[k - 1] if k else EDGE
+        rows += [
+            (start, 0.0, 0.0, previous, previous_gain),
+            (start + EDGE, HIGH, HIGH, previous, previous_gain),
+            (edge + stay, HIGH, HIGH, previous, previous_gain),
+            (edge + stay + 1e-9, HIGH, HIGH, 0.0, gain),
+            (start + PERIOD / 2, HIGH, HIGH, 0.0, gain),
+            (start + PERIOD / 2 + EDGE / 2, HIGH / 2, HIGH, 0.0, gain),
+            (start + PERIOD / 2 + EDGE, 0.0, HIGH, 0.0, gain),
+            (start + PERIOD / 2 + P1A_FALL, 0.0, HIGH, 0.0, gain),
+            (instant, 0.0, HIGH / 2, 0.0, gain),
+            (start + PERIOD / 2 + P1A_FALL + EDGE, 0.0, 0.0, held, gain),
+        ]
+    end = len(gains) * PERIOD
+    rows += [(end, 0.0, 0.0, rows[-1][3], 1.0), (end + EDGE, HIGH, HIGH, rows[-1][3], 1.0),
+             (end + EDGE / 2 + held_times[-1], HIGH, HIGH, rows[-1][3], 1.0),
+             (end + EDGE / 2 + held_times[-1] + 1e-9, HIGH, HIGH, 0.0, 1.0)]
+    columns = {name: [row[index] for row in rows] for index, name in enumerate(("time", "clk", "p1a", "vod", "gain"))}
+    columns["vid"] = [sine(t) for t in columns["time"]]
+    return columns
+
+
 # Thirty holds after a ramp ending at 0.5 us, settled from hold 16 on
 def startup_record(last_bad):
     holds = np.arange(1, 31)
@@ -190,6 +223,9 @@ def main():
     write("function_errors_a.txt", function_record({3: 6e-3, 14: -9e-3}))
     write("function_errors_b.txt", function_record({3: -9e-3, 14: 6e-3}))
     write("function_late_gain.txt", function_record({}, late_gain=True))
+    # hold 3 is followed by the change of gain; the shortest other hold is 2.5 ns, first or last
+    write("function_held_a.txt", function_held_record([5e-9, 2.5e-9, 4e-9, 5e-9, 3e-9, 5e-9]))
+    write("function_held_b.txt", function_held_record([5e-9, 3e-9, 4e-9, 5e-9, 2.5e-9, 5e-9]))
 
     write("startup_vod_last.txt", startup_record("vod"))
     write("startup_voc_last.txt", startup_record("voc"))
