@@ -79,7 +79,7 @@ layout-png: build/layout/core.gds
 # Control logic through the kit's stock ORFS flow, timed at the slow and fast
 # corners, and its netlist of kit cells for the stage benches
 FLOW_SOURCES := rtl/ctrl.sv flow/config.mk flow/ctrl.sdc flow/tracks.tcl flow/fastroute.tcl \
-	flow/timing.tcl flow/spice.py flow/run.sh
+	flow/timing.tcl flow/cdl.tcl flow/cdl.py flow/run.sh
 FLOW_RESULTS := build/flow/ctrl.spice build/flow/timing_slow.rpt build/flow/timing_fast.rpt
 
 .PHONY: flow flow-figures

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# ORFS on rtl/ctrl.sv, then timing at each corner and the SPICE netlist, all under build/flow
+# ORFS on rtl/ctrl.sv, then timing at each corner and the CDL netlist, all under build/flow
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -30,4 +30,7 @@ for corner in slow_1p08V_125C fast_1p32V_m40C; do
         || { tail -20 "timing_$name.log"; exit 1; }
 done
 
-python3 "$root/flow/spice.py" "$results/6_final.v" "$cells/spice/sg13g2_stdcell.spice" ctrl.spice
+RESULTS=$results MASTERS=$cells/cdl/sg13g2_stdcell.cdl OUTPUT=ctrl.cdl \
+    openroad -exit -no_init -no_splash "$root/flow/cdl.tcl" > cdl.log 2>&1 \
+    || { tail -20 cdl.log; exit 1; }
+python3 "$root/flow/cdl.py" ctrl.cdl "$cells/cdl/sg13g2_stdcell.cdl" "$cells/spice/sg13g2_stdcell.spice" ctrl.spice

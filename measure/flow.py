@@ -1,11 +1,15 @@
-"""Worst slack of the routed control logic over its corners, and its routing violations."""
+"""Worst slack of the routed control logic over its corners, its routing violations and its netlist's size."""
 
 import json
 import math
+from pathlib import Path
 
 from measure.waveform import MeasureError, Parser, read_text, report, run
 
 ROUTE_KEY = "detailedroute__route__drc_errors"
+
+# the subcircuit that the stage instantiates
+TOP_LINE = ".subckt ctrl VDDD VSS CLK RST_N GAIN1 GAIN0 SW2 SW2_N SW34 SW34_N GAIN_Q1 GAIN_Q0"
 
 
 def timing(path):
@@ -44,11 +48,27 @@ def route_violations(path):
     return count
 
 
+def netlist_size(path):
+    """Cell and flop count of the routed netlist, which every stage bench simulates."""
+    path, text = read_text(path)
+    lines = [line.strip() for line in text.splitlines() if line.strip() and not line.startswith("*")]
+    if not lines or lines[0] != TOP_LINE:
+        raise MeasureError(f"{path} does not begin with the stage's line '{TOP_LINE}'")
+    if lines[-1] != ".ends ctrl" or any(line.startswith("+") for line in lines):
+        raise MeasureError(f"{path} does not end the subcircuit ctrl where expected")
+    cells = [line.split()[-1] for line in lines[1:-1]]
+    if not cells or any(not line.upper().startswith("X") for line in lines[1:-1]):
+        raise MeasureError(f"{path} holds lines that are not cell instances, or no cell")
+    return len(cells), sum(cell.startswith("sg13g2_df") for cell in cells)
+
+
 def main(argv):
     parser = Parser(prog="python3 -m measure.flow", description=__doc__)
     parser.add_argument("reports", nargs="+", help="timing reports of flow/timing.tcl, one for each corner")
     parser.add_argument("--route", required=True, help="the flow's metrics JSON of detailed routing (5_2_route.json)")
+    parser.add_argument("--netlist", help="the routed netlist, by default ctrl.spice beside the first report")
     args = parser.parse_args(argv)
+    netlist = args.netlist or str(Path(args.reports[0]).parent / "ctrl.spice")
 
     corners = {}
     for path in args.reports:
@@ -57,9 +77,12 @@ def main(argv):
             raise MeasureError(f"corner {corner} is given twice")
         corners[corner] = slacks
     violations = route_violations(args.route)
+    cells, flops = netlist_size(netlist)
     report({"setup_slack_ns": min(slacks["setup_slack_ns"] for slacks in corners.values()),
             "hold_slack_ns": min(slacks["hold_slack_ns"] for slacks in corners.values()),
-            "route_violations": violations})
+            "route_violations": violations,
+            "netlist_cells": cells,
+            "netlist_flops": flops})
 
 
 if __name__ == "__main__":

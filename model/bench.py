@@ -26,15 +26,21 @@ TAU_RESET_NS = 0.5
 # Open-loop transfer is fitted over the output swing and a little beyond it
 FIT_SWING = 0.65
 
-# Agreement steps, one differential input for each held sample, and RANGE at
-# the pin. ctrl keeps gain 1 for the first four samples and moves the switches
-# at the second rising edge after RANGE, so samples 5 to 8 are at gain 4.
-AGREEMENT_LEVELS = [0.6, -0.6, 0.3, -0.45, 0.15, -0.15, 0.075, -0.1125, -0.6, 0.6, -0.3]
-AGREEMENT_RANGE = [(230.0, 0), (675.0, 1)]
+# Agreement steps, one differential input for each held sample, and GAIN at the
+# pins. ctrl applies a GAIN code at the fourth rising edge after it changes, and
+# holds gain 1 until the sixth after reset, so samples 1 to 6 are at gain 1, 7
+# to 10 at gain 2 and 11 on at gain 4, the last three of them over the range.
+AGREEMENT_LEVELS = [0.6, -0.6, 0.3, -0.45, 0.15, -0.3, 0.3, -0.3, 0.15, -0.075,
+                    0.15, -0.15, 0.075, -0.1125, -0.6, 0.6, -0.3]
+AGREEMENT_GAIN = [(230.0, 1), (675.0, 2)]
 
-# Model gain: 0, half and full scale of both signs in each range
-GAIN_LEVELS = [0.0, 0.3, 0.6, -0.3, -0.6, 0.0, 0.075, 0.15, -0.075, -0.15]
-GAIN_RANGE = [(330.0, 0)]
+# Model gain: 0, half and full scale of both signs at each gain, samples 1 to
+# 6 at gain 1, 7 to 11 at gain 2 and 12 to 16 at gain 4
+GAIN_LEVELS = [0.0, 0.3, 0.6, -0.3, -0.6, 0.0, 0.0, 0.15, 0.3, -0.15, -0.3, 0.0, 0.075, 0.15, -0.075, -0.15]
+GAIN_EVENTS = [(230.0, 1), (730.0, 2)]
+
+# GAIN code and GAIN_Q of each gain
+CODES = {1: 0, 2: 1, 4: 2}
 
 
 def read_figures(text):
@@ -48,17 +54,20 @@ def need(figures, name, source):
     return figures[name]
 
 
-def stimulus_events(levels, range_events):
-    """Input and RANGE events in time order, as (ns, level, RANGE)."""
+def stimulus_events(levels, gain_events):
+    """Input and GAIN events in time order, as (ns, level, GAIN code)."""
     changes = [(0.0, levels[0], None)]
     changes += [(PERIOD_NS * (k - 1) + INPUT_CHANGE_NS, level, None) for k, level in enumerate(levels) if k]
-    changes += [(at, None, value) for at, value in range_events]
+    for at, code in gain_events:
+        if code not in (0, 1, 2, 3):
+            raise MeasureError(f"GAIN code {code} at {at} ns is not a two-bit code")
+        changes.append((at, None, code))
     changes.sort(key=lambda change: change[0])
-    events, level, range_level = [], levels[0], 1
-    for at, new_level, new_range in changes:
+    events, level, gain = [], levels[0], 0
+    for at, new_level, new_gain in changes:
         level = level if new_level is None else new_level
-        range_level = range_level if new_range is None else new_range
-        events.append((at, level, range_level))
+        gain = gain if new_gain is None else new_gain
+        events.append((at, level, gain))
     return events
 
 
@@ -66,8 +75,8 @@ def stop_ns(levels):
     return PERIOD_NS * len(levels) + 10.0
 
 
-def write_tb_stimulus(path, levels, range_events):
-    lines = [f"{at:.3f} {level:.9f} {range_level}" for at, level, range_level in stimulus_events(levels, range_events)]
+def write_tb_stimulus(path, levels, gain_events):
+    lines = [f"{at:.3f} {level:.9f} {gain}" for at, level, gain in stimulus_events(levels, gain_events)]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -76,7 +85,7 @@ def pwl(points):
     return text
 
 
-def write_deck_stimulus(path, levels, range_events):
+def write_deck_stimulus(path, levels, gain_events):
     def side(sign):
         points = [("0", f"{{vdd/2{sign * levels[0] / 2:+.9g}}}")]
         for k in range(1, len(levels)):
@@ -85,17 +94,25 @@ def write_deck_stimulus(path, levels, range_events):
             points.append((f"{change + 2:g}n", f"{{vdd/2{sign * levels[k] / 2:+.9g}}}"))
         return pwl(points)
 
-    range_points = [("0", "{vddd}")]
-    level = 1
-    for at, value in range_events:
-        range_points.append((f"{at:g}n", "{vddd}" if level else "0"))
-        range_points.append((f"{at + 1:g}n", "{vddd}" if value else "0"))
-        level = value
+    # both bits of a code change together, with 1 ns ramps
+    def bit(number):
+        points = [("0", "0")]
+        level = 0
+        for at, code in gain_events:
+            value = (code >> number) & 1
+            if value != level:
+                points.append((f"{at:g}n", "{vddd}" if level else "0"))
+                points.append((f"{at + 1:g}n", "{vddd}" if value else "0"))
+                level = value
+        return pwl(points)
+
+    stimulus_events(levels, gain_events)
     path.write_text(
         "* steps written by model/bench.py\n"
         f"Vsp sp 0 pwl({side(1)})\n"
         f"Vsn sn 0 pwl({side(-1)})\n"
-        f"Vrange range 0 pwl({pwl(range_points)})\n"
+        f"Vgain1 gain1 0 pwl({bit(1)})\n"
+        f"Vgain0 gain0 0 pwl({bit(0)})\n"
         f".csparam stop_time={stop_ns(levels) * 1e-9:.6g}\n")
 
 
@@ -147,9 +164,9 @@ def write_parameters(folder, parameters):
     (folder / "model_params.svh").write_text("\n".join(lines) + "\n")
 
 
-def icarus(folder, levels, range_events, name):
-    """Held samples and RANGE_Q of the model behind ctrl, with folder/model_params.svh."""
-    write_tb_stimulus(folder / f"{name}.txt", levels, range_events)
+def icarus(folder, levels, gain_events, name):
+    """Held samples and GAIN_Q of the model behind ctrl, with folder/model_params.svh."""
+    write_tb_stimulus(folder / f"{name}.txt", levels, gain_events)
     binary = folder / "model_tb.vvp"
     if not binary.exists():
         compile_log = folder / "model_tb.compile.log"
@@ -162,17 +179,38 @@ def icarus(folder, levels, range_events, name):
     done = subprocess.run(["vvp", "-n", str(binary), f"+stimulus={folder / (name + '.txt')}",
                            f"+stop={stop_ns(levels)}"], capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    held = [(int(number), float(value), int(range_q))
-            for number, value, range_q in re.findall(rf"(?m)^held (\d+) ({NUMBER}) ([01])$", done.stdout)]
+    held = [(int(number), float(value), int(gain_q))
+            for number, value, gain_q in re.findall(rf"(?m)^held (\d+) ({NUMBER}) ([012])$", done.stdout)]
     if done.returncode != 0 or len(held) != len(levels) or "nan" in done.stdout:
         raise MeasureError(f"the model run {name} gave {len(held)} held samples for {len(levels)} steps")
-    return np.array([value for _, value, _ in held]), np.array([range_q for _, _, range_q in held])
+    return np.array([value for _, value, _ in held]), np.array([gain_q for _, _, gain_q in held])
 
 
 def fit_gain(levels, held, gain):
-    """Least-squares gain error (%) and offset (mV) of one range."""
+    """Least-squares gain error (%) and offset (mV) of one gain."""
     slope, intercept = np.polyfit(gain * np.asarray(levels), held, 1)
     return 100 * (slope - 1), 1e3 * intercept
+
+
+def fit_gains(levels, held, gain_q, counts):
+    """Gain error and offset of each gain, from the samples that GAIN_Q names.
+
+    counts gives the number of samples expected at each gain, which must match.
+    """
+    levels, held, gain_q = np.asarray(levels), np.asarray(held), np.asarray(gain_q)
+    figures = {}
+    for gain, code in CODES.items():
+        chosen = gain_q == code
+        if np.count_nonzero(chosen) != counts[gain]:
+            raise MeasureError(f"GAIN_Q names gain {gain} for {np.count_nonzero(chosen)} samples, "
+                               f"not {counts[gain]}")
+        figures[gain] = fit_gain(levels[chosen], held[chosen], gain)
+    return figures
+
+
+def gain_q_code(high, low):
+    """GAIN_Q as a code from its two bits, each as True or False."""
+    return 2 * np.asarray(high, dtype=int) + np.asarray(low, dtype=int)
 
 
 def main(argv):
@@ -207,12 +245,9 @@ def main(argv):
         "SAMPLE_DELAY": need(clock, "sample_delay_ns", "clkgen.sp"),
         "HOLD_DELAY": need(clock, "hold_delay_ns", "clkgen.sp"),
         "RESET_DELAY": need(clock, "reset_delay_ns", "clkgen.sp"),
-        "GAIN_G1": need(loop, "charge_gain_range1", "loop.sp"),
-        "GAIN_G4": need(loop, "charge_gain_range0", "loop.sp"),
-        "BETA_G1": need(loop, "beta_range1", "loop.sp"),
-        "BETA_G4": need(loop, "beta_range0", "loop.sp"),
-        "TAU_G1": 1e9 / (2 * math.pi * need(loop, "crossover_hz_range1", "loop.sp")),
-        "TAU_G4": 1e9 / (2 * math.pi * need(loop, "crossover_hz_range0", "loop.sp")),
+        **{f"GAIN_G{gain}": need(loop, f"charge_gain_g{gain}", "loop.sp") for gain in CODES},
+        **{f"BETA_G{gain}": need(loop, f"beta_g{gain}", "loop.sp") for gain in CODES},
+        **{f"TAU_G{gain}": 1e9 / (2 * math.pi * need(loop, f"crossover_hz_g{gain}", "loop.sp")) for gain in CODES},
         "SLEW": need(amplifier, "slew_v_per_ns", "openloop.sp"),
         "ERROR_C0": coefficients[0],
         "ERROR_C1": coefficients[1],
@@ -222,17 +257,16 @@ def main(argv):
         "TAU_RESET": TAU_RESET_NS,
         "OUTPUT_CM": vdd / 2,
     }
-    if parameters["SLEW"] <= 0 or min(parameters["TAU_G1"], parameters["TAU_G4"]) <= 0:
+    if parameters["SLEW"] <= 0 or min(parameters[f"TAU_G{gain}"] for gain in CODES) <= 0:
         raise MeasureError("the block simulations give no positive slew rate or time constant")
 
-    # model gain of each range, from the block parameters alone
+    # model gain at each gain, from the block parameters alone
     write_parameters(folder, parameters)
-    held, _ = icarus(folder, GAIN_LEVELS, GAIN_RANGE, "model_gain")
-    error_g1, offset_g1 = fit_gain(GAIN_LEVELS[:5], held[:5], 1)
-    error_g4, offset_g4 = fit_gain(GAIN_LEVELS[5:], held[5:], 4)
+    held, gain_q = icarus(folder, GAIN_LEVELS, GAIN_EVENTS, "model_gain")
+    fits = fit_gains(GAIN_LEVELS, held, gain_q, {1: 6, 2: 5, 4: 5})
 
     # stage and model on the same steps
-    write_deck_stimulus(folder / "stimulus.spice", AGREEMENT_LEVELS, AGREEMENT_RANGE)
+    write_deck_stimulus(folder / "stimulus.spice", AGREEMENT_LEVELS, AGREEMENT_GAIN)
     spice("stage.sp", folder)
     wave = Waveform(folder / "stage.txt")
     holds = wave.holds("clk", GUARD)
@@ -240,26 +274,23 @@ def main(argv):
     if stage.size < len(AGREEMENT_LEVELS):
         raise MeasureError(f"the stage run holds {stage.size} samples for {len(AGREEMENT_LEVELS)} steps")
     stage = stage[:len(AGREEMENT_LEVELS)]
-    stage_range = wave.at("range_q", holds.samples[:len(AGREEMENT_LEVELS)]) > vdd / 2
-    model, model_range = icarus(folder, AGREEMENT_LEVELS, AGREEMENT_RANGE, "model_steps")
-    if np.any(stage_range != (model_range == 1)):
-        raise MeasureError("RANGE_Q of the stage and of the model disagree")
+    times = holds.samples[:len(AGREEMENT_LEVELS)]
+    stage_gain_q = gain_q_code(wave.at("gain_q1", times) > vdd / 2, wave.at("gain_q0", times) > vdd / 2)
+    model, model_gain_q = icarus(folder, AGREEMENT_LEVELS, AGREEMENT_GAIN, "model_steps")
+    if np.any(stage_gain_q != model_gain_q):
+        raise MeasureError(f"GAIN_Q of the stage ({' '.join(map(str, stage_gain_q))}) and of the model "
+                           f"({' '.join(map(str, model_gain_q))}) disagree")
     difference = 1e3 * np.abs(model - stage)
     worst = int(np.argmax(difference))
 
     report({
         "agreement_mv": difference[worst],
         "agreement_sample": worst + 1,
-        "gain_error_g1_pct": error_g1,
-        "gain_error_g4_pct": error_g4,
-        "offset_g1_mv": offset_g1,
-        "offset_g4_mv": offset_g4,
-        "charge_gain_g1": parameters["GAIN_G1"],
-        "charge_gain_g4": parameters["GAIN_G4"],
-        "beta_g1": parameters["BETA_G1"],
-        "beta_g4": parameters["BETA_G4"],
-        "tau_g1_ns": parameters["TAU_G1"],
-        "tau_g4_ns": parameters["TAU_G4"],
+        **{f"gain_error_g{gain}_pct": fits[gain][0] for gain in CODES},
+        **{f"offset_g{gain}_mv": fits[gain][1] for gain in CODES},
+        **{f"charge_gain_g{gain}": parameters[f"GAIN_G{gain}"] for gain in CODES},
+        **{f"beta_g{gain}": parameters[f"BETA_G{gain}"] for gain in CODES},
+        **{f"tau_g{gain}_ns": parameters[f"TAU_G{gain}"] for gain in CODES},
         "slew_v_per_ns": parameters["SLEW"],
         "open_loop_gain_db": 20 * math.log10(1 / abs(coefficients[1])),
         "fit_residual_uv": 1e6 * residual,

@@ -8,7 +8,7 @@ pgsh model: feedback factor, charge gain and loop crossover of the hold network
 * virtual-ground charge, so the charge gain Cs/Cf comes out with every
 * parasitic that the netlists hold. At 1 MHz the capacitors set both ratios
 * and the DC ties below count for under 0.1%.
-.param range_level=1 vxd=0 vbot=0
+.param sw2_level=1 sw34_level=1 vxd=0 vbot=0
 
 Vdda vdda 0 {vdd}
 Ibias vdda ibias 10u
@@ -22,14 +22,16 @@ Vp1 p1 0 0
 Ep2h p2h 0 vbst 0 1
 Vp2b p2b 0 0
 Vp2 p2 0 {vdd}
-Vrange range 0 {range_level*vdd}
-Vrangeb rangeb 0 {(1-range_level)*vdd}
+Vsw2 sw2 0 {sw2_level*vdd}
+Vsw2n sw2_n 0 {(1-sw2_level)*vdd}
+Vsw34 sw34 0 {sw34_level*vdd}
+Vsw34n sw34_n 0 {(1-sw34_level)*vdd}
 
 Vinp sinp 0 {vdd/2}
 Vinn sinn 0 {vdd/2}
 Rinp sinp inp 50
 Rinn sinn inn 50
-Xsamp vdda 0 inp inn vgp vgn outp outn vcmi range rangeb p1 p1b p1a p2 p2b p1h p2h sampler
+Xsamp vdda 0 inp inn vgp vgn outp outn vcmi sw2 sw2_n sw34 sw34_n p1 p1b p1a p2 p2b p1h p2h sampler
 Xcore vdda 0 vgp vgn oap oan vbp vcp vcn vbn vcmo vctrl_ref vbn_ref vbp_ref vx_ref p1b p2b p1h p2h core
 Vxp oap outp dc 0 ac {vxd}
 Vxn oan outn dc 0 ac {-vxd}
@@ -57,8 +59,16 @@ Rgp dcvgp vgp 100meg noisy=0
 Rgn dcvgn vgn 100meg noisy=0
 
 .control
-foreach level 1 0
-  alterparam range_level=$level
+* range switches of gains 1, 2 and 4
+foreach gain 1 2 4
+  alterparam sw2_level=1
+  alterparam sw34_level=1
+  if $gain gt 1
+    alterparam sw34_level=0
+  end
+  if $gain gt 2
+    alterparam sw2_level=0
+  end
 
   * probe at the outputs: loop gain and feedback factor
   alterparam vxd=1
@@ -85,9 +95,9 @@ foreach level 1 0
   let beta_c = $beta_re + j($beta_im)
   let share = v(vgp) - v(vgn) - beta_c * (v(outp) - v(outn))
   let charge_gain = real(share / beta_c)
-  echo "beta_range$level = $beta_re"
-  echo "crossover_hz_range$level = $crossover"
-  echo "charge_gain_range$level = $&charge_gain"
+  echo "beta_g$gain = $beta_re"
+  echo "crossover_hz_g$gain = $crossover"
+  echo "charge_gain_g$gain = $&charge_gain"
 end
 .endc
 .end

@@ -6,24 +6,27 @@ module model_tb;
     localparam real PERIOD = 100.0;
     localparam real GUARD = 0.2;
 
-    logic clk = 1'b1;
-    logic rst_n;
-    logic range_in = 1'b1;
-    logic range_sw;
-    logic range_sw_n;
-    logic range_q;
+    logic       clk = 1'b1;
+    logic       rst_n;
+    logic [1:0] gain = 2'b00;
+    logic       sw2;
+    logic       sw2_n;
+    logic       sw34;
+    logic       sw34_n;
+    logic       gain_q1;
+    logic       gain_q0;
     real  inp = 0.0;
     real  inn = 0.0;
     real  outp;
     real  outn;
 
     ctrl control (
-        .clk(clk), .rst_n(rst_n), .range_in(range_in),
-        .range_sw(range_sw), .range_sw_n(range_sw_n), .range_q(range_q)
+        .clk(clk), .rst_n(rst_n), .gain1(gain[1]), .gain0(gain[0]),
+        .sw2(sw2), .sw2_n(sw2_n), .sw34(sw34), .sw34_n(sw34_n), .gain_q1(gain_q1), .gain_q0(gain_q0)
     );
 
     pgsh_model stage (
-        .clk(clk), .range_sw(range_sw), .inp(inp), .inn(inn), .outp(outp), .outn(outn)
+        .clk(clk), .sw2(sw2), .sw34(sw34), .inp(inp), .inn(inn), .outp(outp), .outn(outn)
     );
 
 `include "model_params.svh"
@@ -37,14 +40,14 @@ module model_tb;
         #2.9 rst_n = 1'b1;
     end
 
-    // steps: time (ns), differential input (V), RANGE
+    // steps: time (ns), differential input (V), GAIN
     string  stimulus;
     real    stop_ns;
     integer file;
     integer count;
     real    at;
     real    level;
-    integer range_level;
+    integer code;
 
     initial begin
         if (!$value$plusargs("stimulus=%s", stimulus) || !$value$plusargs("stop=%f", stop_ns))
@@ -53,14 +56,14 @@ module model_tb;
         if (file == 0)
             $fatal(1, "model_tb cannot open %s", stimulus);
         while (1) begin
-            count = $fscanf(file, "%f %f %d\n", at, level, range_level);
+            count = $fscanf(file, "%f %f %d\n", at, level, code);
             if (count != 3)
                 break;
             if (at > $realtime)
                 #(at - $realtime);
             inp = level / 2;
             inn = -level / 2;
-            range_in = range_level[0];
+            gain = code[1:0];
         end
         $fclose(file);
         if (stop_ns > $realtime)
@@ -73,7 +76,7 @@ module model_tb;
     always @(negedge clk) begin
         #(PERIOD / 2 - GUARD);
         held = held + 1;
-        $display("held %0d %.9f %0d", held, outp - outn, range_q);
+        $display("held %0d %.9f %0d", held, outp - outn, {gain_q1, gain_q0});
     end
 
 endmodule

@@ -1,5 +1,5 @@
-// Real-number model of the sampling stage, driven by CLK and the range
-// switches. The input is taken when p1a falls. In p2 the output slews and then
+// Real-number model of the sampling stage, driven by CLK and the two range
+// switch nets. The input is taken when p1a falls. In p2 the output slews and then
 // settles exponentially towards the static solution of the hold network,
 // which carries the op-amp's finite gain and the virtual-ground capacitance.
 // In p1 the output returns to its reset level.
@@ -11,14 +11,17 @@ module pgsh_model #(
     parameter real HOLD_DELAY = 1.0,
     parameter real RESET_DELAY = 0.5,
 
-    // charge gain Cs/Cf and feedback factor of the hold network, by range
+    // charge gain Cs/Cf and feedback factor of the hold network, by gain
     parameter real GAIN_G1 = 1.0,
+    parameter real GAIN_G2 = 2.0,
     parameter real GAIN_G4 = 4.0,
     parameter real BETA_G1 = 0.48,
+    parameter real BETA_G2 = 0.30,
     parameter real BETA_G4 = 0.18,
 
     // small-signal time constant, ns
     parameter real TAU_G1 = 1.5,
+    parameter real TAU_G2 = 2.3,
     parameter real TAU_G4 = 3.5,
 
     // differential slew rate, V/ns
@@ -38,7 +41,8 @@ module pgsh_model #(
     parameter real STEP = 0.05
 ) (
     input  logic clk,
-    input  logic range_sw,
+    input  logic sw2,
+    input  logic sw34,
     input  real  inp,
     input  real  inn,
     output real  outp,
@@ -56,10 +60,8 @@ module pgsh_model #(
     // static output of the hold network
     // The charge of the sample ends on Cf, less what the virtual ground keeps:
     // v = G s + f(v) / beta, with f(v) the op-amp input that output v needs.
-    function automatic real settled(input real level, input logic gain_one);
-        real gain, beta, v, input_error;
-        gain = gain_one ? GAIN_G1 : GAIN_G4;
-        beta = gain_one ? BETA_G1 : BETA_G4;
+    function automatic real settled(input real level, input real gain, input real beta);
+        real v, input_error;
         v = gain * level;
         for (int i = 0; i < 20; i++) begin
             input_error = ERROR_C0 + ERROR_C1 * v + ERROR_C2 * v * v + ERROR_C3 * v * v * v;
@@ -115,8 +117,22 @@ module pgsh_model #(
         #(HOLD_DELAY);
         start_level = level_now();
         start_time = $realtime;
-        target = settled(sample, range_sw);
-        tau = range_sw ? TAU_G1 : TAU_G4;
+        case ({sw2, sw34})
+            2'b11: begin
+                target = settled(sample, GAIN_G1, BETA_G1);
+                tau = TAU_G1;
+            end
+            2'b10: begin
+                target = settled(sample, GAIN_G2, BETA_G2);
+                tau = TAU_G2;
+            end
+            2'b00: begin
+                target = settled(sample, GAIN_G4, BETA_G4);
+                tau = TAU_G4;
+            end
+            default: $fatal(1, "pgsh_model: range switches %b%b at %0.1f ns select no gain",
+                            sw2, sw34, $realtime);
+        endcase
         holding = 1'b1;
     end
 

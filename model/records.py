@@ -1,4 +1,4 @@
-"""Records too long for CI, on the model: a 4096-sample spectrum and full-scale ramps."""
+"""Records too long for CI, on the model: a 4096-sample spectrum and full-scale ramps at each gain."""
 
 import shutil
 from pathlib import Path
@@ -49,12 +49,12 @@ def main(argv):
     np.savetxt(folder / "sfdr4096.txt", np.column_stack([np.arange(power.size), decibels]),
                header="bin dBc", comments="")
 
-    # ramps, gain 1 and gain 4; RANGE 0 from the start reaches the switches at sample 5
-    for name, full_scale, range_events in (("g1", 0.6, []), ("g4", 0.15, [(1.0, 0)])):
+    # ramps at each gain; a GAIN code from the start reaches the switches at sample 7
+    for name, full_scale, code in (("g1", 0.6, 0), ("g2", 0.3, 1), ("g4", 0.15, 2)):
         levels = ramp_levels(full_scale)
-        held, held_range = icarus(folder, levels, range_events, f"record_ramp_{name}")
-        if np.any(held_range[LEAD:] != (1 if name == "g1" else 0)):
-            raise MeasureError(f"the {name} ramp ran partly in the other range")
+        held, gain_q = icarus(folder, levels, [(1.0, code)], f"record_ramp_{name}")
+        if np.any(gain_q[LEAD:] != code):
+            raise MeasureError(f"the {name} ramp ran partly at another gain")
         inputs, outputs = np.asarray(levels[LEAD:]), held[LEAD:]
         np.savetxt(folder / f"ramp_{name}.txt", np.column_stack([inputs, outputs]), fmt="%.9f")
         figures.update({f"ramp_{name}_{key}": value for key, value in linearity(inputs, outputs).items()})

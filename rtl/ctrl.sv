@@ -1,22 +1,29 @@
-// Range control of the sampling stage. RANGE is synchronised to CLK by two
-// flops, and the second one drives the range switches, so they move only at a
-// rising edge of CLK, the start of p1, while Cf is being reset. RANGE_Q copies
-// the switches at the falling edge, the start of p2, so it names the range of
-// the sample that the next stage takes at the following rising edge. RST_N
-// clears at once and is released on a rising edge. In reset the stage runs at
-// gain 1, the wider input range.
+// Gain control of the sampling stage. Each GAIN bit passes two flops, and a
+// synchronised code is applied only when two successive samples of it agree,
+// so the code between old and new that a two-bit change can show at one edge
+// never reaches the range switches. The switches therefore move at the fourth
+// rising edge after GAIN settles (the fifth if it settles inside a setup
+// window), always at the start of p1 while Cf is reset, and GAIN_Q copies them
+// at the falling edge to name the gain of the held sample. RST_N clears at
+// once and is released on a rising edge, and in reset the stage runs at gain 1.
 module ctrl (
     input  logic clk,
     input  logic rst_n,
-    input  logic range_in,
-    output logic range_sw,
-    output logic range_sw_n,
-    output logic range_q
+    input  logic gain1,
+    input  logic gain0,
+    output logic sw2,
+    output logic sw2_n,
+    output logic sw34,
+    output logic sw34_n,
+    output logic gain_q1,
+    output logic gain_q0
 );
 
     logic [1:0] release_sync;
     logic       reset_n;
-    logic       range_meta;
+    logic [1:0] gain_meta;
+    logic [1:0] gain_sync;
+    logic [1:0] gain_last;
 
     // reset release
     always_ff @(posedge clk or negedge rst_n)
@@ -25,21 +32,40 @@ module ctrl (
 
     assign reset_n = release_sync[1];
 
-    // RANGE synchroniser
+    // GAIN synchroniser and agreement
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            range_meta <= 1'b1;
-            range_sw   <= 1'b1;
+            gain_meta <= 2'b00;
+            gain_sync <= 2'b00;
+            gain_last <= 2'b00;
         end else begin
-            range_meta <= range_in;
-            range_sw   <= range_meta;
+            gain_meta <= {gain1, gain0};
+            gain_sync <= gain_meta;
+            gain_last <= gain_sync;
         end
 
-    assign range_sw_n = ~range_sw;
+    // range switches: Cf2 at gains 1 and 2, Cf3 and Cf4 at gain 1
+    // Code 3 is reserved and runs as gain 4.
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            sw2  <= 1'b1;
+            sw34 <= 1'b1;
+        end else if (gain_sync == gain_last) begin
+            sw2  <= !gain_sync[1];
+            sw34 <= gain_sync == 2'b00;
+        end
 
-    // range of the held sample
+    assign sw2_n  = !sw2;
+    assign sw34_n = !sw34;
+
+    // gain of the held sample
     always_ff @(negedge clk or negedge reset_n)
-        if (!reset_n) range_q <= 1'b1;
-        else          range_q <= range_sw;
+        if (!reset_n) begin
+            gain_q1 <= 1'b0;
+            gain_q0 <= 1'b0;
+        end else begin
+            gain_q1 <= !sw2;
+            gain_q0 <= sw2 && !sw34;
+        end
 
 endmodule

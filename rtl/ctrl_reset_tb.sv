@@ -7,18 +7,25 @@ module ctrl_reset_tb;
 
     logic clk = 1'b1;
     logic rst_n;
-    logic range_in;
-    logic range_sw;
-    logic range_sw_n;
-    logic range_q;
+    logic [1:0] gain;
+    logic sw2;
+    logic sw2_n;
+    logic sw34;
+    logic sw34_n;
+    logic gain_q1;
+    logic gain_q0;
 
     ctrl dut (
         .clk(clk),
         .rst_n(rst_n),
-        .range_in(range_in),
-        .range_sw(range_sw),
-        .range_sw_n(range_sw_n),
-        .range_q(range_q)
+        .gain1(gain[1]),
+        .gain0(gain[0]),
+        .sw2(sw2),
+        .sw2_n(sw2_n),
+        .sw34(sw34),
+        .sw34_n(sw34_n),
+        .gain_q1(gain_q1),
+        .gain_q0(gain_q0)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -39,24 +46,27 @@ module ctrl_reset_tb;
 
     always @(clk)
         if (counting) begin
-            samples += 3;
-            unknown_outputs += unknown(range_sw) + unknown(range_sw_n) + unknown(range_q);
+            samples += 6;
+            unknown_outputs += unknown(sw2) + unknown(sw2_n) + unknown(sw34) + unknown(sw34_n)
+                               + unknown(gain_q1) + unknown(gain_q0);
         end
 
-    // rst_n and RANGE unknown at power-up, CLK already running
+    // rst_n and GAIN unknown at power-up, CLK already running
     initial begin
         #130 rst_n = 1'b0;
-        #300 range_in = 1'b0;
+        #300 gain = 2'b10;
         #100 rst_n = 1'b1;
 
-        #430 range_in = 1'b1;
-        #500 range_in = 1'b0;
+        #430 gain = 2'b01;
+        #700 gain = 2'b11;
+        #700 gain = 2'b00;
 
         // reset again in p2, released in p1
         #315 rst_n = 1'b0;
-        #235 range_in = 1'b1;
+        #235 gain = 2'b10;
         #210 rst_n = 1'b1;
-        #780;
+        #430 gain = 2'b01;
+        #900;
 
         if (samples == 0) $fatal(1, "ctrl_reset_tb: no output was sampled");
         $display("ctrl_reset_tb: %0d output samples", samples);

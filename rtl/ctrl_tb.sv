@@ -9,37 +9,48 @@ module ctrl_tb;
 
     // switches may move this long after a rising edge, ns
     localparam real SWITCH_WINDOW = 3.0;
-    localparam real SYNC_CHECK_DELAY = 5.0;
+    localparam real EDGE_CHECK_DELAY = 5.0;
 
-    // The reset release passes two flops of its own, so the switches may
-    // stay at gain 1 for up to three rising edges after rst_n rises.
-    localparam int RELEASE_EDGES = 3;
+    // A settled GAIN reaches the switches at the fourth rising edge after it
+    // changes. Leaving reset counts as a change at the second rising edge
+    // after RST_N rises, where the release synchroniser lets go.
+    localparam int LATENCY_EDGES = 4;
+    localparam int RELEASE_EDGES = 2;
 
     localparam real GAIN_ERROR = 0.005;
     localparam real OFFSET = 0.002;
     localparam real INPUT_CM = 0.6;
     localparam real INPUT_DELAY = 25.0;
-    localparam real FULL_SCALE_G1 = 0.6;
-    localparam real FULL_SCALE_G4 = 0.15;
 
-    logic clk = 1'b1;
-    logic rst_n;
-    logic range_in;
-    logic range_sw;
-    logic range_sw_n;
-    logic range_q;
-    real  inp = INPUT_CM;
-    real  inn = INPUT_CM;
-    real  outp;
-    real  outn;
+    // gain index: 0, 1 and 2 for gains 1, 2 and 4
+    real gains[3] = '{1.0, 2.0, 4.0};
+    real full_scales[3] = '{0.6, 0.3, 0.15};
+
+    logic       clk = 1'b1;
+    logic       rst_n;
+    logic [1:0] gain;
+    logic       sw2;
+    logic       sw2_n;
+    logic       sw34;
+    logic       sw34_n;
+    logic       gain_q1;
+    logic       gain_q0;
+    real        inp = INPUT_CM;
+    real        inn = INPUT_CM;
+    real        outp;
+    real        outn;
 
     ctrl dut (
         .clk(clk),
         .rst_n(rst_n),
-        .range_in(range_in),
-        .range_sw(range_sw),
-        .range_sw_n(range_sw_n),
-        .range_q(range_q)
+        .gain1(gain[1]),
+        .gain0(gain[0]),
+        .sw2(sw2),
+        .sw2_n(sw2_n),
+        .sw34(sw34),
+        .sw34_n(sw34_n),
+        .gain_q1(gain_q1),
+        .gain_q0(gain_q0)
     );
 
     pgsh_model #(
@@ -47,7 +58,8 @@ module ctrl_tb;
         .HOLD_DELAY(HOLD_DELAY)
     ) stage (
         .clk(clk),
-        .range_sw(range_sw),
+        .sw2(sw2),
+        .sw34(sw34),
         .inp(inp),
         .inn(inn),
         .outp(outp),
@@ -58,8 +70,10 @@ module ctrl_tb;
 
     int failures = 0;
     int moves = 0;
-    int sync_checks = 0;
-    int held_checks[2] = '{0, 0};
+    int edge_checks = 0;
+    int held_checks[3] = '{0, 0, 0};
+    int changes_checked = 0;
+    bit change_reached = 1'b0;
     int reset_checks = 0;
     int level_checks = 0;
 
@@ -72,93 +86,154 @@ module ctrl_tb;
         return level === 1'b0 || level === 1'b1;
     endfunction
 
-    // input, one level a period in the present range
+    function automatic int code_index(input logic [1:0] code);
+        return code == 2'b11 ? 2 : int'(code);
+    endfunction
+
+    // gain index of the switches, -1 for a pattern that selects no gain
+    function automatic int switch_index();
+        case ({sw2, sw34})
+            2'b11:   return 0;
+            2'b10:   return 1;
+            2'b00:   return 2;
+            default: return -1;
+        endcase
+    endfunction
+
+    function automatic int gain_q_index();
+        if (!known(gain_q1) || !known(gain_q0) || {gain_q1, gain_q0} == 2'b11) return -1;
+        return code_index({gain_q1, gain_q0});
+    endfunction
+
+    // input, one level a period in the present gain
     real levels[8] = '{0.9, -0.6, 0.3, -0.95, 0.55, -0.2, 0.75, -0.45};
     int  level_index = 0;
 
     always @(posedge clk) begin
         real full_scale, level;
+        int  index;
         #(INPUT_DELAY);
-        full_scale = (range_sw === 1'b0) ? FULL_SCALE_G4 : FULL_SCALE_G1;
+        index = switch_index();
+        full_scale = full_scales[index < 0 ? 0 : index];
         level = levels[level_index % 8] * full_scale;
         level_index++;
         inp = INPUT_CM + level / 2;
         inn = INPUT_CM - level / 2;
     end
 
-    // reset state
+    // expected gain: the old one until the fourth rising edge after a change,
+    // the new one from it on, gain 1 in reset
+    int      old_index = 0;
+    int      new_index = 0;
+    int      edges_since_change = 0;
+    int      edges_since_release = 0;
+    int      expected_index = 0;
+    realtime change_time = 0;
     logic    released = 1'b0;
     logic    sample_valid = 1'b0;
-    int      edges_since_release = 0;
-    realtime last_rise = 0;
 
-    always @(posedge rst_n) released = 1'b1;
-    always @(rst_n) if (rst_n !== 1'b1) sample_valid = 1'b0;
+    task automatic settle_gain(input int index);
+        old_index = (edges_since_change >= LATENCY_EDGES) ? new_index : old_index;
+        new_index = index;
+        change_time = $realtime;
+        edges_since_change = 0;
+        change_reached = 1'b0;
+    endtask
 
-    // (a) switches move only just after a rising edge
-    always @(posedge clk) last_rise = $realtime;
-
-    always @(range_sw)
-        if (released && rst_n === 1'b1) begin
-            moves++;
-            if (clk !== 1'b1 || $realtime - last_rise > SWITCH_WINDOW)
-                fail("a", $sformatf("range_sw moved to %b %0.1f ns after the last rising edge, clk %b",
-                                    range_sw, $realtime - last_rise, clk));
-        end
-
-    // (b) RANGE reaches the switches after two or three rising edges
-    logic [2:0] history = 3'b111;
+    always @(rst_n) if (rst_n !== 1'b1) begin
+        released = 1'b0;
+        sample_valid = 1'b0;
+        edges_since_release = 0;
+    end
 
     always @(posedge clk) begin
-        logic allowed_one, allowed_zero;
-        history = {history[1:0], rst_n === 1'b1 ? range_in : 1'b1};
-        if (rst_n !== 1'b1) edges_since_release = 0;
-        else if (edges_since_release <= RELEASE_EDGES) edges_since_release++;
+        if (rst_n === 1'b1 && !released && ++edges_since_release == RELEASE_EDGES) begin
+            released = 1'b1;
+            old_index = 0;
+            new_index = code_index(gain);
+            edges_since_change = 0;
+            change_time = $realtime;
+            change_reached = 1'b0;
+        end else if ($realtime > change_time) edges_since_change++;
 
-        #(SYNC_CHECK_DELAY);
-        if (released && rst_n === 1'b1 && edges_since_release > 0) begin
-            allowed_one = history[1] === 1'b1 || history[2] === 1'b1
-                          || edges_since_release <= RELEASE_EDGES;
-            allowed_zero = history[1] === 1'b0 || history[2] === 1'b0;
-            sync_checks++;
-            if (!(range_sw === 1'b1 && allowed_one) && !(range_sw === 1'b0 && allowed_zero))
-                fail("b", $sformatf("range_sw %b after a rising edge, RANGE was %b and %b at the two edges before",
-                                    range_sw, history[1], history[2]));
+        if (!released) expected_index = 0;
+        else expected_index = edges_since_change >= LATENCY_EDGES ? new_index : old_index;
+    end
+
+    // (a) switches move only just after a rising edge
+    realtime last_rise = 0;
+
+    always @(posedge clk) last_rise = $realtime;
+
+    always @(sw2 or sw34)
+        if (released) begin
+            moves++;
+            if (clk !== 1'b1 || $realtime - last_rise > SWITCH_WINDOW)
+                fail("a", $sformatf("switches moved to sw2 %b sw34 %b %0.1f ns after the last rising edge, clk %b",
+                                    sw2, sw34, $realtime - last_rise, clk));
+        end
+
+    // (b) switches after each rising edge at the expected gain
+    always @(posedge clk) begin
+        #(EDGE_CHECK_DELAY);
+        if (rst_n === 1'b1) begin
+            edge_checks++;
+            if (switch_index() != expected_index)
+                fail("b", $sformatf("sw2 %b sw34 %b, expected gain %0.0f (old %0.0f, new %0.0f, %0d edges after the change)",
+                                    sw2, sw34, gains[expected_index], gains[old_index], gains[new_index],
+                                    edges_since_change));
         end
     end
 
-    // (c) held sample against range_q and the ideal gain
-    real  sampled_input;
-    logic amplified_range;
+    // (c) every held sample at the old or the new gain, the new one from the
+    // latency on, and GAIN_Q naming it
+    real sampled_input;
+    int  amplified_index;
+    int  allowed_old;
+    int  allowed_new;
+    int  required_index;
 
     always @(negedge clk) begin
         sample_valid = rst_n === 1'b1;
+        allowed_old = released ? old_index : 0;
+        allowed_new = released ? new_index : 0;
+        required_index = (!released || edges_since_change >= LATENCY_EDGES) ? allowed_new : allowed_old;
         #(SAMPLE_DELAY);
         sampled_input = inp - inn;
     end
 
     always @(negedge clk) begin
         #(HOLD_DELAY);
-        amplified_range = range_sw;
+        amplified_index = switch_index();
     end
 
     always @(posedge clk)
         if (sample_valid) begin
             real held, ideal, error;
+            int  named;
+            named = gain_q_index();
             held = outp - outn;
-            ideal = (range_q === 1'b0 ? 4.0 : 1.0) * sampled_input;
-            error = held - ideal;
-            if (error < 0) error = -error;
-            if (range_q !== amplified_range)
-                fail("c", $sformatf("range_q %b but the sample was amplified with range_sw %b",
-                                    range_q, amplified_range));
-            if (!known(range_q))
-                fail("c", $sformatf("range_q is %b", range_q));
+            if (amplified_index != allowed_old && amplified_index != allowed_new)
+                fail("c", $sformatf("sample amplified at gain index %0d, neither old (%0d) nor new (%0d)",
+                                    amplified_index, allowed_old, allowed_new));
+            else if (amplified_index != required_index)
+                fail("c", $sformatf("sample amplified at gain index %0d, required %0d",
+                                    amplified_index, required_index));
+            if (allowed_old != allowed_new && amplified_index == allowed_new && !change_reached) begin
+                change_reached = 1'b1;
+                changes_checked++;
+            end
+            if (named < 0 || named != amplified_index)
+                fail("c", $sformatf("gain_q %b%b for a sample amplified at gain index %0d",
+                                    gain_q1, gain_q0, amplified_index));
             else begin
-                held_checks[range_q]++;
+                held_checks[named]++;
+                ideal = gains[named] * sampled_input;
+                error = held - ideal;
+                if (error < 0) error = -error;
                 if (error > GAIN_ERROR * (ideal < 0 ? -ideal : ideal) + OFFSET)
-                    fail("c", $sformatf("held %0.4f V for %0.4f V at range_q %b, ideal %0.4f V",
-                                        held, sampled_input, range_q, ideal));
+                    fail("c", $sformatf("held %0.4f V for %0.4f V at gain %0.0f, ideal %0.4f V",
+                                        held, sampled_input, gains[named], ideal));
             end
         end
 
@@ -168,14 +243,16 @@ module ctrl_tb;
     function automatic void check_levels();
         if (rst_n === 1'b0) begin
             reset_checks++;
-            if (range_sw !== 1'b1 || range_sw_n !== 1'b0 || range_q !== 1'b1)
-                fail("d", $sformatf("in reset range_sw %b, range_sw_n %b, range_q %b",
-                                    range_sw, range_sw_n, range_q));
-        end else if (released) begin
+            if (sw2 !== 1'b1 || sw34 !== 1'b1 || sw2_n !== 1'b0 || sw34_n !== 1'b0
+                    || gain_q1 !== 1'b0 || gain_q0 !== 1'b0)
+                fail("d", $sformatf("in reset sw2 %b sw2_n %b sw34 %b sw34_n %b gain_q %b%b",
+                                    sw2, sw2_n, sw34, sw34_n, gain_q1, gain_q0));
+        end else if (rst_n === 1'b1) begin
             level_checks++;
-            if (!known(range_sw) || !known(range_sw_n) || !known(range_q) || range_sw_n !== ~range_sw)
-                fail("d", $sformatf("range_sw %b, range_sw_n %b, range_q %b",
-                                    range_sw, range_sw_n, range_q));
+            if (!known(sw2) || !known(sw34) || sw2_n !== ~sw2 || sw34_n !== ~sw34
+                    || switch_index() < 0 || gain_q_index() < 0)
+                fail("d", $sformatf("sw2 %b sw2_n %b sw34 %b sw34_n %b gain_q %b%b",
+                                    sw2, sw2_n, sw34, sw34_n, gain_q1, gain_q0));
         end
     endfunction
 
@@ -194,72 +271,94 @@ module ctrl_tb;
         #(target - $realtime);
     endtask
 
+    task automatic set_gain(input int period, input real offset, input logic [1:0] code);
+        wait_until(period, offset);
+        gain = code;
+        if (released) settle_gain(code_index(code));
+    endtask
+
+    // both bits change, one before the rising edge that starts the period and
+    // one after it, so that edge samples the code between them
+    task automatic set_gain_skewed(input int period, input logic [1:0] code, input bit low_first);
+        int first;
+        first = low_first ? 0 : 1;
+        wait_until(period - 1, PERIOD - 2);
+        gain[first] = code[first];
+        wait_until(period, 3);
+        gain[1 - first] = code[1 - first];
+        if (released) settle_gain(code_index(code));
+    endtask
+
+    // GAIN away and back, so that the edges catch it once or not at all
+    task automatic glitch(input int period, input real from, input real to, input logic [1:0] code);
+        logic [1:0] settled;
+        settled = gain;
+        wait_until(period, from);
+        gain = code;
+        #(to - from);
+        gain = settled;
+    endtask
+
     initial begin
-        range_in = 1'b1;
+        gain = 2'b00;
         #1 rst_n = 1'b0;
         wait_until(3, 30);
         rst_n = 1'b1;
 
-        // one change at each point of the period
-        wait_until(8, 1);
-        range_in = 1'b0;
-        wait_until(14, 25);
-        range_in = 1'b1;
-        wait_until(20, 49);
-        range_in = 1'b0;
-        wait_until(26, 51);
-        range_in = 1'b1;
-        wait_until(32, 75);
-        range_in = 1'b0;
-        wait_until(38, 99);
-        range_in = 1'b1;
+        // every gain from every other, at points across the period
+        set_gain(10, 1, 2'b01);
+        set_gain_skewed(18, 2'b10, 1'b1);
+        set_gain(24, 49, 2'b00);
+        set_gain(31, 51, 2'b10);
+        set_gain_skewed(39, 2'b01, 1'b0);
+        set_gain(45, 99, 2'b00);
+        set_gain(52, 25, 2'b10);
+        set_gain(59, 60, 2'b11);
+        set_gain(66, 30, 2'b01);
+        set_gain(73, 75, 2'b10);
+        set_gain(80, 49, 2'b01);
+        set_gain(87, 1, 2'b11);
+        set_gain(94, 51, 2'b00);
 
-        // glitches between edges, in p2 and in p1
-        wait_until(44, 60);
-        range_in = 1'b0;
-        wait_until(44, 80);
-        range_in = 1'b1;
-        wait_until(46, 10);
-        range_in = 1'b0;
-        wait_until(46, 40);
-        range_in = 1'b1;
+        // glitches across one edge and between edges
+        glitch(101, 90, 120, 2'b10);
+        glitch(104, 60, 80, 2'b01);
+        glitch(106, 95, 110, 2'b11);
 
-        // reset in p2 at gain 4, RANGE moving while it is held
-        wait_until(48, 99);
-        range_in = 1'b0;
-        wait_until(54, 70);
+        // reset in p2 at gain 4, GAIN moving while it is held
+        set_gain(108, 1, 2'b10);
+        wait_until(115, 70);
         rst_n = 1'b0;
-        wait_until(55, 30);
-        range_in = 1'b1;
-        wait_until(56, 75);
-        range_in = 1'b0;
-        wait_until(58, 40);
+        set_gain(116, 30, 2'b01);
+        set_gain(117, 75, 2'b00);
+        set_gain(118, 20, 2'b01);
+        wait_until(118, 40);
         rst_n = 1'b1;
 
-        wait_until(66, 1);
-        range_in = 1'b1;
-        wait_until(72, 51);
-        range_in = 1'b0;
-
-        // reset in p1, released in p2
-        wait_until(78, 20);
+        // reset while a change is on its way, then in p1 released in p2
+        set_gain(126, 1, 2'b10);
+        wait_until(127, 80);
         rst_n = 1'b0;
-        wait_until(80, 60);
+        wait_until(129, 40);
         rst_n = 1'b1;
-        wait_until(88, 25);
-        range_in = 1'b1;
-        wait_until(96, 0);
+        wait_until(136, 20);
+        rst_n = 1'b0;
+        wait_until(138, 60);
+        rst_n = 1'b1;
+        set_gain(146, 25, 2'b01);
+        wait_until(155, 0);
 
         // every kind of check must have run
-        if (moves == 0) fail("a", "range_sw never moved");
-        if (sync_checks == 0) fail("b", "no synchroniser check ran");
-        if (held_checks[0] == 0 || held_checks[1] == 0)
-            fail("c", $sformatf("held samples checked, %0d at gain 4 and %0d at gain 1",
-                                held_checks[0], held_checks[1]));
+        if (moves == 0) fail("a", "the switches never moved");
+        if (edge_checks == 0) fail("b", "no edge check ran");
+        if (held_checks[0] == 0 || held_checks[1] == 0 || held_checks[2] == 0)
+            fail("c", $sformatf("held samples checked, %0d, %0d and %0d at gains 1, 2 and 4",
+                                held_checks[0], held_checks[1], held_checks[2]));
+        if (changes_checked < 12) fail("c", $sformatf("only %0d gain changes reached a held sample", changes_checked));
         if (reset_checks == 0 || level_checks == 0) fail("d", "no reset or level check ran");
 
-        $display("ctrl_tb: %0d switch moves, %0d synchroniser checks, %0d and %0d held samples at gain 4 and 1",
-                 moves, sync_checks, held_checks[0], held_checks[1]);
+        $display("ctrl_tb: %0d switch moves, %0d edge checks, %0d changes, %0d, %0d and %0d held samples at gains 1, 2 and 4",
+                 moves, edge_checks, changes_checked, held_checks[0], held_checks[1], held_checks[2]);
         $display("failures = %0d", failures);
         $finish;
     end
