@@ -1,9 +1,8 @@
 ctrl cells: the routed netlist as transistors, through reset and every GAIN step
-* Run from a folder holding the kit's .spiceinit with num_threads=1, with
-* PDK=ihp-sg13g2: ngspice -b rtl/ctrl_cells.sp (from the project's root).
+* run by rtl/cells.sh
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
-.include build/flow/ctrl.spice
+.include ctrl.spice
 .param vddd=1.2
 
 Vddd vddd 0 {vddd}
@@ -31,17 +30,22 @@ Cq1 gain_q1 0 20f
 Cq0 gain_q0 0 20f
 
 .control
+* Gear integration, and the trapezoidal rule at reltol=1e-3, stopped with
+* 'timestep too small' at an edge between 1.9 and 6 us of this run.
 option reltol=1e-4
 tran 0.5n 6.8u
 
 * a run that stopped early fails
 let last = time[length(time) - 1]
-let failures = 0
+set stopped = 0
 if last lt 6.799e-6
-  let failures = 1
+  set stopped = 1
   echo FAIL: the run stopped at $&last s
 end
+
+* linearize makes a new plot, which holds every vector from here on
 linearize v(sw2) v(sw2_n) v(sw34) v(sw34_n) v(gain_q1) v(gain_q0)
+let failures = $stopped
 
 * the later bit's change time of each step, ns
 compose changes values 0 1080 1953 2680 3480 4280 5080 5880
