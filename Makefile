@@ -7,7 +7,7 @@ TYPICAL := tt_27C_1v20
 BENCHES := function settle settle20 gain sfdr power startup startup20 gaplow \
 	gaphigh stress stability noise openloop switches clkgen
 
-.PHONY: all deps typical test signoff crossings model-records $(addprefix bench-,$(BENCHES)) clean
+.PHONY: all deps typical test signoff crossings gain-terms model-records $(addprefix bench-,$(BENCHES)) clean
 
 all: test signoff
 
@@ -42,6 +42,16 @@ crossings: deps layout flow
 	$(SIGNOFF) sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 		--samples 0 -j $(JOBS) --out build/crossings > build/crossings.log 2>&1; \
 		status=$$?; cat build/crossings.log; exit $$status
+
+# Gain error of gain 4 term by term, at the worst corners of the gain error
+TERMS_CONFIG := crossings/gain_terms.toml
+TERMS_CORNERS ?= ss_125C_1v08,ff_125C_1v08
+
+gain-terms: deps layout flow
+	mkdir -p build
+	$(SIGNOFF) sim $(TERMS_CONFIG) gain_terms gain_terms_static --corner $(TERMS_CORNERS) \
+		--samples 0 -j 3 --out build/gain_terms > build/gain_terms.log 2>&1; \
+		status=$$?; cat build/gain_terms.log; exit $$status
 
 # Records too long for CI, on the model: its parameters from a run of the
 # model bench at one corner, then a 4096-sample spectrum and two ramps
