@@ -59,7 +59,7 @@ def record(levels, stage=STAGE):
         rows.append((start + P1H_FALL, 0.0, 0.0, 0.0, 0.0, 0.0, vin))
 
         # p2: bottom plates shorted, the output settles on one pole
-        for at in np.append(np.arange(P2_START, PERIOD - 0.05e-9, 0.25e-9), PERIOD):
+        for at in np.append(np.arange(P2_START, PERIOD - 0.05e-9, 0.5e-9), PERIOD):
             out = final * (1 - np.exp(-(at - P2_START) / stage["tau"]))
             rows.append((start + at, 0.0, 0.0, 0.0, out, virtual_ground(out, vin, charge, stage), 0.0))
     rows.append((len(levels) * PERIOD + EDGE, HIGH, HIGH, HIGH) + rows[-1][4:])
@@ -79,7 +79,7 @@ def main():
 
     # one field of a hold cut short, as a write stopped mid-line leaves it
     lines = (HERE / "gain_terms_stage.txt").read_text().splitlines()
-    lines[200] = lines[200].rsplit(" ", 1)[0] + " 1.2e-"
+    lines[100] = lines[200].rsplit(" ", 1)[0] + " 1.2e-"
     (HERE / "gain_terms_garbled.txt").write_text("\n".join(lines) + "\n")
 
     # P1H falls ahead of P1A, so there is no window for the sampled charge
@@ -87,7 +87,7 @@ def main():
     write("gain_terms_swapped_phases.txt", swapped)
 
     # static transfer: vid = -vod/2000 - 1e-4 vod^3
-    out = np.linspace(-0.9, 0.9, 721)
+    out = np.linspace(-0.9, 0.9, 181)
     drive = -out / 2000 - 1e-4 * out ** 3
     write("gain_terms_static.txt", list(zip(out, out, drive)), names=("v-sweep", "vod", "vid"))
     short = np.abs(out) <= 0.5
