@@ -38,8 +38,13 @@ def settling_left(wave, time, step):
     """Output still to come after time, from three points step apart on a single pole."""
     early, middle, late = wave.at("vod", [time - 2 * step, time - step, time])
     first, second = middle - early, late - middle
-    if abs(second) < 1e-7 or first == 0 or not 0 < second / first < 1:
+
+    # The held outputs drift by about 1 uV in 2 ns at some corners, so a tail
+    # under 5 uV a step (under 0.001% of full scale) counts as settled.
+    if abs(second) < 5e-6:
         return 0.0
+    if not 0 < second / first < 1:
+        raise MeasureError(f"{wave.path}: the output is not settling on one pole at {time:.4g} s")
     ratio = second / first
     return second * ratio / (1 - ratio)
 
