@@ -78,6 +78,7 @@ def test_static_transfer_at_the_held_outputs():
     ("gain_terms_static.txt", ["--levels=0.15,-0.15,0"]),
     ("gain_record.txt", LINE),
     ("gain_terms_garbled.txt", LINE),
+    ("gain_terms_ringing.txt", LINE),
     ("gain_terms_missing.txt", LINE),
 ])
 def test_garbled_or_mismatched_input_fails(case, args):

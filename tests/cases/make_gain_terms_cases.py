@@ -11,7 +11,8 @@ EDGE = 0.1e-9
 HIGH = 1.2
 
 # capacitors per unit of Cs, injected charge per volt of input and of the previous held output
-STAGE = {"cf": 0.25, "cp": 0.1, "gain": 2000.0, "injection": 1e-3, "memory": 0.0, "tau": 6e-9}
+STAGE = {"cf": 0.25, "cp": 0.1, "gain": 2000.0, "injection": 1e-3, "memory": 0.0, "tau": 6e-9,
+         "ring": np.inf}
 
 LEVELS = [0.3, 0.15, -0.15, 0.0]
 REPEATS = [0.15, 0.15, -0.15, -0.15, 0.0, 0.0]
@@ -60,7 +61,8 @@ def record(levels, stage=STAGE):
 
         # p2: bottom plates shorted, the output settles on one pole
         for at in np.append(np.arange(P2_START, PERIOD - 0.05e-9, 0.5e-9), PERIOD):
-            out = final * (1 - np.exp(-(at - P2_START) / stage["tau"]))
+            elapsed = at - P2_START
+            out = final * (1 - np.exp(-elapsed / stage["tau"]) * np.cos(2 * np.pi * elapsed / stage["ring"]))
             rows.append((start + at, 0.0, 0.0, 0.0, out, virtual_ground(out, vin, charge, stage), 0.0))
     rows.append((len(levels) * PERIOD + EDGE, HIGH, HIGH, HIGH) + rows[-1][4:])
     rows.append((len(levels) * PERIOD + 1e-9, HIGH, HIGH, HIGH) + rows[-1][4:])
@@ -81,6 +83,9 @@ def main():
     lines = (HERE / "gain_terms_stage.txt").read_text().splitlines()
     lines[100] = lines[200].rsplit(" ", 1)[0] + " 1.2e-"
     (HERE / "gain_terms_garbled.txt").write_text("\n".join(lines) + "\n")
+
+    # a 7 ns ringing that has not died out at the read instant
+    write("gain_terms_ringing.txt", record(LEVELS, dict(STAGE, tau=20e-9, ring=7e-9)))
 
     # P1H falls ahead of P1A, so there is no window for the sampled charge
     swapped = [row[:2] + (row[3], row[2]) + row[4:] for row in record([0.3, 0.15, -0.15, 0.0])]
