@@ -63,8 +63,12 @@ XCSN2 VGN BN cap_cmim w=12.85u l=12.85u
 XCSN3 VGN BN cap_cmim w=12.85u l=12.85u
 XCSN4 VGN BN cap_cmim w=12.85u l=12.85u
 
+* Cf1 is 25 nm narrower than the other units, which raises gain 4 by 0.19%
+* and gain 1 by 0.05%. It centres the gain error that the op-amp's floating
+* output gates leave, -0.13 to -0.33% at gain 4 without it (design notes).
+
 * Cf, positive side
-XCFP1 VGP OUTP cap_cmim w=12.85u l=12.85u
+XCFP1 VGP OUTP cap_cmim w=12.825u l=12.85u
 XCFP2 TP2 OUTP cap_cmim w=12.85u l=12.85u
 XCFP3 TP3 OUTP cap_cmim w=12.85u l=12.85u
 XCFP4 TP4 OUTP cap_cmim w=12.85u l=12.85u
@@ -76,7 +80,7 @@ XPARKP3 TP3 VCMI RANGEB VSS sampler_sw_park
 XPARKP4 TP4 VCMI RANGEB VSS sampler_sw_park
 
 * Cf, negative side
-XCFN1 VGN OUTN cap_cmim w=12.85u l=12.85u
+XCFN1 VGN OUTN cap_cmim w=12.825u l=12.85u
 XCFN2 TN2 OUTN cap_cmim w=12.85u l=12.85u
 XCFN3 TN3 OUTN cap_cmim w=12.85u l=12.85u
 XCFN4 TN4 OUTN cap_cmim w=12.85u l=12.85u
