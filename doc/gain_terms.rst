@@ -54,7 +54,7 @@ configuration), and CI does not run it.
 Terms at the two hot corners
 ----------------------------
 
-On the circuit before the change below (commit aa6cc3c), by ``signoff sim
+On the circuit of commit aa6cc3c, before the change below, by ``signoff sim
 crossings/gain_terms.toml gain_terms --corner NAME --samples 0`` and the same
 with ``gain_terms_static``, extracted core:
 
@@ -119,9 +119,9 @@ at ff (bcs), which is about 110 fF at both, under the 150 fF budget.
 
 The level-shift term is the part that no budget line named, -0.15% at ss and
 -0.18% at ff, 125 C, 1.08 V. In p2 the output gates float on their
-level-shift capacitors, so the output swing comes back onto them through the
-output devices' gate-drain capacitance, and X must move further than at DC to
-hold the output. In situ the op-amp makes about 65 dB over the swing against
+level-shift capacitors. We read the term as the output swing coming back onto
+them through the output devices' gate-drain capacitance, so that X must move
+further than at DC to hold the output. In situ the op-amp makes about 65 dB over the swing against
 about 74 dB static. The openloop bench and the model's open-loop fit both tie
 the gates to X, so neither sees it. The diagnostic variants below show that
 the term falls in proportion to the level-shift capacitance (at ss, -0.154,
@@ -149,10 +149,10 @@ switch, and we have not isolated it further. Note that Cp is fitted over
 the whole hold, so a VG capacitance that differs between the slewing start
 of p2 and its settled end lands here.
 
-The repeated levels show no memory worth a line: the previous held output
-moves the next one by about 1e-5 of itself, because the p1 shorts of X and of
-the output gates clear the differential charge of the level shifts every
-cycle.
+The repeated levels show no memory worth a line. The previous held output
+moves the next one by about 1e-5 of itself, which fits the p1 shorts of X and
+of the output gates clearing the differential charge of the level shifts
+every cycle.
 
 Diagnostic variants
 -------------------
@@ -214,9 +214,8 @@ Cutting the level-shift term
 
 Outside the core, the term can be cut but not removed. With it, the gain
 error of gain 4 spans -0.13 to -0.33% over the corners and crossings, and no
-corner comes near +0.24%. We
-therefore draw Cf1 (XCFP1, XCFN1 in ``circuit/sampler.sp``) 25 nm narrower,
-12.825 by 12.85 um. That raises the gain of gain 4 by 0.19% and the gain of
+corner comes near +0.24%. We therefore draw Cf1 (XCFP1, XCFN1 in
+``circuit/sampler.sp``) 25 nm narrower, 12.825 by 12.85 um. That raises the gain of gain 4 by 0.19% and the gain of
 gain 1, where Cf1 is one of four units, by 0.05%. The unit keeps the kit's
 grid, and it still matches the other units as area does, because the edge
 term of cap_cmim is under 1% of its area term. The diff:
@@ -256,9 +255,9 @@ The figures after are from ``signoff sim crossings/crossings.toml gain
 --corner ss_125C_1v08,ff_125C_1v08,tt_27C_1v20 --samples 0``, and those
 before from the same run on the earlier circuit (tt_27C_1v20 from the
 ``gain_terms`` bench, whose first seven samples are the gain deck's). With
-the change, settle reads 0.0222% at ss_125C_1v08 (limit 0.1%) and sfdr 79.31
-dB at ss_m40C_1v08 (limit 62 dB, 79.18 dB in the last CI run), from
-``signoff sim crossings/crossings.toml settle --corner ss_125C_1v08`` and
+the change, settle reads 0.0222% at ss_125C_1v08 (limit 0.1%, 0.0223% before)
+and sfdr 79.31 dB at ss_m40C_1v08 (limit 62 dB, 79.18 dB in the last CI run),
+from ``signoff sim crossings/crossings.toml settle --corner ss_125C_1v08`` and
 ``... sfdr --corner ss_m40C_1v08``.
 
 Over every corner and crossing the two ranges read as below, from
@@ -358,7 +357,7 @@ ff_125C_1v08 without the trim, so the trim would then go to about half its
 size. The larger capacitors also let more of the X swing reach the output
 gates, which raises gm2 in effect and should help the margins at ff and 125
 C, but the stability bench has not been run on that variant. That change is
-for the redraw of the core, with 24 more units of about 166 um2 each.
+for the redraw of the core, with 16 more units of about 166 um2 each.
 
 What the model must carry
 -------------------------
