@@ -354,10 +354,15 @@ each refresh capacitor (xcrp, xcrn, xcnp, xcnn) from 1 to 2 units, so that
 the p1 share stays at 1 in 4. In the diagnostic variant above this halves the
 level-shift term and gives -0.194% at ss_125C_1v08 and -0.224% at
 ff_125C_1v08 without the trim, so the trim would then go to about half its
-size. The larger capacitors also let more of the X swing reach the output
-gates, which raises gm2 in effect and should help the margins at ff and 125
-C, but the stability bench has not been run on that variant. That change is
-for the redraw of the core, with 16 more units of about 166 um2 each.
+size. The variant is not ready to draw as it stands, though. In the same
+copy, ``signoff sim crossings/crossings.toml stability --corner
+ff_125C_1v08`` reads pm_g1 63.2 deg and pm_cm 62.2 deg (63.1 and 62.2 deg as
+drawn), but settle at ss_125C_1v08 reads 0.059% (0.022% as drawn), and its
+first and tenth held samples differ by 0.245 mV, past the 0.2 mV of the
+refreshed_start row. The larger level shifts take longer to reach their
+refreshed state, and the deck's preset levels would need to follow. That
+work belongs to the redraw of the core, which would add 16 units of about
+166 um2 each.
 
 What the model must carry
 -------------------------
