@@ -359,8 +359,8 @@ copy, ``signoff sim crossings/crossings.toml stability --corner
 ff_125C_1v08`` reads pm_g1 63.2 deg and pm_cm 62.2 deg (63.1 and 62.2 deg as
 drawn), but settle at ss_125C_1v08 reads 0.059% (0.022% as drawn), and its
 first and tenth held samples differ by 0.245 mV, past the 0.2 mV of the
-refreshed_start row. The larger level shifts take longer to reach their
-refreshed state, and the deck's preset levels would need to follow. That
+refreshed_start row. We have not traced this yet, and the preset levels of
+the charge-held nodes in ``benches/stage.inc`` are the first suspect. That
 work belongs to the redraw of the core, which would add 16 units of about
 166 um2 each.
 
