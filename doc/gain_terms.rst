@@ -145,7 +145,9 @@ zero on today's stage, and it becomes a real term once the sampler and the
 core are drawn together.
 
 A charge of -0.013 to -0.019% stays after Cp. It does not move with either
-switch, and we have not isolated it further. Note that Cp is fitted over
+switch, nor when the VG wiring to the fold nodes is removed (Cp/Cs then falls
+from 0.100 to 0.095, so that wiring acts as Cp), and we have not isolated it
+further. Note that Cp is fitted over
 the whole hold, so a VG capacitance that differs between the slewing start
 of p2 and its settled end lands here.
 
@@ -201,6 +203,11 @@ design.
    * - Range switches 24 um (12 um drawn)
      - -0.304
      - -0.270
+     - not run
+     - not run
+   * - VG wiring to the fold nodes removed (11.5 fF)
+     - -0.295
+     - -0.267
      - not run
      - not run
 
