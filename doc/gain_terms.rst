@@ -160,11 +160,11 @@ Diagnostic variants
 -------------------
 
 Each variant is a copy of the worktree with one change, run by the same
-``signoff sim crossings/gain_terms.toml gain_terms`` command. A change to the
-core is made in both ``circuit/opamp.sp`` and the copy of
+``signoff sim crossings/gain_terms.toml gain_terms`` command. A change of
+core devices is made in both ``circuit/opamp.sp`` and the copy of
 ``build/extracted/core_merged.spice`` (parallel units with the drawn units'
-size), so that signoff's match of the two holds. None of them is part of the
-design.
+size), so that signoff's match of the two holds, and a change of wiring in
+the copy of the extracted netlist alone. None of them is part of the design.
 
 .. list-table:: Diagnostic variants, gain 4 (%)
    :header-rows: 1
