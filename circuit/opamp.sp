@@ -102,9 +102,10 @@ xsnn3 ntn VX_REF P2H P2B VDDA VSS opamp_sw_ls
 xsnn4 nbn VBN_REF P2H P2B VDDA VSS opamp_sw_ls
 
 * Miller compensation, 0.5 pF with a nulling resistor
-* Rz is about three times 1/gm2, so its zero sits in the left half-plane near
-* 300 MHz and gives back the phase that the output gates' load takes at ff and
-* 125 C. With 4 um the differential margin there was 55.6 deg.
+* Rz (about 1.6 kohm) sits near (1 + CL/Cc)/gm2, so its left-half-plane zero
+* lands near 230 MHz, close to the second pole, and gives back the phase that
+* the output gates' load takes at ff and 125 C. With 4 um (0.55 kohm) the
+* differential margin there was 55.6 deg.
 xccp1 XP zp cap_cmim w=12.85u l=12.85u
 xccp2 XP zp cap_cmim w=12.85u l=12.85u
 xccn1 XN zn cap_cmim w=12.85u l=12.85u

@@ -29,10 +29,10 @@ FIT_SWING = 0.65
 # Agreement steps, one differential input for each held sample, and GAIN at the
 # pins. ctrl applies a GAIN code at the fourth rising edge after it changes, and
 # holds gain 1 until the sixth after reset, so samples 1 to 6 are at gain 1, 7
-# to 10 at gain 2 and 11 on at gain 4, the last three of them over the range.
+# to 10 at gain 2, 11 to 14 at gain 4 and 15 to 17 at gain 1 again.
 AGREEMENT_LEVELS = [0.6, -0.6, 0.3, -0.45, 0.15, -0.3, 0.3, -0.3, 0.15, -0.075,
                     0.15, -0.15, 0.075, -0.1125, -0.6, 0.6, -0.3]
-AGREEMENT_GAIN = [(230.0, 1), (675.0, 2)]
+AGREEMENT_GAIN = [(230.0, 1), (675.0, 2), (1075.0, 0)]
 
 # Model gain: 0, half and full scale of both signs at each gain, samples 1 to
 # 6 at gain 1, 7 to 11 at gain 2 and 12 to 16 at gain 4
@@ -293,6 +293,8 @@ def main(argv):
         **{f"tau_g{gain}_ns": parameters[f"TAU_G{gain}"] for gain in CODES},
         "slew_v_per_ns": parameters["SLEW"],
         "open_loop_gain_db": 20 * math.log10(1 / abs(coefficients[1])),
+        "gate_share_p": need(amplifier, "kp_value", "openloop.sp"),
+        "gate_share_n": need(amplifier, "kn_value", "openloop.sp"),
         "fit_residual_uv": 1e6 * residual,
         "sample_delay_ns": parameters["SAMPLE_DELAY"],
         "hold_delay_ns": parameters["HOLD_DELAY"],
