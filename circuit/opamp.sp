@@ -1,14 +1,20 @@
 * pgsh op-amp: PMOS-input folded cascode, class-AB output with switched-capacitor level shift
 
 * reset and refresh switches
+* The shorts between the p and n halves are two halves in parallel with their
+* terminals swapped, drawn one a side, so both nets see a drain and a source.
 .subckt opamp_sw_out A B GN GP VDDA VSS
-xn A GN B VSS sg13_lv_nmos w=6u l=0.13u ng=2
-xp A GP B VDDA sg13_lv_pmos w=8u l=0.13u ng=4
+xna A GN B VSS sg13_lv_nmos w=3u l=0.13u ng=1
+xnb B GN A VSS sg13_lv_nmos w=3u l=0.13u ng=1
+xpa A GP B VDDA sg13_lv_pmos w=4u l=0.13u ng=2
+xpb B GP A VDDA sg13_lv_pmos w=4u l=0.13u ng=2
 .ends opamp_sw_out
 
 .subckt opamp_sw_x A B GN GP VDDA VSS
-xn A GN B VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-xp A GP B VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+xna A GN B VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
+xnb B GN A VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
+xpa A GP B VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+xpb B GP A VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 .ends opamp_sw_x
 
 .subckt opamp_sw_ls A B GN GP VDDA VSS

@@ -22,10 +22,10 @@ array set size {
   mopp   {pmos 135  27 0.35}
   mopn   {pmos 135  27 0.35}
   merr   {nmos 10    5 0.5}
-  out_n  {nmos 6     2 0.13}
-  out_p  {pmos 8     4 0.13}
-  x_n    {nmos 1.5   1 0.13}
-  x_p    {pmos 2     1 0.13}
+  out_n  {nmos 3     1 0.13}
+  out_p  {pmos 4     2 0.13}
+  x_n    {nmos 0.75  1 0.13}
+  x_p    {pmos 1     1 0.13}
   ls_n   {nmos 1.5   1 0.13}
   ls_p   {pmos 1     1 0.13}
   cm_n   {nmos 0.5   1 0.13}
@@ -61,12 +61,17 @@ array set device {
   rzn    {rz     OUTN  -     zn}
 }
 
-# Switches: size prefix, A, B, NMOS gate, PMOS gate
+# Switches: size prefix, A, B, NMOS gate, PMOS gate. The shorts between
+# the two halves are drawn as two halves each with A and B swapped.
 foreach {name type a b gn gp} {
-  sout out OUTP     OUTN      P1H P1B
-  sx   x   XP       XN        P1H P1B
-  sgp  x   GPP      GPN       P1H P1B
-  sgn  x   GNP      GNN       P1H P1B
+  souta out OUTP     OUTN      P1H P1B
+  soutb out OUTN     OUTP      P1H P1B
+  sxa  x   XP       XN        P1H P1B
+  sxb  x   XN       XP        P1H P1B
+  sgpa x   GPP      GPN       P1H P1B
+  sgpb x   GPN      GPP       P1H P1B
+  sgna x   GNP      GNN       P1H P1B
+  sgnb x   GNN      GNP       P1H P1B
   srp1 ls  rtp      XP        P1H P1B
   srp2 ls  rbp      GPP       P1H P1B
   srp3 ls  rtp      VX_REF    P2H P2B
@@ -114,18 +119,19 @@ set device(cmrn) {cmcap cm_rtn cm_rbn}
 # Rows from the bottom up: kind, tie net, units from left to right
 # A name that repeats is one device split into equal units, and d.NAME is
 # a one-finger dummy shaped like NAME with every terminal on the tie net.
-set sinks {}
-foreach i {1 2 3 4} {lappend sinks msp msn msn msp}
+# Each row reads as its own mirror image with p and n swapped, so every
+# p net is drawn as the mirror image of its n mate.
+set sinks {msp msn msn msp msn msp msp msn msp msn msn msp msn msp msp msn}
 set switches_p {s1p s2p s3p s4p snp1 snp2 snp3 snp4 srp1 srp2 srp3 srp4}
 set switches_n {srn4 srn3 srn2 srn1 snn4 snn3 snn2 snn1 s4n s3n s2n s1n}
-set switches [concat $switches_p sgp sout sx sgn $switches_n]
+set switches [concat $switches_p sgpa sgna souta sxa sxb soutb sgnb sgpb $switches_n]
 set rows [list \
   [list nmos VSS [concat monp rzp d.msp $sinks d.msp rzn monn]] \
-  [list nmos VSS {d.mcnp mcnp mcnn mcnn mcnp merr mcnp mcnn mcnn mcnp d.mcnp}] \
-  [list pmos tail {d.m1 m1 m2 m2 m1 d.m1}] \
-  [list pmos tail {d.m1 m2 m1 m1 m2 d.m1}] \
-  [list pmos VDDA {mt d.mlp mlcp mlp mdiode mdiode mln mlcn d.mlp mt}] \
-  [list pmos VDDA {mopp d.mcpp mcpp mcpn mcpn mcpp mdcas mdcas mdcas mdcas mcpp mcpn mcpn mcpp d.mcpp mopn}] \
+  [list nmos VSS {d.mcnp mcnp mcnn mcnn mcnp merr mcnn mcnp mcnp mcnn d.mcnp}] \
+  [list pmos tail {d.m1 m1 m2 m1 m2 d.m1}] \
+  [list pmos tail {d.m1 m2 m1 m2 m1 d.m1}] \
+  [list pmos VDDA {mt mdiode d.mlcp mlcp mln mlp mlcn d.mlcp mdiode mt}] \
+  [list pmos VDDA {mopp d.mcpp mcpp mcpn mcpn mcpp mdcas mdcas mdcas mdcas mcpn mcpp mcpp mcpn d.mcpp mopn}] \
   [list nmos VSS [lmap name $switches {string cat $name n}]] \
   [list pmos VDDA [lmap name $switches {string cat $name p}]] \
 ]
@@ -139,9 +145,19 @@ set cap_pitch 19.0
 set ports {VDDA VSS VGP VGN OUTP OUTN VBP VCP VCN VBN VCMO VCTRL_REF VBN_REF
   VBP_REF VX_REF P1B P2B P1H P2H}
 
-# Drawing helpers, in um
+set pairs {foldp foldn XP XN OUTP OUTN GPP GPN GNP GNN loadp loadn zp zn
+  VGP VGN rtp rtn rbp rbn ntp ntn nbp nbn cm_rtp cm_rtn cm_rbp cm_rbn}
+foreach {p n} $pairs {
+  set mate($p) $n
+  set mate($n) $p
+}
+
+# Drawing helpers, in um. With plan set nothing is drawn, and the pins
+# are only collected.
+set plan 1
 proc snap {v} {expr {round($v * 200) / 200.0}}
 proc rect {layer x1 y1 x2 y2} {
+  if {$::plan} return
   box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
       [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
   paint $layer
@@ -151,6 +167,11 @@ proc square {layer x y half} {
 }
 proc stack {x y from to} {
   for {set i $from} {$i < $to} {incr i} {square via$i $x $y 0.2}
+}
+proc generate {kind name x y params} {
+  if {$::plan} return
+  box position [snap $x]um [snap $y]um
+  magic::gencell sg13g2::$kind $name {*}$params
 }
 
 # A pin is where a Metal4 riser starts: net, channel, zone, x, y. Zone low
@@ -194,79 +215,8 @@ for {set r 1} {$r <= $row_count} {incr r} {
   }
   set row_width($r) $width
   set row_half($r) $half
+  set row_y($r) 0
 }
-
-# Channel nets, in the order of their tracks
-for {set r 1} {$r <= $row_count} {incr r} {
-  lassign [lindex $rows [expr {$r - 1}]] kind tie names
-  foreach name $names {
-    if {[string match d.* $name]} {
-      set nets [list $tie $tie $tie]
-    } else {
-      set nets [lrange $device($name) 1 3]
-    }
-    lassign $nets drain gate source
-    foreach net [list $drain $gate] {
-      if {$net ne "-"} {lappend high([expr {$r - 1}]) $net}
-    }
-    lappend low($r) $source $tie
-  }
-}
-foreach grid [list $caps_p $caps_n] {
-  foreach line $grid {
-    foreach name $line {lappend high($row_count) {*}[lrange $device($name) 1 2]}
-  }
-}
-
-# The p halves of the pairs take the first tracks of a zone and the n halves
-# the last, in mirrored order with the common nets between. We tried tracks
-# two apart with a common net between, and the extracted phase margin came
-# out 1.4 degrees lower.
-set pairs {foldp foldn XP XN OUTP OUTN GPP GPN GNP GNN loadp loadn zp zn
-  VGP VGN rtp rtn rbp rbn ntp ntn nbp nbn cm_rtp cm_rtn cm_rbp cm_rbn}
-proc track_rank {net} {
-  set index [lsearch -exact $::pairs $net]
-  if {$index < 0} {return 1}
-  expr {$index % 2 ? 2 : 0}
-}
-proc track_compare {a b} {
-  set rank [expr {[track_rank $a] - [track_rank $b]}]
-  if {$rank != 0} {return $rank}
-  if {[track_rank $a] == 1} {return [string compare $a $b]}
-  set order [expr {[lsearch -exact $::pairs $a] / 2 - [lsearch -exact $::pairs $b] / 2}]
-  expr {[track_rank $a] == 0 ? -$order : $order}
-}
-for {set c 0} {$c <= $row_count} {incr c} {
-  set order($c) {}
-  foreach zone {low high} {
-    if {[info exists ${zone}($c)]} {
-      foreach net [lsort -command track_compare [lsort -unique [set ${zone}($c)]]] {
-        lappend order($c) [list $zone $net]
-      }
-    }
-  }
-}
-
-# Row and channel heights, from the bottom channel up
-set pitch 0.7
-set y 0
-for {set c 0} {$c <= $row_count} {incr c} {
-  set i 0
-  foreach entry $order($c) {
-    set track_y($c,$entry) [expr {$y + 0.35 + $pitch * $i}]
-    incr i
-  }
-  set y [expr {$y + $pitch * $i}]
-  if {$c < $row_count} {
-    set r [expr {$c + 1}]
-    set row_y($r) [expr {$y + $row_half($r) + 1.1}]
-    set y [expr {$row_y($r) + $row_half($r) + 1.6}]
-  }
-}
-set top_channel $y
-
-load core
-box 0 0 0 0
 
 # One MOS unit centred on its diffusion at (x, y). The sources strap on
 # Metal3 above it, the drains below, and the gate leaves on the side away
@@ -284,10 +234,9 @@ proc mos {name kind w nf l x y drain gate source row} {
   dict set params viasrc -50
   dict set params viadrn +50
   set width [expr {$span + 0.3 + ($kind eq "pmos" ? 0.62 : 0)}]
-  box position [snap [expr {$x - $width / 2}]]um [snap [expr {$y - $w / 2 - 0.37}]]um
-  magic::gencell sg13g2::sg13_lv_$kind $name {*}$params
+  generate sg13_lv_$kind $name [expr {$x - $width / 2}] [expr {$y - $w / 2 - 0.37}] $params
   set outward [expr {$x > 0.01 ? 1 : -1}]
-  if {$outward > 0} {
+  if {$outward > 0 && !$::plan} {
     select cell $name
     sideways
     select clear
@@ -323,8 +272,7 @@ proc mos {name kind w nf l x y drain gate source row} {
 proc resistor {name w l x y low high row} {
   set params [sg13g2::rppd_defaults]
   foreach {key value} [list w $w l $l bar 0 guard 0] {dict set params $key $value}
-  box position [snap [expr {$x - $w / 2}]]um [snap [expr {$y - $l / 2 - 0.43}]]um
-  magic::gencell sg13g2::rppd $name {*}$params
+  generate rppd $name [expr {$x - $w / 2}] [expr {$y - $l / 2 - 0.43}] $params
   foreach net [list $low $high] side {-1 1} channel [list [expr {$row - 1}] $row] zone {high low} {
     set yc [expr {$y + $side * ($l / 2 + 0.28)}]
     rect via2 [expr {$x - 0.2}] [expr {$yc - 0.15}] [expr {$x + 0.2}] [expr {$yc + 0.15}]
@@ -342,35 +290,38 @@ proc tie {kind x1 x2 y} {
 }
 
 # Transistor rows
-for {set r 1} {$r <= $row_count} {incr r} {
-  lassign [lindex $rows [expr {$r - 1}]] kind tie names
-  set y $row_y($r)
-  set ytie [expr {$y + $row_half($r) + 1.2}]
-  set x [expr {-$row_width($r) / 2}]
-  set count 0
-  foreach name $names {
-    lassign [unit_size $name] unit_kind w nf l
-    if {[string match d.* $name]} {
-      lassign [list $tie $tie $tie] drain gate source
-    } else {
-      lassign [lrange $device($name) 1 3] drain gate source
+proc draw_rows {} {
+  global rows row_count row_y row_half row_width device gap
+  for {set r 1} {$r <= $row_count} {incr r} {
+    lassign [lindex $rows [expr {$r - 1}]] kind tie names
+    set y $row_y($r)
+    set ytie [expr {$y + $row_half($r) + 1.2}]
+    set x [expr {-$row_width($r) / 2}]
+    set count 0
+    foreach name $names {
+      lassign [unit_size $name] unit_kind w nf l
+      if {[string match d.* $name]} {
+        lassign [list $tie $tie $tie] drain gate source
+      } else {
+        lassign [lrange $device($name) 1 3] drain gate source
+      }
+      set cell [string map {. _} $name]_[incr count]
+      set span [unit_span $unit_kind $w $nf $l]
+      if {$unit_kind eq "rppd"} {
+        resistor $cell $w $l [expr {$x + $span / 2}] $y $drain $source $r
+      } else {
+        set xg [mos $cell $unit_kind $w $nf $l [expr {$x + $span / 2}] $y $drain $gate $source $r]
+        stack $xg $ytie 1 4
+        pin $tie $r low $xg $ytie
+      }
+      set x [expr {$x + $span + $gap}]
     }
-    set cell [string map {. _} $name]_[incr count]
-    set span [unit_span $unit_kind $w $nf $l]
-    if {$unit_kind eq "rppd"} {
-      resistor $cell $w $l [expr {$x + $span / 2}] $y $drain $source $r
-    } else {
-      set xg [mos $cell $unit_kind $w $nf $l [expr {$x + $span / 2}] $y $drain $gate $source $r]
-      stack $xg $ytie 1 4
-      pin $tie $r low $xg $ytie
+    set x1 [expr {-$row_width($r) / 2 - 1.2}]
+    set x2 [expr {$row_width($r) / 2 + 1.2}]
+    tie $kind $x1 $x2 $ytie
+    if {$kind eq "pmos"} {
+      rect nwell [expr {$x1 - 0.5}] [expr {$y - $row_half($r) - 0.6}] [expr {$x2 + 0.5}] [expr {$ytie + 0.6}]
     }
-    set x [expr {$x + $span + $gap}]
-  }
-  set x1 [expr {-$row_width($r) / 2 - 1.2}]
-  set x2 [expr {$row_width($r) / 2 + 1.2}]
-  tie $kind $x1 $x2 $ytie
-  if {$kind eq "pmos"} {
-    rect nwell [expr {$x1 - 0.5}] [expr {$y - $row_half($r) - 0.6}] [expr {$x2 + 0.5}] [expr {$ytie + 0.6}]
   }
 }
 
@@ -380,58 +331,141 @@ for {set r 1} {$r <= $row_count} {incr r} {
 # so they pass under the rows below without touching their vias.
 set top_offsets {-4.5 -1.5 1.5 4.5}
 set bottom_offsets {-3.0 0.0 3.0 6.0}
-set cap_y0 [expr {$top_channel + 11.0}]
-foreach grid [list $caps_p $caps_n] side {-1 1} {
-  set line_index 0
-  foreach line $grid {
-    set cy [expr {$cap_y0 + $line_index * $cap_pitch}]
-    set column 0
-    foreach name $line {
-      lassign $device($name) kind top bottom
-      set w [lindex $size($kind) 1]
-      set cx [expr {$side * ($column + 0.5) * $cap_pitch}]
-      set plate [expr {$w / 2 + 0.6}]
-      set params [sg13g2::cap_cmim_defaults]
-      dict set params w $w
-      dict set params l $w
-      box position [snap [expr {$cx - $plate}]]um [snap [expr {$cy - $plate}]]um
-      magic::gencell sg13g2::cap_cmim $name {*}$params
+set cap_y0 0
+proc draw_caps {} {
+  global caps_p caps_n cap_y0 cap_pitch device size top_offsets bottom_offsets row_count
+  foreach grid [list $caps_p $caps_n] side {-1 1} {
+    set line_index 0
+    foreach line $grid {
+      set cy [expr {$cap_y0 + $line_index * $cap_pitch}]
+      set column 0
+      foreach name $line {
+        lassign $device($name) kind top bottom
+        set w [lindex $size($kind) 1]
+        set cx [expr {$side * ($column + 0.5) * $cap_pitch}]
+        set plate [expr {$w / 2 + 0.6}]
+        set params [sg13g2::cap_cmim_defaults]
+        dict set params w $w
+        dict set params l $w
+        generate cap_cmim $name [expr {$cx - $plate}] [expr {$cy - $plate}] $params
 
-      set xt [expr {$cx + $side * [lindex $top_offsets $line_index]}]
-      set yt [expr {$cy - $plate - 2.2}]
-      rect metal6 [expr {$xt - 0.9}] [expr {$yt - 0.9}] [expr {$xt + 0.9}] [expr {$cy - $w / 2 + 0.6}]
-      square metal5 $xt $yt 0.5
-      square via5 $xt $yt 0.31
-      square via4 $xt $yt 0.2
-      pin $top $row_count high $xt $yt
-      set xb [expr {$cx + $side * [lindex $bottom_offsets $line_index]}]
-      square via4 $xb $cy 0.2
-      pin $bottom $row_count high $xb $cy
-      incr column
+        set xt [expr {$cx + $side * [lindex $top_offsets $line_index]}]
+        set yt [expr {$cy - $plate - 2.2}]
+        rect metal6 [expr {$xt - 0.9}] [expr {$yt - 0.9}] [expr {$xt + 0.9}] [expr {$cy - $w / 2 + 0.6}]
+        square metal5 $xt $yt 0.5
+        square via5 $xt $yt 0.31
+        square via4 $xt $yt 0.2
+        pin $top $row_count high $xt $yt
+        set xb [expr {$cx + $side * [lindex $bottom_offsets $line_index]}]
+        square via4 $xb $cy 0.2
+        pin $bottom $row_count high $xb $cy
+        incr column
+      }
+      incr line_index
     }
-    incr line_index
   }
 }
 
-# Risers and tracks
+# Plan: the x of every pin, before any height is known
+draw_rows
+draw_caps
 foreach p $pins {
   lassign $p net channel zone x y
-  set yt $track_y($channel,[list $zone $net])
-  rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $yt
-  square via3 $x $yt 0.2
-  lappend track_x($channel,[list $zone $net]) $x
-  lappend net_tracks($net) [list $channel $zone]
+  lappend pin_x([list $channel $zone $net]) $x
   lappend net_x($net) $x
-}
-
-# Trunks join the tracks of one net on Metal5. Each takes the free column
-# nearest the mean x of its pins, clear of the risers in its channels and
-# of the trunks beside it, and the two nets of a pair take mirrored columns.
-foreach p $pins {
-  lassign $p net channel zone x y
   lappend riser_x($channel) $x
 }
+proc mean {values} {
+  expr {[tcl::mathop::+ 0.0 {*}$values] / [llength $values]}
+}
+
+# A net on two or more tracks gets a Metal5 trunk. A pair takes mirrored
+# columns, the p net on the side of its pins; a net of no pair takes two
+# mirrored columns of its own.
+foreach key [array names pin_x] {
+  lappend entries([lindex $key 2]) [lrange $key 0 1]
+}
+foreach net [array names entries] {
+  set side($net) 0
+  if {[llength $entries($net)] < 2 || ![info exists mate($net)]} continue
+  set lean [expr {[mean $net_x($net)] - [mean $net_x($mate($net))]}]
+  if {abs($lean) < 0.01} {set lean [expr {[lsearch -exact $pairs $net] % 2 ? 1 : -1}]}
+  set side($net) [expr {$lean < 0 ? -1 : 1}]
+}
+
+# Tracks. The two nets of a pair share one track split at the axis when
+# each keeps to its own side; otherwise they take two adjacent tracks and
+# cross at the axis. Either way each net sees the mirror image of its mate.
+proc sides {channel zone net} {
+  set xs [set ::pin_x([list $channel $zone $net])]
+  if {[llength $::entries($net)] > 1 && $::side($net) != 0} {lappend xs $::side($net)}
+  list [expr {[tcl::mathfunc::min {*}$xs] < 0}] [expr {[tcl::mathfunc::max {*}$xs] > 0}]
+}
+for {set c 0} {$c <= $row_count} {incr c} {
+  set slots($c) {}
+  foreach zone {low high} {
+    set here {}
+    foreach key [array names pin_x [list $c $zone *]] {lappend here [lindex $key 2]}
+    foreach {p n} $pairs {
+      set present [lmap net [list $p $n] {expr {[lsearch -exact $here $net] >= 0 ? $net : ""}}]
+      if {[lindex $present 0] eq "" || [lindex $present 1] eq ""} {
+        foreach net $present {if {$net ne ""} {lappend slots($c) [list $zone split $net]}}
+        continue
+      }
+      lassign [sides $c $zone $p] p_left p_right
+      lassign [sides $c $zone $n] n_left n_right
+      if {($p_left ^ $p_right) && ($n_left ^ $n_right) && $p_left != $n_left} {
+        lappend slots($c) [list $zone split $p $n]
+      } else {
+        lappend slots($c) [list $zone cross $p $n]
+      }
+    }
+    foreach net [lsort $here] {
+      if {![info exists mate($net)]} {lappend slots($c) [list $zone common $net]}
+    }
+  }
+}
+
+# Row and channel heights, from the bottom channel up
+set pitch 0.7
+set y 0
+for {set c 0} {$c <= $row_count} {incr c} {
+  set i 0
+  foreach slot $slots($c) {
+    lassign $slot zone kind first second
+    set ya [expr {$y + 0.35 + $pitch * $i}]
+    if {$kind eq "cross"} {
+      set yb [expr {$ya + $pitch}]
+      set track([list $c $zone $first]) [list cross $ya $yb]
+      set track([list $c $zone $second]) [list cross $yb $ya]
+      incr i 2
+    } else {
+      foreach net [lrange $slot 2 end] {set track([list $c $zone $net]) [list $kind $ya $ya]}
+      incr i
+    }
+  }
+  set y [expr {$y + $pitch * $i}]
+  if {$c < $row_count} {
+    set r [expr {$c + 1}]
+    set row_y($r) [expr {$y + $row_half($r) + 1.1}]
+    set y [expr {$row_y($r) + $row_half($r) + 1.6}]
+  }
+}
+set top_channel $y
+set cap_y0 [expr {$top_channel + 11.0}]
+
+# Track height of a net at x: a crossed net changes track at the axis
+proc track_at {channel zone net x} {
+  lassign $::track([list $channel $zone $net]) kind left right
+  expr {$x < 0 ? $left : $right}
+}
+
+# Trunk columns: the free column nearest the mean x of the pins, clear of
+# the risers in its channels, of the trunks beside it and of the crossings
+# at the axis
+set trunks {}
 proc column_free {x channels y1 y2} {
+  if {abs($x) < 1.2} {return 0}
   foreach channel $channels {
     foreach xr $::riser_x($channel) {
       if {abs($x - $xr) < 0.7} {return 0}
@@ -443,87 +477,127 @@ proc column_free {x channels y1 y2} {
   }
   return 1
 }
-set trunks {}
-foreach key [array names track_x] {
-  lassign [split $key ,] channel entry
-  lappend trunk_y([lindex $entry 1]) $track_y($key)
+proc trunk_span {net x} {
+  set ys [lmap entry $::entries($net) {track_at {*}$entry $net $x}]
+  set channels [lsort -unique -integer [lmap entry $::entries($net) {lindex $entry 0}]]
+  list $channels [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
-proc trunk_span {net} {
-  set channels [lsort -unique -integer [lmap place $::net_tracks($net) {lindex $place 0}]]
-  list $channels [tcl::mathfunc::min {*}$::trunk_y($net)] [tcl::mathfunc::max {*}$::trunk_y($net)]
+proc claim {net x} {
+  if {![column_free $x {*}[trunk_span $net $x]]} {return 0}
+  lappend ::trunks [list $x {*}[lrange [trunk_span $net $x] 1 2]]
+  return 1
 }
-proc mean_x {net} {
-  set total 0.0
-  foreach x $::net_x($net) {set total [expr {$total + $x}]}
-  expr {$total / [llength $::net_x($net)]}
-}
-
-foreach net [array names net_tracks] {
+foreach net [lsort [array names entries]] {
   set trunk($net) {}
-  set partner($net) {}
 }
-foreach {p n} $pairs {
-  if {[info exists net_tracks($p)] && [info exists net_tracks($n)]} {
-    set partner($p) $n
-    set partner($n) $p
+foreach net [lsort [array names entries]] {
+  if {[llength $entries($net)] < 2 || $trunk($net) ne ""} continue
+  if {$side($net) != 0} {
+    set other $mate($net)
+    set sign $side($net)
+  } else {
+    set other $net
+    set sign -1
   }
-}
-foreach net [lsort [array names net_tracks]] {
-  if {[llength $trunk_y($net)] < 2 || $trunk($net) ne ""} continue
-  set mate $partner($net)
-  if {$mate ne "" && [llength $trunk_y($mate)] < 2} {set mate ""}
-  set target [snap [mean_x $net]]
-  if {$mate ne ""} {set target [snap [expr {([mean_x $net] - [mean_x $mate]) / 2}]]}
+  set target [expr {max(1.2, abs([mean $net_x($net)]))}]
   for {set k 0} {$trunk($net) eq ""} {incr k} {
-    foreach x [list [expr {$target + 0.1 * $k}] [expr {$target - 0.1 * $k}]] {
-      set x [snap $x]
-      if {![column_free $x {*}[trunk_span $net]]} continue
-      if {$mate eq ""} {
-        set trunk($net) $x
-        lappend trunks [list $x {*}[lrange [trunk_span $net] 1 2]]
-        break
-      }
-      lappend trunks [list $x {*}[lrange [trunk_span $net] 1 2]]
-      if {[column_free [expr {-$x}] {*}[trunk_span $mate]]} {
-        set trunk($net) $x
-        set trunk($mate) [expr {-$x}]
-        lappend trunks [list [expr {-$x}] {*}[lrange [trunk_span $mate] 1 2]]
+    foreach distance [list [expr {$target + 0.1 * $k}] [expr {$target - 0.1 * $k}]] {
+      set x [snap [expr {$sign * $distance}]]
+      if {$distance < 1.2 || ![claim $net $x]} continue
+      if {[claim $other [expr {-$x}]]} {
+        if {$other eq $net} {
+          set trunk($net) [list $x [expr {-$x}]]
+        } else {
+          set trunk($net) $x
+          set trunk($other) [expr {-$x}]
+        }
         break
       }
       set trunks [lrange $trunks 0 end-1]
     }
   }
 }
-foreach key [array names track_x] {
-  lassign [split $key ,] channel entry
-  set net [lindex $entry 1]
-  set xs $track_x($key)
-  if {$trunk($net) ne ""} {lappend xs $trunk($net)}
-  set yt $track_y($key)
-  rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$yt - 0.15}] \
-      [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$yt + 0.15}]
+
+load core
+box 0 0 0 0
+set plan 0
+set pins {}
+draw_rows
+draw_caps
+
+# Risers
+foreach p $pins {
+  lassign $p net channel zone x y
+  set yt [track_at $channel $zone $net $x]
+  rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $yt
+  square via3 $x $yt 0.2
 }
+
+# Tracks on Metal3. A crossed pair changes tracks at the axis: the first
+# net jogs on Metal3, the second passes under it on Metal2.
+proc track {x1 x2 y} {
+  rect metal3 [expr {$x1 - 0.2}] [expr {$y - 0.15}] [expr {$x2 + 0.2}] [expr {$y + 0.15}]
+}
+proc via2_at {x y} {
+  rect via2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+}
+foreach key [array names track] {
+  lassign $key channel zone net
+  lassign $track($key) kind left right
+  set xs [concat $pin_x($key) $trunk($net)]
+  if {$kind eq "common"} {
+    set reach [tcl::mathfunc::max {*}[lmap x $xs {expr {abs($x)}}]]
+    track [expr {-$reach}] $reach $left
+    continue
+  }
+  set lefts [lmap x $xs {expr {$x < 0 ? $x : [continue]}}]
+  set rights [lmap x $xs {expr {$x > 0 ? $x : [continue]}}]
+  if {$kind eq "split" || ![llength $lefts] || ![llength $rights]} {
+    track [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [track_at {*}$key [lindex $xs 0]]
+    continue
+  }
+  if {[tcl::mathfunc::max {*}$lefts] > -0.8 || [tcl::mathfunc::min {*}$rights] < 0.8} {
+    error "$net: a pin within 0.8 um of the axis in channel $channel, where it crosses"
+  }
+  if {$left < $right} {
+    track [tcl::mathfunc::min {*}$lefts] -0.05 $left
+    rect metal3 -0.15 [expr {$left - 0.15}] 0.15 [expr {$right + 0.15}]
+    track 0.05 [tcl::mathfunc::max {*}$rights] $right
+  } else {
+    set middle [expr {($left + $right) / 2}]
+    track [tcl::mathfunc::min {*}$lefts] -0.8 $left
+    via2_at -0.75 $left
+    rect metal2 -0.85 $middle -0.65 $left
+    rect metal2 -0.85 [expr {$middle - 0.1}] 0.85 [expr {$middle + 0.1}]
+    rect metal2 0.65 $right 0.85 $middle
+    via2_at 0.75 $right
+    track 0.8 [tcl::mathfunc::max {*}$rights] $right
+  }
+}
+
+# Trunks on Metal5
 foreach net [array names trunk] {
-  if {$trunk($net) eq ""} continue
-  set x $trunk($net)
-  set ys $trunk_y($net)
-  rect metal5 [expr {$x - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.2}] [tcl::mathfunc::max {*}$ys]
-  foreach yt $ys {
-    square via3 $x $yt 0.2
-    square via4 $x $yt 0.2
+  foreach x $trunk($net) {
+    set ys [lmap entry $entries($net) {track_at {*}$entry $net $x}]
+    rect metal5 [expr {$x - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.2}] [tcl::mathfunc::max {*}$ys]
+    foreach yt $ys {
+      square via3 $x $yt 0.2
+      square via4 $x $yt 0.2
+    }
   }
 }
 
 # Port labels on the trunk or on the track
 foreach net $ports {
-  set yt [lindex $trunk_y($net) 0]
+  set entry [lindex $entries($net) 0]
   if {$trunk($net) ne ""} {
-    set x $trunk($net)
+    set x [lindex $trunk($net) 0]
     set layer metal5
   } else {
-    set x [lindex $net_x($net) 0]
+    set x [lindex $pin_x([list {*}$entry $net]) 0]
     set layer metal3
   }
+  set yt [track_at {*}$entry $net $x]
   box values [snap [expr {$x - 0.1}]]um [snap [expr {$yt - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$yt + 0.1}]]um
   label $net c $layer
   port make
