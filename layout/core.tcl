@@ -373,7 +373,6 @@ foreach p $pins {
   lassign $p net channel zone x y
   lappend pin_x([list $channel $zone $net]) $x
   lappend net_x($net) $x
-  lappend riser_x($channel) $x
 }
 proc mean {values} {
   expr {[tcl::mathop::+ 0.0 {*}$values] / [llength $values]}
@@ -394,55 +393,90 @@ foreach net [array names entries] {
 }
 
 # Tracks. The two nets of a pair share one track split at the axis when
-# each keeps to its own side; otherwise they take two adjacent tracks and
-# cross at the axis. Either way each net sees the mirror image of its mate.
+# each keeps to its own side. Otherwise they take two tracks and cross at
+# the axis, with a net of no pair between them where they would run side
+# by side, because that coupling loads the differential mode twice. The
+# two nets take turns at the jog, so its small difference cancels.
 proc sides {channel zone net} {
   set xs [set ::pin_x([list $channel $zone $net])]
   if {[llength $::entries($net)] > 1 && $::side($net) != 0} {lappend xs $::side($net)}
   list [expr {[tcl::mathfunc::min {*}$xs] < 0}] [expr {[tcl::mathfunc::max {*}$xs] > 0}]
 }
+proc overlap {channel zone first second} {
+  set reach {}
+  foreach net [list $first $second] {
+    set xs [set ::pin_x([list $channel $zone $net])]
+    if {[llength $::entries($net)] > 1 && $::side($net) < 0} {lappend xs -2}
+    lappend reach [expr {-min(0, [tcl::mathfunc::min {*}$xs])}]
+  }
+  tcl::mathfunc::min {*}$reach
+}
+proc shield_rank {net} {
+  expr {[lsearch -exact {VSS VDDA} $net] >= 0 ? 0 : ([string match P?? $net] ? 2 : 1)}
+}
 for {set c 0} {$c <= $row_count} {incr c} {
-  set slots($c) {}
+  set lines($c) {}
   foreach zone {low high} {
     set here {}
     foreach key [array names pin_x [list $c $zone *]] {lappend here [lindex $key 2]}
+    set crossed {}
+    set split {}
     foreach {p n} $pairs {
       set present [lmap net [list $p $n] {expr {[lsearch -exact $here $net] >= 0 ? $net : ""}}]
       if {[lindex $present 0] eq "" || [lindex $present 1] eq ""} {
-        foreach net $present {if {$net ne ""} {lappend slots($c) [list $zone split $net]}}
+        foreach net $present {if {$net ne ""} {lappend split [list $zone split $net]}}
         continue
       }
       lassign [sides $c $zone $p] p_left p_right
       lassign [sides $c $zone $n] n_left n_right
       if {($p_left ^ $p_right) && ($n_left ^ $n_right) && $p_left != $n_left} {
-        lappend slots($c) [list $zone split $p $n]
+        lappend split [list $zone split $p $n]
       } else {
-        lappend slots($c) [list $zone cross $p $n]
+        if {[incr crossings($p)] % 2} {
+          lappend crossed [list $p $n]
+        } else {
+          lappend crossed [list $n $p]
+        }
       }
     }
+    set common {}
     foreach net [lsort $here] {
-      if {![info exists mate($net)]} {lappend slots($c) [list $zone common $net]}
+      if {![info exists mate($net)]} {lappend common [list [shield_rank $net] $net]}
     }
+    set common [lmap entry [lsort -index 0 -integer $common] {lindex $entry 1}]
+    foreach pair $crossed {
+      lappend lines($c) [list $zone first {*}$pair]
+      if {[llength $common] && [overlap $c $zone {*}$pair] > 10.0} {
+        lappend lines($c) [list $zone common [lindex $common 0]]
+        set common [lrange $common 1 end]
+      }
+      lappend lines($c) [list $zone second {*}$pair]
+    }
+    lappend lines($c) {*}$split
+    foreach net $common {lappend lines($c) [list $zone common $net]}
   }
 }
 
-# Row and channel heights, from the bottom channel up
+# Row and channel heights, from the bottom channel up. A crossed pair
+# keeps the first net on the lower track left of the axis.
 set pitch 0.7
 set y 0
 for {set c 0} {$c <= $row_count} {incr c} {
   set i 0
-  foreach slot $slots($c) {
-    lassign $slot zone kind first second
-    set ya [expr {$y + 0.35 + $pitch * $i}]
-    if {$kind eq "cross"} {
-      set yb [expr {$ya + $pitch}]
-      set track([list $c $zone $first]) [list cross $ya $yb]
-      set track([list $c $zone $second]) [list cross $yb $ya]
-      incr i 2
-    } else {
-      foreach net [lrange $slot 2 end] {set track([list $c $zone $net]) [list $kind $ya $ya]}
-      incr i
+  foreach line $lines($c) {
+    lassign $line zone kind first second
+    set yt [expr {$y + 0.35 + $pitch * $i}]
+    switch $kind {
+      first {set lower($first) $yt}
+      second {
+        set track([list $c $zone $first]) [list cross $lower($first) $yt]
+        set track([list $c $zone $second]) [list cross $yt $lower($first)]
+      }
+      default {
+        foreach net [lrange $line 2 end] {set track([list $c $zone $net]) [list $kind $yt $yt]}
+      }
     }
+    incr i
   }
   set y [expr {$y + $pitch * $i}]
   if {$c < $row_count} {
@@ -461,19 +495,29 @@ proc track_at {channel zone net x} {
 }
 
 # Trunk columns: the free column nearest the mean x of the pins, clear of
-# the risers in its channels, of the trunks beside it and of the crossings
-# at the axis
+# the risers that pass its vias, of the trunks beside it and of the
+# crossings at the axis. A riser of zone low runs up from the row below to
+# its track, one of zone high down from the row above. The pairs go first,
+# the most sensitive first, and keep a wider space to the trunks beside
+# them, which otherwise add up to 10 fF.
+foreach p $pins {
+  lassign $p net channel zone x y
+  lappend risers($channel) [list $x $zone [track_at $channel $zone $net $x]]
+}
 set trunks {}
-proc column_free {x channels y1 y2} {
+proc column_free {x net y1 y2 space} {
   if {abs($x) < 1.2} {return 0}
-  foreach channel $channels {
-    foreach xr $::riser_x($channel) {
-      if {abs($x - $xr) < 0.7} {return 0}
+  foreach entry $::entries($net) {
+    set yv [track_at {*}$entry $net $x]
+    foreach riser $::risers([lindex $entry 0]) {
+      lassign $riser xr zone yr
+      if {abs($x - $xr) >= 0.7} continue
+      if {$zone eq "low" ? $yv < $yr + 0.7 : $yv > $yr - 0.7} {return 0}
     }
   }
   foreach placed $::trunks {
-    lassign $placed xt low high
-    if {abs($x - $xt) < 1.6 && $y1 < $high + 1.0 && $y2 > $low - 1.0} {return 0}
+    lassign $placed xt low high other_space
+    if {abs($x - $xt) < max($space, $other_space) && $y1 < $high + 1.0 && $y2 > $low - 1.0} {return 0}
   }
   return 1
 }
@@ -483,14 +527,23 @@ proc trunk_span {net x} {
   list $channels [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
 proc claim {net x} {
-  if {![column_free $x {*}[trunk_span $net $x]]} {return 0}
-  lappend ::trunks [list $x {*}[lrange [trunk_span $net $x] 1 2]]
+  set space [expr {[info exists ::mate($net)] ? $::pair_space : 1.6}]
+  if {![column_free $x $net {*}[lrange [trunk_span $net $x] 1 2] $space]} {return 0}
+  lappend ::trunks [list $x {*}[lrange [trunk_span $net $x] 1 2] $space]
   return 1
 }
+set pair_space 3.0
 foreach net [lsort [array names entries]] {
   set trunk($net) {}
 }
+set order {}
+foreach net {XP GPP GNP OUTP foldp VGP loadp zp} {
+  if {[info exists entries($net)]} {lappend order $net}
+}
 foreach net [lsort [array names entries]] {
+  if {[lsearch -exact $order $net] < 0} {lappend order $net}
+}
+foreach net $order {
   if {[llength $entries($net)] < 2 || $trunk($net) ne ""} continue
   if {$side($net) != 0} {
     set other $mate($net)
@@ -534,7 +587,7 @@ foreach p $pins {
 }
 
 # Tracks on Metal3. A crossed pair changes tracks at the axis: the first
-# net jogs on Metal3, the second passes under it on Metal2.
+# net jogs on Metal4, the second passes under it on Metal2.
 proc track {x1 x2 y} {
   rect metal3 [expr {$x1 - 0.2}] [expr {$y - 0.15}] [expr {$x2 + 0.2}] [expr {$y + 0.15}]
 }
@@ -560,11 +613,13 @@ foreach key [array names track] {
     error "$net: a pin within 0.8 um of the axis in channel $channel, where it crosses"
   }
   if {$left < $right} {
-    track [tcl::mathfunc::min {*}$lefts] -0.05 $left
-    rect metal3 -0.15 [expr {$left - 0.15}] 0.15 [expr {$right + 0.15}]
-    track 0.05 [tcl::mathfunc::max {*}$rights] $right
+    track [tcl::mathfunc::min {*}$lefts] 0 $left
+    square via3 0 $left 0.2
+    rect metal4 -0.15 $left 0.15 $right
+    square via3 0 $right 0.2
+    track 0 [tcl::mathfunc::max {*}$rights] $right
   } else {
-    set middle [expr {($left + $right) / 2}]
+    set middle [expr {$right + $pitch / 2}]
     track [tcl::mathfunc::min {*}$lefts] -0.8 $left
     via2_at -0.75 $left
     rect metal2 -0.85 $middle -0.65 $left
