@@ -124,7 +124,7 @@ set device(cmrn) {cmcap cm_rtn cm_rbn}
 set sinks {msp msn msn msp msn msp msp msn msp msn msn msp msn msp msp msn}
 set switches_p {s1p s2p s3p s4p snp1 snp2 snp3 snp4 srp1 srp2 srp3 srp4}
 set switches_n {srn4 srn3 srn2 srn1 snn4 snn3 snn2 snn1 s4n s3n s2n s1n}
-set switches [concat $switches_p sgpa sgna souta sxa sxb soutb sgnb sgpb $switches_n]
+set switches [concat $switches_p souta sxa sgna sgpa sgpb sgnb sxb soutb $switches_n]
 set rows [list \
   [list nmos VSS [concat monp rzp d.msp $sinks d.msp rzn monn]] \
   [list nmos VSS {d.mcnp mcnp mcnn mcnn mcnp merr mcnn mcnp mcnp mcnn d.mcnp}] \
@@ -402,6 +402,15 @@ proc sides {channel zone net} {
   if {[llength $::entries($net)] > 1 && $::side($net) != 0} {lappend xs $::side($net)}
   list [expr {[tcl::mathfunc::min {*}$xs] < 0}] [expr {[tcl::mathfunc::max {*}$xs] > 0}]
 }
+
+# Pairs in track order. The output gates run beside X and each other,
+# which move in phase with them, because ground beside them in place of X
+# cost about 1.4 degrees of phase margin at ff and 125 C.
+set track_order {zp zn XP XN GNP GNN GPP GPN OUTP OUTN foldp foldn loadp loadn
+  VGP VGN rtp rtn rbp rbn ntp ntn nbp nbn cm_rtp cm_rtn cm_rbp cm_rbn}
+
+# Length that the two nets of a crossed pair run side by side left of the
+# axis; a trunk on the left counts as reaching 2 um
 proc overlap {channel zone first second} {
   set reach {}
   foreach net [list $first $second] {
@@ -411,6 +420,8 @@ proc overlap {channel zone first second} {
   }
   tcl::mathfunc::min {*}$reach
 }
+
+# Shields: supplies first, clocks last
 proc shield_rank {net} {
   expr {[lsearch -exact {VSS VDDA} $net] >= 0 ? 0 : ([string match P?? $net] ? 2 : 1)}
 }
@@ -419,32 +430,24 @@ for {set c 0} {$c <= $row_count} {incr c} {
   foreach zone {low high} {
     set here {}
     foreach key [array names pin_x [list $c $zone *]] {lappend here [lindex $key 2]}
-    set crossed {}
-    set split {}
-    foreach {p n} $pairs {
-      set present [lmap net [list $p $n] {expr {[lsearch -exact $here $net] >= 0 ? $net : ""}}]
-      if {[lindex $present 0] eq "" || [lindex $present 1] eq ""} {
-        foreach net $present {if {$net ne ""} {lappend split [list $zone split $net]}}
-        continue
-      }
-      lassign [sides $c $zone $p] p_left p_right
-      lassign [sides $c $zone $n] n_left n_right
-      if {($p_left ^ $p_right) && ($n_left ^ $n_right) && $p_left != $n_left} {
-        lappend split [list $zone split $p $n]
-      } else {
-        if {[incr crossings($p)] % 2} {
-          lappend crossed [list $p $n]
-        } else {
-          lappend crossed [list $n $p]
-        }
-      }
-    }
     set common {}
     foreach net [lsort $here] {
       if {![info exists mate($net)]} {lappend common [list [shield_rank $net] $net]}
     }
     set common [lmap entry [lsort -index 0 -integer $common] {lindex $entry 1}]
-    foreach pair $crossed {
+    foreach {p n} $track_order {
+      set present [lmap net [list $p $n] {expr {[lsearch -exact $here $net] >= 0 ? $net : ""}}]
+      if {[lindex $present 0] eq "" || [lindex $present 1] eq ""} {
+        foreach net $present {if {$net ne ""} {lappend lines($c) [list $zone split $net]}}
+        continue
+      }
+      lassign [sides $c $zone $p] p_left p_right
+      lassign [sides $c $zone $n] n_left n_right
+      if {($p_left ^ $p_right) && ($n_left ^ $n_right) && $p_left != $n_left} {
+        lappend lines($c) [list $zone split $p $n]
+        continue
+      }
+      set pair [expr {[incr crossings($p)] % 2 ? [list $p $n] : [list $n $p]}]
       lappend lines($c) [list $zone first {*}$pair]
       if {[llength $common] && [overlap $c $zone {*}$pair] > 10.0} {
         lappend lines($c) [list $zone common [lindex $common 0]]
@@ -452,7 +455,6 @@ for {set c 0} {$c <= $row_count} {incr c} {
       }
       lappend lines($c) [list $zone second {*}$pair]
     }
-    lappend lines($c) {*}$split
     foreach net $common {lappend lines($c) [list $zone common $net]}
   }
 }
@@ -523,13 +525,12 @@ proc column_free {x net y1 y2 space} {
 }
 proc trunk_span {net x} {
   set ys [lmap entry $::entries($net) {track_at {*}$entry $net $x}]
-  set channels [lsort -unique -integer [lmap entry $::entries($net) {lindex $entry 0}]]
-  list $channels [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+  list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
 proc claim {net x} {
   set space [expr {[info exists ::mate($net)] ? $::pair_space : 1.6}]
-  if {![column_free $x $net {*}[lrange [trunk_span $net $x] 1 2] $space]} {return 0}
-  lappend ::trunks [list $x {*}[lrange [trunk_span $net $x] 1 2] $space]
+  if {![column_free $x $net {*}[trunk_span $net $x] $space]} {return 0}
+  lappend ::trunks [list $x {*}[trunk_span $net $x] $space]
   return 1
 }
 set pair_space 3.0
