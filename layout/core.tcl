@@ -403,10 +403,11 @@ proc sides {channel zone net} {
   list [expr {[tcl::mathfunc::min {*}$xs] < 0}] [expr {[tcl::mathfunc::max {*}$xs] > 0}]
 }
 
-# Pairs in track order. The output gates run beside X and each other,
-# which move in phase with them, because ground beside them in place of X
-# cost about 1.4 degrees of phase margin at ff and 125 C.
-set track_order {zp zn XP XN GNP GNN GPP GPN OUTP OUTN foldp foldn loadp loadn
+# Pairs in track order. Each output runs between its PMOS gate and X,
+# whose coupling to it adds to the compensation, and the NMOS gate runs
+# beside X, which moves with it. Other orders left the extracted phase
+# margin at ff and 125 C up to 1.4 degrees lower.
+set track_order {zp zn GPP GPN OUTP OUTN XP XN GNP GNN foldp foldn loadp loadn
   VGP VGN rtp rtn rbp rbn ntp ntn nbp nbn cm_rtp cm_rtn cm_rbp cm_rbn}
 
 # Length that the two nets of a crossed pair run side by side left of the
