@@ -1,5 +1,9 @@
 # pgsh core layout (op-amp with its CMFB), drawn from the kit's generators
 
+# Magic exits with 0 when this script fails, so the last GDS goes first and
+# a failed run leaves none behind for the build to take
+file delete build/layout/core_magic.gds
+
 # Device sizes as in the schematic: kind, total W (um), fingers, L (um)
 array set size {
   mt     {pmos 60   12 0.5}
