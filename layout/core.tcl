@@ -522,6 +522,10 @@ proc column_free {x net y1 y2 space} {
       if {$zone eq "low" ? $yv < $yr + 0.7 : $yv > $yr - 0.7} {return 0}
     }
   }
+  if {[lsearch -exact $::loud $net] >= 0 && $::quiet ne ""} {
+    lassign $::quiet reach low high
+    if {abs($x) < $reach && $y1 < $high && $y2 > $low} {return 0}
+  }
   foreach placed $::trunks {
     lassign $placed xt low high other_space
     if {abs($x - $xt) < max($space, $other_space) && $y1 < $high + 1.0 && $y2 > $low - 1.0} {return 0}
@@ -539,11 +543,17 @@ proc claim {net x} {
   return 1
 }
 set pair_space 3.0
+
+# The outputs and the Miller nodes keep their trunks clear of the input
+# tracks, because any capacitance from VG to OUT adds to Cf (0.22 fF there
+# added 0.04% to the gain error at gain 1)
+set loud {OUTP OUTN zp zn}
+set quiet {}
 foreach net [lsort [array names entries]] {
   set trunk($net) {}
 }
 set order {}
-foreach net {XP GPP GNP OUTP foldp VGP loadp zp} {
+foreach net {VGP XP GPP GNP OUTP foldp loadp zp} {
   if {[info exists entries($net)]} {lappend order $net}
 }
 foreach net [lsort [array names entries]] {
@@ -569,6 +579,10 @@ foreach net $order {
         } else {
           set trunk($net) $x
           set trunk($other) [expr {-$x}]
+        }
+        if {$net eq "VGP"} {
+          set reach [tcl::mathfunc::max {*}[lmap x [concat $net_x(VGP) $trunk(VGP)] {expr {abs($x)}}]]
+          set quiet [list [expr {$reach + 3.0}] {*}[trunk_span VGP $trunk(VGP)]]
         }
         break
       }
