@@ -2,12 +2,12 @@ pgsh datasheet
 ==============
 
 pgsh is a fully differential switched-capacitor sample-and-hold with a gain of
-1 or 4, made for the phase-current ADC of a motor-drive chip on IHP SG13G2.
+1, 2 or 4, made for the phase-current ADC of a motor-drive chip on IHP SG13G2.
 It samples at 10 MS/s and hands a held differential output of up to 1.2 Vpp
 to the next ADC stage, which loads each output with 2 pF. Gain 1 takes
-+-0.6 V differential at the input and gain 4 takes +-150 mV. Every device is
-an sg13_lv transistor, a cap_cmim or an rppd resistor of the kit, and the
-range control is kit standard cells.
++-0.6 V differential at the input, gain 2 +-0.3 V and gain 4 +-150 mV. Every
+device is an sg13_lv transistor, a cap_cmim or an rppd resistor of the kit,
+and the gain control is kit standard cells.
 
 Operation
 ---------
@@ -18,8 +18,11 @@ units a side), and the op-amp output is reset. The advanced phase p1a opens
 the top-plate switches first, which fixes the charge on the virtual grounds,
 so the fall of p1a is the sampling instant. While CLK is low (p2) the bottom
 plates are shorted together and the charge moves onto Cf (one unit at gain 4,
-four at gain 1). The output settles to Cs/Cf times the sample and is valid at
-the next rising edge of CLK, where the next stage takes it.
+two at gain 2, four at gain 1). The output settles to Cs/Cf times the sample
+and is valid at the next rising edge of CLK, where the next stage takes it.
+Cf1, the unit that is in the loop at every gain, is drawn 25 nm narrower than
+the others. That raises gain 4 by 0.19%, gain 2 by 0.10% and gain 1 by 0.05%,
+and centres the gain error that the op-amp's floating output gates leave.
 
 The op-amp is a PMOS-input folded cascode with a class-AB output. Both output
 gates hang on switched-capacitor level shifts from the first-stage output, so
@@ -35,6 +38,7 @@ the input common mode, so its overdrive follows the NMOS threshold.
               +-----------+  p1 p1a p2, complements, boosted p1h p2h
     CLK ----->|  clkgen   |-------------------------+
               +-----------+                         |
+                    | CKI                           |
               +-----------+  biases, VCMI, VCMO     |
     IBIAS --->|   bias    |--------------+          |
               +-----------+              |          |
@@ -43,28 +47,40 @@ the input common mode, so its overdrive follows the NMOS threshold.
     INN ----->| TG, Cs, Cf|          | core: opamp + cmfb |----> OUTN --- 2 pF
               | range sw. |<---------+--------------------+
               +-----------+   OUTP, OUTN (Cf returns)
-                    ^ RANGE_SW, RANGE_SW_N
+                    ^ SW2, SW2_N, SW34, SW34_N
               +-----------+
-    RANGE --->|   ctrl    |----> RANGE_Q
-    RST_N --->|           |<---- CLK
+    GAIN ---->|   ctrl    |----> GAIN_Q
+    RST_N --->|           |<---- CKI
               +-----------+
 
-Range control
--------------
+Gain control
+------------
 
-RANGE is asynchronous to CLK. ctrl synchronises it with two flops and moves
-the range switches only at a rising edge of CLK, the start of p1, so a held
-sample is never disturbed. A change of RANGE therefore applies from the
-sample taken after the second rising edge that follows it. RANGE_Q copies the
-switches at the falling edge of CLK and so names the range of the sample that
-the next stage takes at the following rising edge, half a period either side.
-For example, RANGE falling 30 ns into p1 of period 2 moves the switches at
-the start of period 4, and the sample held at the end of period 4 is the first
-at gain 4, with RANGE_Q low from the fall of CLK in period 4.
+GAIN[1:0] selects the gain: 0 gain 1, 1 gain 2, 2 gain 4, and 3 is reserved
+and runs as gain 4. It is asynchronous to CLK. ctrl runs on CKI, a buffered
+copy of clkgen's p1 phase, synchronises each bit with two flops and applies a
+code only when two successive synchronised codes agree, so a change of both
+bits (1 to 2 or back) never shows a third gain. The range switches move at
+the fourth rising CKI edge after GAIN changes, or the fifth if the change
+falls inside a flop's setup window, and always about 1 ns into p1, after the
+next stage has taken the held sample. For example, GAIN changed from 0 to 1
+30 ns into p1 of period 2 moves the switches at the start of period 6, and
+the sample held at the end of period 6 is the first at gain 2. GAIN_Q[1:0]
+copies the switches at the falling CKI edge and names the gain of the sample
+that the next stage takes at the following rising CLK edge (2 for a reserved
+3). It stays valid from about 1 ns after the CLK fall to 1 ns after the next
+CLK fall.
 
 RST_N clears ctrl at once and is released at a rising edge. In reset the
-stage runs at gain 1 with RANGE_Q high, and RANGE reaches the switches from
-the fourth rising edge after the release.
+stage runs at gain 1 with GAIN_Q at 0, and a GAIN set before the release
+reaches the switches at the sixth rising edge after it.
+
+The held output stays within 0.1% of full scale for a while after the rising
+CLK edge, until the p1 reset begins. The function bench prints the least of
+that time over its holds, apart for holds followed by a change of gain. Both
+are in the table "Held output after the rising CLK edge" under Performance,
+at every corner, and they are the same within 0.01 ns, because a change of
+gain moves the switches only once p1 has begun.
 
 Ports
 -----
@@ -90,7 +106,7 @@ Ports
      - ground and substrate
    * - INP, INN
      - input
-     - common mode VDDA/2, 1.2 Vpp (gain 1) or 0.3 Vpp (gain 4) differential
+     - common mode VDDA/2, 1.2 Vpp (gain 1), 0.6 Vpp (gain 2) or 0.3 Vpp (gain 4) differential
      - input, tracked in p1 and taken at the fall of p1a
    * - OUTP, OUTN
      - output
@@ -100,18 +116,18 @@ Ports
      - input
      - CMOS on VDDD, 50% duty, 10 MS/s
      - sample clock, high in p1
-   * - RANGE
+   * - GAIN1, GAIN0
      - input
      - CMOS on VDDD, asynchronous
-     - 1 selects gain 1, 0 gain 4
+     - GAIN[1:0]: 0 gain 1, 1 gain 2, 2 gain 4, 3 reserved (gain 4)
    * - RST_N
      - input
      - CMOS on VDDD, asynchronous
-     - 0 resets ctrl (gain 1), released at a rising edge of CLK
-   * - RANGE_Q
+     - 0 resets ctrl (gain 1), released at a rising edge of CKI
+   * - GAIN_Q1, GAIN_Q0
      - output
      - CMOS on VDDD
-     - range of the held sample, 1 for gain 1
+     - GAIN_Q[1:0], the gain code of the held sample
    * - IBIAS
      - input
      - 10 uA into the pin
@@ -132,9 +148,8 @@ Operating conditions
    * - Clock
      - 10 MS/s, 50% duty (20 MS/s is a stretch case at gain 1)
    * - CLK edge at the pin
-     - from a kit sg13g2_buf_4 driven by a 0.4 ns ramp: about 60 ps rise and
-       fall, 10% to 90% (gain record at tt_27C_1v20 of the CI run named
-       below); slower edges were not simulated in the stage
+     - 1 ns from 10% to 90% (a kit sg13g2_buf_4 through 450 ohm into 1 pF in
+       every stage bench); the edge reaches only clkgen's input inverter
    * - Source impedance
      - 50 ohm a side
    * - Load
@@ -213,6 +228,23 @@ was in the stage decks. Their tables are in the design notes. The gain error
 at ff, 125 C is held in CI by own rows on both supply ends. The one crossing
 figure outside the project's own bounds is VBST at ff, 125 C, 1.08 V (1.159 V
 against a floor of 1.2 V), where every switch still meets its bound.
+
+Checks not run
+--------------
+
+These checks were not run on any part of pgsh, and nothing here shows that
+they pass:
+
+- Antenna rules, on the drawn core and on ctrl's routed layout. signoff's
+  DRC notes that it runs none.
+- Density rules, which signoff runs only on cells marked as finished tiles.
+  Neither the core nor ctrl is one, so neither was filled or checked for
+  density.
+- The sampler, clkgen and bias are not drawn yet, so they run as schematics
+  with estimated wire and plate loads, and no DRC, LVS or extraction covers
+  them.
+- Transient noise: ngspice's devices are silent in transient, so the noise
+  figures are estimates from .noise plus kT/C.
 
 Model records
 -------------

@@ -327,6 +327,30 @@ Timestep too small with ctrl in the decks
    specification sets, and the datasheet states the CLK edge the figures were
    made with.
 
+   Since then ctrl runs on CKI from clkgen (Gain control and gain 2), and
+   every stage deck drives CLK through a kit buffer, 450 ohm and 1 pF, which
+   gives 1 ns from 10 to 90% at the pin. The pin's edge reaches only clkgen's
+   input inverter. The stage decks ran with these edges at every corner
+   (``signoff sim signoff/pgsh.toml gain function clkgen`` at tt_27C_1v20,
+   ss_m40C_1v08 and ff_m40C_1v32, then every CI run) with no stop.
+
+Gain-2 settling read after the stretched hold
+   The first cut of the settle deck with gain 2 read error_g2_pct = 0.81% at
+   tt_27C_1v20, where gain 4 read 0.008%. Hold 20, the first gain-2 hold,
+   comes right after the hold stretched by 400 ns and read -0.6041 V against
+   a final -0.5993 V, while holds 22 and 24 matched the final value within
+   0.02 mV. The 4.8 mV is the recovery of the charge-held nodes from a
+   450 ns hold, not the settling of a step, so the figure now starts at hold
+   21 and reads 0.002%. The recovery after a clock gap is held by the
+   gap_low_recovery and gap_high_recovery rows.
+
+Model agreement over the range
+   The first run of the model bench with GAIN read agreement_mv = 1196 at
+   tt_27C_1v20. With the new latency the last three agreement steps (+-0.6
+   and -0.3 V) fell at gain 4, far over the range, where the model and the
+   stage clip differently. A third GAIN event (back to gain 1 at 1075 ns)
+   puts them at gain 1, and the agreement reads 0.139 mV.
+
 Drawn core
 ----------
 
@@ -334,82 +358,625 @@ Drawn core
 device generators, and ``make layout`` writes ``build/layout/core.gds``, with
 the rppd EXTBlock added by ``layout/extblock.py``. Every device size sits in
 one table at the top of the script, so a resize is a one-line edit (the
-finger count of a row must still split evenly into its units). The core is
-125.4 um by 234.1 um (29,355 um2, ``core.area_um2`` of ``signoff run
-signoff/core.toml``).
+finger count of a row must still split evenly into its units). The script
+deletes the last GDS before it starts, because Magic exits with 0 when the
+script fails, and a stale GDS would otherwise pass the build.
 
-The rows run from the bottom up, mirrored about the axis of the input pair:
-the output NMOS at the outer edges with the Miller resistors and the fold
-sinks (ABBA, a dummy at each end), the NMOS cascodes with the CMFB error
-transistor in the middle, the input pair in two rows (ABBA over BAAB) in an
-N-well of its own tied to the tail, the tail split to both ends with the
-loads and the CMFB diode, the output PMOS at the outer edges with the PMOS
-cascodes, and the switch rows. The 24 cap_cmim units sit above in a 6 by 4
-grid, mirrored about the same axis. Every row has its own tap strip, and
-``measure.kit_rules`` reads 7.0 um as the worst distance from N+ to a tie.
+Every row is its own mirror image about the axis of the input pair, with the
+p and n devices swapped, so each p net is drawn as the mirror of its n mate.
+From the bottom up: the output NMOS at the outer edges with the Miller
+resistors, the fold sinks (ABBABAAB twice, common centroid), the NMOS
+cascodes (ABBA mirrored) with the CMFB error transistor on the axis, the input
+pair in two rows (ABAB over BABA), the tail split to both ends, the PMOS loads
+interdigitated with a dummy at each end and the CMFB diode outboard, the
+output PMOS at the outer edges with the PMOS cascodes, and the switch rows.
+Each short (output, X and both gate shorts) is two half-size devices with
+their terminals swapped, mirrored about the axis, and the gate shorts sit
+nearest it. The 24 cap_cmim units sit above in a 6 by 4 grid, mirrored about
+the same axis.
 
-Magic's extraction (capacitance only, ``signoff extract signoff/core.toml
-core``) gives 1.43 pF of wiring in all: 152 and 144 fF on XP and XN, about
-80 fF on each output and each output gate, and 58 to 65 fF on the fold
-nodes. The differential margin at gain 1 drops by 2.3 to 2.7 deg against the
-schematic, mostly through the fold-node wiring, so the nulling resistor went
-from 2 to 4 squares, which gave back about 3 deg on the schematic. X is 8 fF
-heavier on the p side, because the X short is one device on the axis.
+A pair whose nets keep to their own sides shares one track split at the
+axis. Otherwise its two nets take two tracks and cross at the axis, one on
+Metal4 and one on Metal2, and they take turns at the jog so that its small
+difference cancels. Where two crossed nets would run side by side for more
+than 10 um, a supply track goes between them. The output and Miller-node
+trunks keep clear of the input tracks, so the extraction holds no capacitance
+between a VG and an OUT net. An earlier cut had 0.22 fF there, which moved
+the function bench's worst sample from 0.142% to 0.178% of full scale.
 
-Magic writes every finger as a device of its own (241 MOS fingers, which
-merge into 74 devices), and with them the stage benches ran 2.4 times as long as
-on the schematic. ``make layout`` therefore takes signoff's extraction
+The wiring of each pair, before (commit d91c784) and after (commit 3bb1421),
+from ``make layout`` and ``python3 -m measure.symmetry`` on the merged
+extraction (fF, p / n, and the difference over its allowance of 1 fF or 1%):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Before
+     - After
+   * - xamp_xp, xamp_xn
+     - 153.0 / 144.2 (5.74)
+     - 150.7 / 150.7 (0.01)
+   * - xamp_foldp, xamp_foldn
+     - 68.7 / 62.0 (6.70)
+     - 67.9 / 67.8 (0.13)
+   * - xamp_gpp, xamp_gpn
+     - 97.8 / 91.8 (5.92)
+     - 90.2 / 90.3 (0.06)
+   * - xamp_gnp, xamp_gnn
+     - 96.4 / 86.4 (10.00)
+     - 94.9 / 94.9 (0.03)
+   * - OUTP, OUTN
+     - 83.7 / 80.6 (3.10)
+     - 81.1 / 81.1 (0.02)
+   * - xamp_loadp, xamp_loadn
+     - 18.4 / 15.5 (2.91)
+     - 18.7 / 18.8 (0.15)
+   * - VGP, VGN
+     - 12.2 / 10.1 (2.10)
+     - 12.0 / 12.0 (0.00)
+   * - xamp_zp, xamp_zn
+     - 43.3 / 42.6 (0.69)
+     - 35.1 / 35.1 (0.00)
+   * - refresh plates of the level shifts and the CMFB
+     - 3.2 to 6.9
+     - 0.00
+
+The own row wiring_symmetry of ``signoff/core.toml`` holds the worst of these
+at 1 (the bench ``symmetry``). measure.symmetry pairs every net whose name
+ends in p with the same name ending in n, leaves out the bias lines VBP, VBN,
+VCP and VCN, which are no differential pair, and fails on a missing file, a
+netlist with no wiring lines, a garbled line or a pair with one side missing.
+The core covers 27,720 um2 (30,584 um2 before), and ``measure.kit_rules``
+reads 10.5 um as the worst distance from N+ to a tie.
+
+The symmetric core costs 1.2 to 1.3 deg of differential margin (ff, 125 C,
+1.32 V: 62.7 to 61.5 deg; ss_125C_1v08: 69.1 to 68.1 deg, ``signoff sim
+crossings/crossings.toml stability``). Swapping one group of couplings into
+the old extraction at a time traced it to stray couplings that the old
+layout had and the new one has not: X to OUT fell from 14.1 to about 6 fF
+and the output gates to OUT from 23.5 to about 18 fF, each worth about
+0.3 deg of extra compensation, and the output gates carry about 10 fF more
+to the supplies.
+
+Magic writes every finger as a device of its own (251 MOS fingers, which
+merge into 78 devices), and with them the stage benches ran 2.4 times as long
+as on the schematic. ``make layout`` therefore takes signoff's extraction
 (``signoff extract layout/extract.toml core``) and ``layout/merge_fingers.py``
 joins the fingers on the same nets, model and length into one device with the
 summed width, ng and junction areas, keeping every capacitor. Both
 configurations simulate that netlist (``extracted`` in ``signoff/pgsh.toml``
-and ``signoff/core.toml``). The function bench at tt_27C_1v20 read 0.163%
-against 0.180% with the fingers apart, and pm_g1 59.39 against 59.44 deg
-(``signoff sim signoff/pgsh.toml function stability --corner tt_27C_1v20``).
+and ``signoff/core.toml``).
 
 Note that signoff maps schematic names of the core's inner nets (xamp/gpp)
 to the extracted ones (xamp_gpp) in a deck's own lines, but not in an
 included file. ``benches/stage.inc`` therefore names them as the extracted
 netlist does, so the stage decks run only on the drawn core.
 
-Control logic
--------------
+Phase margin at the hot ff crossings
+------------------------------------
 
-ctrl (rtl/ctrl.sv) has five flops: two that release the reset on a rising
-edge, two that synchronise RANGE, and one on the falling edge for RANGE_Q.
-The second synchroniser flop drives the range switches directly, so they move
-only just after a rising edge of CLK, while p1 resets Cf and the next stage
-has already taken the held sample. A RANGE change reaches the switches at the
-second rising edge after it. The stock ORFS flow (flow/run.sh) routes it with
-no violation in 21 cells, on a 100.8 um by 105.84 um die that the
-platform's power ring needs. At a 50 ns clock (the 20 MS/s stretch rate) with
-a 5% derate the worst setup slack is 4.62 ns and the worst hold slack 0.147
-ns (the fast corner), from ``make flow``.
+The output devices are wide for the gain at the swing ends, and their gate
+load behind the level shifts pulls the second pole in. With 4 um nulling
+resistors the differential margin at gain 1 was 55.6 deg at ff, 125 C,
+1.32 V and 56.2 deg at 1.08 V, and the common-mode margin 55.7 deg, while the
+design targets are 60 and 55 deg. The resistor is the cheapest lever, since
+it costs no gain at the swing ends. A 12 um by 2 um rppd (about 1.6 kohm)
+puts its zero near 230 MHz, close to p2, and the sweep below (``signoff sim
+crossings/crossings.toml stability``, the old core with the resistor length
+edited in the run's deck, ngspice outside signoff) settled on it:
 
-The routed netlist (flow/spice.py writes it as kit cells) replaces the
-sampler's own inverter in every stage deck. Its 224 transistors need a
-defined state at the operating point, so every stage deck holds RST_N low
-for the operating point and releases it at 3 ns. In reset ctrl selects gain
-1, the wider input range, and the switches follow RANGE from the fourth
-rising edge on. This moved the gain-4 parts of the decks:
+.. list-table:: Margin at gain 1, differential / common mode (deg)
+   :header-rows: 1
 
-- settle runs four holds longer and its post script drops the four gain-1
-  holds (``--skip 4``).
-- stress starts its cases 400 ns later and runs to 2.3 us.
-- gain and function change RANGE two rising edges ahead of the sample that
-  must change range. function now changes RANGE at four points of the period
-  (mid p1, mid p2, 1 ns before the falling edge and 2 ns before the rising
-  edge), each direction twice, and takes the ideal gain of every held sample
-  from RANGE_Q, which measure.function reads at the held sample. In
-  ``signoff sim signoff/pgsh.toml function --corner tt_27C_1v20`` the worst
-  sample is 0.142% of full scale off and the refreshed-state check reads
-  -0.008 mV.
+   * - Rz length
+     - ff_125C_1v32
+     - ff_125C_1v08
+     - ff_m40C_1v32
+     - ss_125C_1v08
+     - ss_m40C_1v08
+   * - 4 um
+     - 55.6 / 55.7
+     - 56.2 / 55.7
+     - 58.1 / 57.0
+     - 60.4 / 62.5
+     - 61.9 / 63.1
+   * - 8 um
+     - 59.5 / 59.2
+     - not run
+     - 63.1 / 61.7
+     - 65.1 / 66.7
+     - 67.9 / 68.8
+   * - 12 um
+     - 62.9 / 62.5
+     - 63.2 / 62.2
+     - 66.8 / 65.7
+     - 69.3 / 70.6
+     - not run
+   * - 14 um
+     - 64.3 / 64.0
+     - 64.7 / 63.6
+     - 67.9 / 67.3
+     - 71.0 / 72.4
+     - not run
 
-The logic bench (rtl/ctrl_tb.sv) runs ctrl around the model with RANGE
-changing at six points of the period and during reset, and the reset test
-(rtl/ctrl_reset_tb.sv) counts unknown outputs in Icarus. The planted fault
-tests/faults/ctrl_range_phase.patch clocks the synchroniser on the falling
-edge, which gives 36 failures.
+With wcs resistors at ff, 125 C the zero moves down and the margin rises
+(69.2 deg at 1.08 V and 68.9 deg at 1.32 V, ``signoff sim
+crossings/crossings.toml stability --corner ff_m40C_1v32_wcs --at temp=125
+--at vdd=1.08,1.32``), so the bcs crossings bind. The own rows
+pm_g1_ff_125C_1v08, pm_g1_ff_125C_1v32, pm_cm_ff_125C_1v08 and
+pm_cm_ff_125C_1v32 hold both margins there in CI, at the specification's
+limits.
+
+Gain control and gain 2
+-----------------------
+
+Cf2 has its own range switches and park switches on SW2 and SW2_N, and Cf3
+and Cf4 share SW34 and SW34_N, so gain 2 puts Cf1 and Cf2 in the loop (beta
+0.30) and parks Cf3 and Cf4 on VCMI. ctrl (rtl/ctrl.sv) runs on CKI, two
+inverters from clkgen's p1 node, so its edges are sharp whatever the CLK pin
+does, and the range switches move about 0.5 to 1 ns into p1, after the next
+stage has taken the held sample. Each GAIN bit passes two flops, and a third
+pair holds the previous synchronised code. A code is applied only when two
+successive synchronised codes agree, so the 00 or 11 that a change between
+1 and 2 can show at one edge never reaches the switches. The switches
+therefore follow GAIN at the fourth rising CKI edge (the fifth if the change
+falls in a setup window), and after the reset release at the sixth. ctrl has
+12 flops in 47 cells; the stock flow routes it with no violation, with
+4.63 ns of setup slack and 0.10 ns of hold slack at a 50 ns clock and a 5%
+derate (``make flow``).
+
+OpenROAD's ``write_cdl`` writes the routed netlist in the kit cells' pin
+order (flow/cdl.tcl). flow/cdl.py only checks that every used cell has the
+same pin order in the kit's CDL and SPICE files, writes the top line in the
+order the stage instantiates, and names the supply VDDD. ``bash rtl/cells.sh``
+runs that netlist alone as transistors at 10 MS/s with 1 ns clock edges
+through GAIN 0, 1, 2, 3, 1, 0, 2, 0, with the change from 1 to 2 skewed so
+that one edge captures 00, and checks the switches, their complements and
+GAIN_Q after every edge (792 checks, no failure, tt). That deck uses
+trapezoidal integration at reltol=1e-4, because with 1 ns edges straight into
+the flops every Gear setting tried stopped with 'timestep too small'; with a
+75 ps clock the stage-deck options ran through. This is one more reason for
+CKI.
+
+Gain 2 is folded into the decks that exist, so no deck was added for it:
+
+- gain holds six samples at gain 1 (the reset and synchroniser latency), three
+  at gain 2 and three at gain 4. The gain-1 and gain-2 runs end on -0.3 V, so
+  a range that started a sample early would show in the fit.
+- settle runs twelve alternating steps at gain 4 ending in a hold stretched
+  by 400 ns, then seven at gain 2 ending in a second one. The first gain-2
+  hold is left out of error_g2_pct, because it follows the stretched hold and
+  carries the recovery from it (about 5 mV at tt), which the clock-gap
+  benches cover.
+- function changes GAIN six times, once in each direction between each pair
+  of ranges, at mid p1, mid p2, 1 ns before a CLK fall and 2 ns before a rise
+  (the last two as two-bit changes), and takes the ideal gain of each held
+  sample from GAIN_Q.
+- stress keeps its cases, and its first gain-4 case now holds one sample at
+  gain 1 before two at gain 4.
+
+The logic bench (rtl/ctrl_tb.sv) runs ctrl around the model with GAIN
+changing between every pair of ranges in both directions at offsets of 1 to
+99 ns into the period, skewed two-bit changes across an edge, glitches, and
+resets in p1, in p2 and with a change pending. It checks that every held
+sample is at the old or the new gain, at the new one from the fourth edge,
+and that GAIN_Q names it. With the agreement stage removed from a copy it
+reports 42 failures. The planted fault tests/faults/ctrl_range_phase.patch
+clocks the synchroniser on the falling edge and gives 51 failures.
+
+The function bench also prints how long the held output stays within 0.1% of
+full scale after the rising CLK edge, apart for samples followed by a change
+of gain (held_ns, held_change_ns). A change moves the switches only once p1
+has begun, so both figures are the delay from CLK to the start of the p1
+reset.
+
+Gain error by term
+------------------
+During p2 the virtual-ground nodes VGP and VGN float, so the charge that the
+fall of P1A leaves on them is kept until the held sample is read. With r =
+Cf/Cs (1/4 at gain 4), every held sample obeys
+
+.. math::
+
+   r\,V_{out} = V_s + (1 + r)\,\Delta V_{vg} + r\,V_{out,0} + \Delta Q / C_s
+
+where V\ :sub:`s` is the differential input sampled on the bottom plates,
+ΔV\ :sub:`vg` the change of the differential virtual ground from the
+sampling instant to the read instant, V\ :sub:`out,0` what the p1 reset
+leaves on the output, and ΔQ the charge that moved onto the rest of the node
+(Cp, any coupling, injected charge). The slope of each part over the input
+levels is one term of the gain error, and the terms add up to the gain
+bench's figure exactly. Every figure below is from the extracted core.
+
+How the terms are measured
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/gain_terms.sp`` is the gain deck with the virtual grounds, the
+bottom plates, P1A and P1H saved, and six more gain-4 samples
+(+0.15, +0.15, -0.15, -0.15, 0 and 0 V), which repeat each level after a
+different predecessor. Its first seven samples are the gain deck's, so it
+prints the same gain errors. ``measure/gain_terms.py`` reads the sampled
+values at the quietest point between the falls of P1A and P1H, where the
+top-plate switch is off and the input TGs are still on, and the held values
+0.2 ns before the rising CLK edge, as ``measure/gain.py`` does. It then
+splits the error along the line through the three gain-4 levels of the gain
+bench (+0.15, -0.15 and 0 V):
+
+- ``vg_pct`` is the finite-gain-plus-settling term through Cs and Cf.
+- ``cp_pct`` is the same virtual-ground change through Cp. Cp/Cs is fitted
+  from the charge on the rest of the node against VG over each hold, where VG
+  moves by up to 130 mV.
+- ``other_charge_pct`` is the rest of ΔQ, that is injected or
+  signal-dependent charge and any VG-to-OUT coupling.
+- ``settling_pct`` is the output that is still to come at the read instant,
+  from three points 2 ns apart on a single pole.
+- ``memory_pct`` is what the previous held output adds to the figure, from a
+  fit of every gain-4 sample against its input and the previous output.
+
+``benches/gain_terms_static.sp`` is the openloop bench's circuit with its DC
+sweep written out, and the same script reads from it the virtual-ground term
+that the static transfer gives at the held outputs (``static_vg_pct``). In
+that bench the output gates follow X through 10 Mohm, so it holds the finite
+gain of the op-amp without the level shifts. ``make gain-terms`` runs both
+benches at ss_125C_1v08 and ff_125C_1v08 (``TERMS_CORNERS`` takes any corner
+of ``crossings/gain_terms.toml``, which adds the two benches to the crossing
+configuration), and CI does not run it.
+
+Terms at the two hot corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the circuit of commit aa6cc3c, before the change below, by ``signoff sim
+crossings/gain_terms.toml gain_terms --corner NAME --samples 0`` and the same
+with ``gain_terms_static``, extracted core:
+
+.. list-table:: Gain error of gain 4 by term (%)
+   :header-rows: 1
+   :widths: 30 12 12 46
+
+   * - Term
+     - ss_125C_1v08
+     - ff_125C_1v08
+     - Run
+   * - Gain error, gain bench
+     - -0.296
+     - -0.330
+     - ``gain_terms``, ``error_pct`` (equal to ``gain``, ``error_g4_pct``)
+   * - Finite gain at the swing ends, static
+     - -0.099
+     - -0.101
+     - ``gain_terms_static``, ``static_vg_pct``
+   * - Level shifts (output gates floating in p2)
+     - -0.154
+     - -0.182
+     - ``gain_terms``, ``vg_pct`` less ``static_vg_pct`` and ``settling_pct``
+   * - Timing of the held sample (settling at the read instant)
+     - -0.015
+     - 0
+     - ``gain_terms``, ``settling_pct``
+   * - Cp through beta (Cp/Cs 0.100 and 0.125)
+     - -0.021
+     - -0.028
+     - ``gain_terms``, ``cp_pct`` and ``cp_ratio``
+   * - Top-plate and range switches, signal-dependent charge
+     - under 0.005
+     - not run
+     - diagnostic variants, table below
+   * - VG-to-OUT coupling
+     - 0
+     - 0
+     - no capacitor between a VG and an OUT net in ``build/extracted/core.spice``; the sampler's schematic has none
+   * - Rest of the charge, not isolated
+     - -0.013
+     - -0.019
+     - ``gain_terms``, ``other_charge_pct``
+   * - Sampled input
+     - +0.004
+     - -0.001
+     - ``gain_terms``, ``input_pct``
+   * - Reset residue on the output
+     - +0.001
+     - -0.000
+     - ``gain_terms``, ``reset_pct``
+   * - Memory of the previous held output
+     - +0.000
+     - -0.000
+     - ``gain_terms``, ``memory_pct`` (coefficient -1.1e-5 and 8.0e-6)
+
+The static finite gain is the term that the budget names. Its -0.10% is less
+than the 0.14% that 72 dB at the swing ends suggests, because the line
+through +0.6, -0.6 V and 0 takes the average gain over the swing and not the
+gain at the ends. Cp/Cs is fitted at 0.100 at ss (wcs capacitors) and 0.125
+at ff (bcs), which is about 110 fF at both, under the 150 fF budget.
+
+The level-shift term is the part that no budget line named, -0.15% at ss and
+-0.18% at ff, 125 C, 1.08 V. In p2 the output gates float on their
+level-shift capacitors. We read the term as the output swing coming back onto
+them through the output devices' gate-drain capacitance, so that X must move
+further than at DC to hold the output. In situ the op-amp makes about 65 dB over the swing against
+about 74 dB static. The openloop bench and the model's open-loop fit both tie
+the gates to X, so neither sees it. The diagnostic variants below show that
+the term falls in proportion to the level-shift capacitance (at ss, -0.154,
+-0.080 and -0.036% with 3, 6 and 12 units a gate).
+
+The held sample is read 0.2 ns before the rising CLK edge, while P2 is still
+high. At ss and 125 C the output is still 0.015% short of its final value
+there, and at ff it has settled.
+
+The top-plate switch (P1A) passes VCMI at both ends of the range, so its
+channel charge does not follow the signal. Doubling it moved the sampled
+input by 0.005% and left the rest of the charge where it was. At gain 4 the
+range switches are off with their gates at VSS, so they only add junction and
+overlap capacitance to Cp. Doubling them raised Cp/Cs from 0.100 to 0.123 and
+moved the gain error by -0.008%, all of it through Cp.
+
+The VG nets of the drawn core have 2.2 to 4.3 fF of wiring to the fold nodes
+and the tail, and 1.2 aF to XN, but nothing to an output. The sampler is a
+schematic with its wire loads to VSS only. The coupling term is therefore
+zero on today's stage, and it becomes a real term once the sampler and the
+core are drawn together.
+
+A charge of -0.013 to -0.019% stays after Cp. It does not move with either
+switch, nor when the VG wiring to the fold nodes is removed (Cp/Cs then falls
+from 0.100 to 0.095, so that wiring acts as Cp), and we have not isolated it
+further. Note that Cp is fitted over
+the whole hold, so a VG capacitance that differs between the slewing start
+of p2 and its settled end lands here.
+
+The repeated levels show no memory worth a line. The previous held output
+moves the next one by about 1e-5 of itself, which fits the p1 shorts of X and
+of the output gates clearing the differential charge of the level shifts
+every cycle.
+
+Diagnostic variants
+~~~~~~~~~~~~~~~~~~~
+
+Each variant is a copy of the worktree with one change, run by the same
+``signoff sim crossings/gain_terms.toml gain_terms`` command. A change of
+core devices is made in both ``circuit/opamp.sp`` and the copy of
+``build/extracted/core_merged.spice`` (parallel units with the drawn units'
+size), so that signoff's match of the two holds, and a change of wiring in
+the copy of the extracted netlist alone. None of them is part of the design.
+
+.. list-table:: Diagnostic variants, gain 4 (%)
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Variant
+     - ss error
+     - ss ``vg_pct``
+     - ff error
+     - ff ``vg_pct``
+   * - As drawn (3 level-shift units per gate)
+     - -0.296
+     - -0.267
+     - -0.330
+     - -0.282
+   * - 6 level-shift units per gate
+     - -0.202
+     - -0.191
+     - not run
+     - not run
+   * - 6 level-shift units, 2 refresh units
+     - -0.194
+     - -0.185
+     - -0.224
+     - -0.190
+   * - 12 level-shift units per gate
+     - -0.114
+     - -0.146
+     - -0.166
+     - -0.142
+   * - Top-plate switch 12 um (6 um drawn)
+     - -0.298
+     - -0.274
+     - not run
+     - not run
+   * - Range switches 24 um (12 um drawn)
+     - -0.304
+     - -0.270
+     - not run
+     - not run
+   * - VG wiring to the fold nodes removed (11.5 fF)
+     - -0.295
+     - -0.267
+     - not run
+     - not run
+
+With 12 units the refresh capacitor no longer resets the level shift in one
+p1 (a share of 1 in 13), and the output left by the reset and the memory
+grow (``reset_pct`` +0.047%, ``memory_pct`` +0.037% at ss). Gain 1 then
+reads +0.107% at ss, so that variant only shows the trend.
+
+Cutting the level-shift term
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Outside the core, the term can be cut but not removed. With it, the gain
+error of gain 4 spans -0.13 to -0.33% over the corners and crossings, and no
+corner comes near +0.24%. We therefore draw Cf1 (XCFP1, XCFN1 in
+``circuit/sampler.sp``) 25 nm narrower, 12.825 by 12.85 um. That raises the gain of gain 4 by 0.19% and the gain of
+gain 1, where Cf1 is one of four units, by 0.05%. The unit keeps the kit's
+grid, and it still matches the other units as area does, because the edge
+term of cap_cmim is under 1% of its area term. The diff:
+
+.. code-block:: diff
+
+   -XCFP1 VGP OUTP cap_cmim w=12.85u l=12.85u
+   +XCFP1 VGP OUTP cap_cmim w=12.825u l=12.85u
+   -XCFN1 VGN OUTN cap_cmim w=12.85u l=12.85u
+   +XCFN1 VGN OUTN cap_cmim w=12.825u l=12.85u
+
+.. list-table:: Gain error with Cf1 at 12.825 um, gain bench (%), extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Gain 1 before
+     - Gain 1 after
+     - Gain 4 before
+     - Gain 4 after
+   * - ss_125C_1v08
+     - -0.109
+     - -0.061
+     - -0.296
+     - -0.103
+   * - ff_125C_1v08
+     - -0.129
+     - -0.081
+     - -0.330
+     - -0.138
+   * - tt_27C_1v20
+     - -0.073
+     - -0.025
+     - -0.186
+     - +0.008
+
+The figures after are from ``signoff sim crossings/crossings.toml gain
+--corner ss_125C_1v08,ff_125C_1v08,tt_27C_1v20 --samples 0``, and those
+before from the same run on the earlier circuit (tt_27C_1v20 from the
+``gain_terms`` bench, whose first seven samples are the gain deck's). With
+the change, settle reads 0.0222% at ss_125C_1v08 (limit 0.1%, 0.0223% before)
+and sfdr 79.31 dB at ss_m40C_1v08 (limit 62 dB, 79.18 dB in the last CI run),
+from ``signoff sim crossings/crossings.toml settle --corner ss_125C_1v08`` and
+``... sfdr --corner ss_m40C_1v08``.
+
+Over every corner and crossing the two ranges read as below, from
+``signoff sim crossings/gain_terms.toml gain_terms --corner ... --samples 0``
+before and after the change (the gain errors of the ``gain_terms`` bench are
+those of the gain deck, since its first seven samples are the same). Gain 4
+now spans -0.138 to +0.066% and gain 1 -0.081 to -0.002%, within 0.24% at
+every one. After the change ``other_charge_pct`` reads +0.175 to +0.186%,
+because the trimmed ratio lands in the rest of the charge, as the script
+takes Cs/Cf as 4.
+
+.. list-table:: Gain error at every corner and crossing (%), ``gain_terms`` bench, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Gain 1 before
+     - Gain 1 after
+     - Gain 4 before
+     - Gain 4 after
+   * - tt_27C_1v20
+     - -0.073
+     - -0.025
+     - -0.186
+     - +0.008
+   * - ss_125C_1v08
+     - -0.109
+     - -0.061
+     - -0.296
+     - -0.103
+   * - ss_m40C_1v08
+     - -0.063
+     - -0.015
+     - -0.161
+     - +0.033
+   * - ff_m40C_1v32
+     - -0.061
+     - -0.012
+     - -0.147
+     - +0.046
+   * - ff_125C_1v08
+     - -0.129
+     - -0.081
+     - -0.330
+     - -0.138
+   * - ff_125C_1v32
+     - -0.094
+     - -0.046
+     - -0.233
+     - -0.041
+   * - sf_m40C_1v08
+     - -0.069
+     - -0.021
+     - -0.178
+     - +0.016
+   * - fs_m40C_1v08
+     - -0.070
+     - -0.021
+     - -0.173
+     - +0.020
+   * - ss_m40C_1v32
+     - -0.050
+     - -0.002
+     - -0.128
+     - +0.066
+   * - sf_m40C_1v32
+     - -0.054
+     - -0.006
+     - -0.139
+     - +0.056
+   * - ss_m40C_1v08_bcs
+     - -0.076
+     - -0.027
+     - -0.185
+     - +0.008
+   * - ss_125C_1v08_bcs
+     - -0.127
+     - -0.078
+     - -0.323
+     - -0.131
+   * - ff_m40C_1v32_wcs
+     - -0.052
+     - -0.004
+     - -0.132
+     - +0.062
+
+A trim of this kind centres the error and keeps the corner spread, which is
+about 0.2% at gain 4. It must be set again whenever the op-amp changes. It
+also leaves the model short of the level-shift term until the model carries
+it (below).
+
+To remove the term, the core needs larger level shifts: each of xclsp, xclsn,
+xclnp and xclnn from 3 to 6 cap_cmim units of 12.85 um (1.5 pF a gate), and
+each refresh capacitor (xcrp, xcrn, xcnp, xcnn) from 1 to 2 units, so that
+the p1 share stays at 1 in 4. In the diagnostic variant above this halves the
+level-shift term and gives -0.194% at ss_125C_1v08 and -0.224% at
+ff_125C_1v08 without the trim, so the trim would then go to about half its
+size. The variant is not ready to draw as it stands, though. In the same
+copy, ``signoff sim crossings/crossings.toml stability --corner
+ff_125C_1v08`` reads pm_g1 63.2 deg and pm_cm 62.2 deg (63.1 and 62.2 deg as
+drawn), but settle at ss_125C_1v08 reads 0.059% (0.022% as drawn), and its
+first and tenth held samples differ by 0.245 mV, past the 0.2 mV of the
+refreshed_start row. We have not traced this yet, and the preset levels of
+the charge-held nodes in ``benches/stage.inc`` are the first suspect. That
+work belongs to the redraw of the core, which would add 16 units of about
+166 um2 each.
+
+What the model must carry
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's op-amp error (``ERROR_C0`` to ``ERROR_C3``) is fitted to the DC
+sweep of ``model/openloop.sp``, whose output gates follow X, so it carries
+the static finite gain only. For the model to follow the stage, it must
+carry:
+
+- the level-shift term, as the op-amp error fitted with the gates floating,
+  or as a factor on ``ERROR_C1`` and ``ERROR_C3``. The in-situ
+  virtual-ground term is 2.7 times the static one at ss_125C_1v08 and 2.8
+  times at ff_125C_1v08 (``vg_pct`` over ``static_vg_pct``).
+- Cp through beta, which ``BETA_G1`` and ``BETA_G4`` from the AC run of the
+  p2 network already hold.
+- the rest of the charge, -0.013 to -0.019% at gain 4, as a factor on
+  ``GAIN_G4``.
+- the Cf1 trim, which ``GAIN_G1`` and ``GAIN_G4`` pick up from the AC run.
+
+Settling at the read instant is in ``TAU_G4``. The memory and the reset
+residue are under 0.002% at both corners and need no parameter.
+
+What the model carries
+~~~~~~~~~~~~~~~~~~~~~~
+
+model/openloop.sp now measures the share of the X swing that reaches each
+output gate with the gates floating (an AC run at 300 kHz, where the 10 Mohm
+ties are far above the level shifts' impedance and the output stage's gain is
+still flat): 0.165 for the PMOS and 0.463 for the NMOS at tt_27C_1v20. Its DC
+sweep then moves each gate by that share of the X swing about the balance
+point, so the fitted transfer f(v) holds the level-shift term. The in-situ
+open-loop gain reads 69.9 dB against 79.7 dB with the gates tied to X
+(``signoff sim signoff/pgsh.toml model --corner tt_27C_1v20``), and the
+agreement with the stage went from 0.705 mV to 0.139 mV there. The rest of
+the charge (-0.013 to -0.019% at gain 4) is not carried.
 
 Model
 -----
@@ -423,26 +990,19 @@ bench (model/bench.py) takes every parameter from block simulations of the
 same netlists at the corner:
 
 - clkgen with the kit buffer gives the delays of p1a, p2 and p1 from CLK.
-- The op-amp's DC sweep in the p2 state gives f(v) as a cubic over +-0.65 V,
-  and a 0.4 V input step gives the slew rate.
+- The op-amp's DC sweep in the p2 state, with the output gates at their
+  measured share of the X swing, gives f(v) as a cubic over +-0.65 V, and a
+  0.4 V input step gives the slew rate.
 - An AC run of the p2 network gives beta from the virtual grounds against the
   outputs, G from a source on the Cs bottom plates, and the time constant of
-  each range from the loop's crossover.
+  each range from the loop's crossover, for each of the three gains.
 
-The same bench then runs the stage and the model on eleven steps (full scale
-of both signs in both ranges, a range change each way) and prints the worst
-difference of the held outputs. ``signoff sim signoff/pgsh.toml model`` gave
-0.72 mV at tt_27C_1v20, 0.80 mV at ff_m40C_1v32 and 0.43 mV at
-ss_125C_1v08, against the 2 mV limit.
-
-Note that the model accounts for less gain error than the stage has. At
-tt_27C_1v20 its gain error at gain 4 is -0.077% (finite gain and the
-virtual-ground capacitance), while the gain bench reads about -0.2% to -0.28%
-at the corners. The rest comes from an effect that the model does not carry,
-and it is what the agreement figure shows: the worst difference is always a
-gain-4 sample at full scale. The planted fault tests/faults/cf_unit_size.patch
-draws one gain-1 Cf unit 14.85 um wide, and the model's gain error at gain 1
-goes to -1.91% at tt_27C_1v20, which the own row model_gain_error_g1 catches.
+The same bench then runs the stage and the model behind ctrl on 17 steps
+(full scale of both signs at every gain, and a change of gain in each
+direction between gain 1 and the others) and prints the worst difference of
+the held outputs. The planted fault tests/faults/cf_unit_size.patch draws one
+Cf unit of gains 1 and 2 14.85 um wide, which the own row
+model_gain_error_g1 catches.
 
 The long records run on the model with ``make model-records`` (parameters
 from a model bench run at tt_27C_1v20). The model's spectrum carries only the

@@ -353,3 +353,215 @@ is named.
      - The quiescent current was 530 to 620 uA a side against 500 uA.
      - The output stage now runs at 250 uA a side.
      - power_tt.
+
+Review of the second landing
+----------------------------
+
+The second landing (corners closed, core drawn, model, ctrl through its flow)
+was read against its netlists, layout, plots and a clean CI run, and the
+extracted capacitance of every net of the core was summed. Run names below
+are from the ``signoff run signoff/pgsh.toml`` of the CI run named in the
+design notes unless a make target or another run is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L7
+     - serious
+     - The differential margin of the extracted stage was 55.6 deg at ff,
+       125 C, 1.32 V and 56.2 deg at 1.08 V, and the common-mode margin
+       55.7 deg, where CI ran no row. The wide output devices load the level
+       shifts, so p2 sat at 1.3 times the crossover.
+     - The nulling resistors went from 4 um to 12 um (about 1.6 kohm), so
+       their zero sits near p2 and cancels part of it. Both margins now
+       stay at 60 deg or more over the corners and the crossings.
+     - Own rows pm_g1_ff_125C_1v08, pm_g1_ff_125C_1v32, pm_cm_ff_125C_1v08
+       and pm_cm_ff_125C_1v32 (``at`` on ff_m40C_1v32), and ``make
+       crossings``.
+   * - L8
+     - serious
+     - Gain 4 read -0.33% at ff, 125 C, 1.08 V and -0.30% at ss_125C_1v08,
+       of which the static finite gain explains only 0.10%.
+     - The split by charge on the virtual grounds (design notes, gain
+       error by term) names the missing part: the output gates float in p2
+       and only 0.16 (PMOS) and 0.46 (NMOS) of the X swing reaches them, so
+       the op-amp makes about 70 dB in the stage against 79 dB at DC. Cf1
+       is drawn 25 nm narrower, which centres the error, and the model now
+       fits the op-amp with the gates at their measured share.
+     - Gain rows at every corner and at the ff hot crossings, the new
+       16-sample rows at ff, 125 C, 1.08 V for each gain, model_agreement,
+       and ``make gain-terms``.
+   * - L9
+     - moderate
+     - The drawn core was not symmetric (XP 153 fF against XN 144 fF, the
+       fold nodes 68.7 against 62.0 fF), because p nets took the first
+       tracks and the shorts were single devices.
+     - Every row of the core is its own mirror image, pairs share a split
+       track or cross at the axis, every short is two mirrored halves and
+       the loads are interdigitated. The worst pair is now within 0.15 of
+       its allowance (1 fF or 1%).
+     - The own row wiring_symmetry in ``signoff/core.toml`` (measure.symmetry
+       on the extracted netlist).
+   * - L10
+     - moderate
+     - The crossing tables predated the last changes, and stress and sfdr
+       had not run at every crossing.
+     - ``make crossings`` runs every bench at every crossing on the final
+       circuit, and the design notes keep its table.
+     - ``make crossings``.
+   * - L11
+     - moderate
+     - Only 60 to 80 ps CLK edges were simulated, and 1 ns edges into
+       ctrl's flops stopped ngspice.
+     - ctrl is clocked by CKI, a buffered copy of clkgen's p1 node, so the
+       pin's edge reaches only clkgen's input inverter. Every stage deck
+       drives CLK through a kit buffer, 450 ohm and 1 pF (1 ns from 10 to
+       90% at the pin). The range switches now move inside p1, after the
+       next stage has taken its sample.
+     - Every stage deck at every corner in CI. The function bench prints how
+       long the held output stays within 0.1% after the CLK edge (held_ns,
+       held_change_ns).
+   * - L12
+     - minor
+     - The stage decks run at reltol=2e-3 and were checked against 1e-3
+       only.
+     - settle, gain and sfdr were run once at reltol=1e-4 at their worst
+       corners, and the figures stand beside the CI figures in the design
+       notes.
+     - Design notes, CI time.
+   * - L13
+     - minor
+     - ctrl's netlist was parsed by hand, and the datasheet did not name the
+       checks that were not run.
+     - ``write_cdl`` writes the routed netlist in the kit cells' pin order
+       (flow/cdl.tcl), and a short step only fixes the top line and checks
+       the pin order against the kit's SPICE cells. The datasheet names the
+       antenna and density checks that were not run.
+     - The ``flow`` bench and its tests.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan's section on margins, gain 2, speed modes, the whole stage drawn and
+the CI budget was reviewed by reading and arithmetic. Ids B1 to B5 follow the
+order of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - serious
+     - VCN and VCP are I times R of rppd, so scaling their current with a
+       speed mode leaves the NMOS cascodes about 0.03 V at twice the bias
+       and drops the fold node to 0.145 V at half.
+     - The headroom voltages will not scale with the mode (switched
+       resistors, or a leg that does not scale).
+     - Open: it comes with the speed modes, with the openloop bench printing
+       every drain-source voltage in each mode.
+   * - B2
+     - serious
+     - The boost replica's 50 uA comes from a VBN mirror, so VBST would rise
+       by about 0.08 V at twice the bias (1.65 V on a device) and fall by
+       0.06 V at half.
+     - The replica and its pump will keep their current in every mode.
+     - Open: it comes with the speed modes (boost_level and device_stress in
+       each mode).
+   * - B3
+     - serious
+     - VG and OUT runs drawn in the parent between the sampler and the core
+       would couple by about 5 fF over 150 um, about 2% of gain at gain 4,
+       and only the macro's configuration would see them.
+     - The sampler and the core will abut with VG and OUT on facing edges.
+     - Open: it comes with the drawn stage (the macro's gain rows).
+   * - B4
+     - moderate
+     - Rows for new ranges and modes at every corner would add at least
+       4,000 s of processor time.
+     - Gain 2 is folded into the gain, settle and function decks, and no
+       deck was added for it. The design notes keep the processor time of
+       every bench from the last CI run.
+     - The CI time table of the design notes.
+   * - B5
+     - minor
+     - A boost-level row on the bias alone cannot run, because the pump is
+       in clkgen.
+     - The boost level will be clkgen's row with bias as a second leaf.
+     - Open: it comes with the drawn clkgen.
+
+Review of the third range and the new clock
+-------------------------------------------
+
+The change (Cf2 on its own switch net, GAIN[1:0] with its synchroniser and
+agreement stage, ctrl clocked by CKI, 1 ns CLK edges, the 12 um nulling
+resistors and the new gain, settle and function decks) was given with the
+specification to a fresh reviewer, who worked by reading and arithmetic. The
+review came after the first tt runs of the change and before its corners,
+crossings and CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - moderate
+     - The gain deck grows from 7 to 12 samples and runs 52 times, and ctrl
+       from about 210 to about 595 transistors, so CI may pass 12,000 s of
+       processor time.
+     - Measured on the CI run rather than estimated. The table of processor
+       time by bench is in the design notes.
+     - The CI time table of the design notes.
+   * - R2
+     - moderate
+     - The GAIN change at 1550 ns of the settle deck was read as landing one
+       sample late, with a clipped gain-4 hold before the gain-2 steps.
+     - No change. The stretched hold is the 19th (CLK low from 1850 to
+       2300 ns), so the fourth CKI edge after 1550 ns is the one at the
+       start of hold 20, and hold 20 reads -0.604 V at tt (gain 2 at
+       -0.3 V). The figure leaves hold 20 out for its recovery from the
+       stretch, not for its gain.
+     - ``settle`` (error_g2_pct) at every corner.
+   * - R3
+     - minor
+     - The comment called the 12 um resistor three times 1/gm2. It is about
+       1.6 kohm, eight times 1/gm2, and its zero (about 230 MHz) sits near
+       p2, so the margin depends on the resistor corner.
+     - The comment now says so. The margin was run with wcs resistors at
+       ff, 125 C: 69.2 deg at 1.08 V and 68.9 deg at 1.32 V, above the
+       bcs figures.
+     - ``signoff sim crossings/crossings.toml stability --corner
+       ff_m40C_1v32_wcs --at temp=125 --at vdd=1.08,1.32``; the ff hot rows
+       with bcs resistors.
+   * - R4
+     - minor
+     - No transistor deck changes GAIN inside a flop's setup window, and
+       the function check would pass a latency of 3 or 5 edges.
+     - The Icarus bench around the model (rtl/ctrl_tb.sv) changes GAIN
+       across edges with the two bits skewed, so an edge captures 00 or 11,
+       and checks that every held sample is at the old or the new gain and
+       at the new one from the fourth edge on. The transistor netlist runs
+       the same codes in rtl/ctrl_cells.sp.
+     - logic_bench, and ``bash rtl/cells.sh``.
+   * - R5
+     - minor
+     - Every range of the gain deck ended on 0 V, so a range that started
+       a sample early would not show, and the RST_N release was not stated.
+     - The gain-1 and gain-2 runs now end on -0.3 V, and the deck states
+       the release at 3 ns.
+     - ``gain`` at every corner.

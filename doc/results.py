@@ -23,13 +23,17 @@ SOURCE = {
     "startup": "extracted core", "startup20": "extracted core", "gaplow": "extracted core",
     "gaphigh": "extracted core", "stress": "extracted core", "noise": "extracted core, estimate",
     "stability": "extracted core", "openloop": "extracted core",
-    "switches": "schematic", "clkgen": "schematic", "model": "model", "logic": "RTL in Icarus",
+    "switches": "schematic", "clkgen": "schematic", "model": "model", "modelgain": "model", "logic": "RTL in Icarus",
     "flow": "routed netlist", "rules": "drawn layout", "lock": "configuration",
+    "symmetry": "extracted core",
 }
 
 
 # Rows whose bench runs parts on different netlists
-ROW_SOURCE = {"pm_g1": "extracted core", "pm_cm": "schematic op-amp and CMFB"}
+ROW_SOURCE = {"pm_g1": "extracted core", "pm_cm": "schematic op-amp and CMFB",
+              "pm_cm_ff_125C_1v08": "schematic op-amp and CMFB", "pm_cm_ff_125C_1v32": "schematic op-amp and CMFB"}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 def entries(configuration, key):
@@ -86,6 +90,46 @@ def table(configuration, spec_folder):
     return lines
 
 
+def crossing_figures(folder):
+    """Figures of every bench run at a crossing, as {(bench.name): [(crossing, value)]}."""
+    crossings = [corner["name"] for corner in entries("crossings/crossings.toml", "corner")
+                 if corner["name"] not in {c["name"] for c in entries("signoff/pgsh.limits.toml", "corner")}]
+    values = defaultdict(list)
+    for run in sorted(Path(folder, "spec").glob("*/*")):
+        bench, corner = run.parent.name, run.name
+        if corner not in crossings:
+            continue
+        for log in ("run.log", "post.log"):
+            if (run / log).is_file():
+                for line in (run / log).read_text(errors="replace").splitlines():
+                    if match := FIGURE.match(line):
+                        values[f"{bench}.{match.group(1)}"].append((corner, float(match.group(2))))
+    if not values:
+        sys.exit(f"results: no crossing figures under {folder}")
+    return values
+
+
+def crossing_worst(configuration, lines, values):
+    """Each line with the worst figure of its row over the crossings, and where it sits."""
+    rows = {row["name"]: row for row in entries(configuration, "spec")}
+    extended = []
+    for line in lines:
+        row = rows[line[0]]
+        found = values.get(row["figure"], [])
+        if row.get("samples") or "at" in row or "corners" in row or not found or ("min" not in row and "max" not in row):
+            extended.append((*line, "", ""))
+            continue
+        if "min" in row and "max" in row:
+            middle = (row["min"] + row["max"]) / 2
+            where, value = max(found, key=lambda item: abs(item[1] - middle))
+        elif "min" in row:
+            where, value = min(found, key=lambda item: item[1])
+        else:
+            where, value = max(found, key=lambda item: item[1])
+        extended.append((*line, number(value), where))
+    return extended
+
+
 def list_table(title, heading, lines, out):
     text = [f".. list-table:: {title}", "   :header-rows: 1", ""]
     for cells in [heading, *lines]:
@@ -95,7 +139,8 @@ def list_table(title, heading, lines, out):
 
 
 def write_rst(lines, title, out):
-    heading = ("Row", "Limit", "Least", "Typical", "Worst", "Where", "Unit", "Status", "Source")
+    heading = ("Row", "Limit", "Least", "Typical", "Worst", "Where", "Unit", "Status", "Source",
+               "Worst at a crossing", "Crossing")
     list_table(title, heading, lines, out)
 
 
@@ -111,16 +156,24 @@ FURTHER = [
     ("Start-up and recovery (us to within the start-up bounds)", False, [
         ("startup", "post.log", "time_us", "start-up, 10 MS/s"), ("startup20", "post.log", "time_us", "start-up, 20 MS/s"),
         ("gaplow", "post.log", "time_us", "after CLK low 5 us"), ("gaphigh", "post.log", "time_us", "after CLK high 5 us")]),
+    ("Held output after the rising CLK edge, within 0.1% of full scale (ns)", False, [
+        ("function", "post.log", "held_ns", "same gain next"), ("function", "post.log", "held_change_ns", "gain change next")]),
     ("Model parameters from the block simulations, and agreement", False, [
-        ("model", "command.log", "charge_gain_g1", "G, gain 1"), ("model", "command.log", "charge_gain_g4", "G, gain 4"),
-        ("model", "command.log", "beta_g1", "beta, gain 1"), ("model", "command.log", "beta_g4", "beta, gain 4"),
-        ("model", "command.log", "tau_g1_ns", "tau, gain 1 (ns)"), ("model", "command.log", "tau_g4_ns", "tau, gain 4 (ns)"),
+        ("model", "command.log", "charge_gain_g1", "G, gain 1"), ("model", "command.log", "charge_gain_g2", "G, gain 2"),
+        ("model", "command.log", "charge_gain_g4", "G, gain 4"),
+        ("model", "command.log", "beta_g1", "beta, gain 1"), ("model", "command.log", "beta_g2", "beta, gain 2"),
+        ("model", "command.log", "beta_g4", "beta, gain 4"),
+        ("model", "command.log", "tau_g1_ns", "tau, gain 1 (ns)"), ("model", "command.log", "tau_g2_ns", "tau, gain 2 (ns)"),
+        ("model", "command.log", "tau_g4_ns", "tau, gain 4 (ns)"),
         ("model", "command.log", "slew_v_per_ns", "slew (V/ns)"),
-        ("model", "command.log", "open_loop_gain_db", "open-loop gain (dB)"),
+        ("model", "command.log", "open_loop_gain_db", "open-loop gain, gates floating (dB)"),
+        ("model", "command.log", "gate_share_p", "share of X at the PMOS gate"),
+        ("model", "command.log", "gate_share_n", "share of X at the NMOS gate"),
         ("model", "command.log", "sample_delay_ns", "CLK to p1a fall (ns)"),
         ("model", "command.log", "hold_delay_ns", "CLK to p2 rise (ns)"),
         ("model", "command.log", "reset_delay_ns", "CLK to p1 rise (ns)"),
         ("model", "command.log", "gain_error_g1_pct", "model gain error, gain 1 (%)"),
+        ("model", "command.log", "gain_error_g2_pct", "model gain error, gain 2 (%)"),
         ("model", "command.log", "gain_error_g4_pct", "model gain error, gain 4 (%)"),
         ("model", "command.log", "agreement_mv", "agreement with the stage (mV)")]),
 ]
@@ -143,9 +196,11 @@ def further_tables(configuration, spec_folder, out):
 
 
 def write_markdown(lines):
-    text = ["| Row | Limit | Worst | Where | Typical | Unit | Status | Source |", "|---|---|---|---|---|---|---|---|"]
-    for name, limit, _, typical, worst, where, unit, status, source in lines:
-        text.append(f"| {name} | {limit} | {worst} | {where} | {typical} | {unit} | {status} | {source} |")
+    text = ["| Row | Limit | Worst | Where | Typical | Unit | Status | Source | Worst at a crossing | Crossing |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
+    for name, limit, _, typical, worst, where, unit, status, source, crossing, place in lines:
+        text.append(f"| {name} | {limit} | {worst} | {where} | {typical} | {unit} | {status} | {source} "
+                    f"| {crossing} | {place} |")
     return "\n".join(text)
 
 
@@ -166,6 +221,7 @@ def main():
     parser.add_argument("--run", required=True, help="folder of a signoff run of signoff/pgsh.toml (build/signoff/pgsh)")
     parser.add_argument("--core-run", required=True, help="folder of a signoff run of signoff/core.toml")
     parser.add_argument("--name", required=True, help="the run, as the datasheet names it")
+    parser.add_argument("--crossings", required=True, help="folder of make crossings (build/crossings)")
     parser.add_argument("--out", default=str(ROOT / "doc/results_table.rst"))
     parser.add_argument("--readme", action="store_true", help="also rewrite the results table of README.md")
     args = parser.parse_args()
@@ -173,8 +229,9 @@ def main():
         for name in ("values.csv", "table.md"):
             if not (Path(folder) / "spec" / name).is_file():
                 sys.exit(f"results: {Path(folder) / 'spec' / name} is missing")
-    stage = table("signoff/pgsh.toml", Path(args.run) / "spec")
-    core = table("signoff/core.toml", Path(args.core_run) / "spec")
+    crossings = crossing_figures(args.crossings)
+    stage = crossing_worst("signoff/pgsh.toml", table("signoff/pgsh.toml", Path(args.run) / "spec"), crossings)
+    core = crossing_worst("signoff/core.toml", table("signoff/core.toml", Path(args.core_run) / "spec"), {})
     with open(args.out, "w") as out:
         out.write(f".. Generated by doc/results.py from {args.name}. Do not edit by hand.\n\n")
         write_rst(stage, "Stage rows (signoff/pgsh.toml)", out)

@@ -215,7 +215,9 @@ def gain_q_code(high, low):
 
 def main(argv):
     parser = Parser(prog="python3 -m model.bench", description=__doc__)
-    parser.parse_args(argv)
+    parser.add_argument("--gain-only", action="store_true",
+                        help="block simulations and the model's gain errors, without the stage run")
+    args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/model").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for variable, name in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
@@ -265,6 +267,14 @@ def main(argv):
     held, gain_q = icarus(folder, GAIN_LEVELS, GAIN_EVENTS, "model_gain")
     fits = fit_gains(GAIN_LEVELS, held, gain_q, {1: 6, 2: 5, 4: 5})
 
+    gain_figures = {
+        **{f"gain_error_g{gain}_pct": fits[gain][0] for gain in CODES},
+        **{f"offset_g{gain}_mv": fits[gain][1] for gain in CODES},
+    }
+    if args.gain_only:
+        report(gain_figures)
+        return
+
     # stage and model on the same steps
     write_deck_stimulus(folder / "stimulus.spice", AGREEMENT_LEVELS, AGREEMENT_GAIN)
     spice("stage.sp", folder)
@@ -286,8 +296,7 @@ def main(argv):
     report({
         "agreement_mv": difference[worst],
         "agreement_sample": worst + 1,
-        **{f"gain_error_g{gain}_pct": fits[gain][0] for gain in CODES},
-        **{f"offset_g{gain}_mv": fits[gain][1] for gain in CODES},
+        **gain_figures,
         **{f"charge_gain_g{gain}": parameters[f"GAIN_G{gain}"] for gain in CODES},
         **{f"beta_g{gain}": parameters[f"BETA_G{gain}"] for gain in CODES},
         **{f"tau_g{gain}_ns": parameters[f"TAU_G{gain}"] for gain in CODES},

@@ -1,7 +1,7 @@
 # pgsh
 
 pgsh is a fully differential switched-capacitor sample-and-hold with a gain of
-1 or 4, for the phase-current ADC of a motor-drive chip on IHP SG13G2. It
+1, 2 or 4, for the phase-current ADC of a motor-drive chip on IHP SG13G2. It
 samples at 10 MS/s and hands a held differential output to the next ADC stage,
 which loads each output with 2 pF. A PMOS-input folded-cascode op-amp drives a
 class-AB output whose two gates are fed from the first-stage output through
@@ -11,9 +11,10 @@ Common-mode feedback is switched-capacitor too. Every NMOS switch that passes
 a mid-supply voltage has a boosted gate, one replica gate-source voltage above
 a copy of VCMO, so its overdrive tracks the NMOS threshold. Every device is an
 sg13_lv transistor, a cap_cmim or an rppd resistor of the kit. The op-amp with
-its common-mode feedback (the core) is drawn, and every stage bench simulates
-its extracted netlist. The range control (rtl/ctrl.sv) goes through the kit's
-stock OpenROAD flow, and its routed netlist of kit cells runs as transistors in
+its common-mode feedback (the core) is drawn symmetric about one axis, and
+every stage bench simulates its extracted netlist. The gain control
+(rtl/ctrl.sv) goes through the kit's stock OpenROAD flow, and its routed
+netlist of kit cells, written by OpenROAD's write_cdl, runs as transistors in
 every stage bench. A real-number model (model/pgsh.sv) takes its parameters
 from block simulations at each corner.
 
@@ -21,6 +22,7 @@ from block simulations at each corner.
             +-----------+  P1 P1A P2, complements, boosted P1H P2H
   CLK ----->|  clkgen   |-------------------------+
             +-----------+                         |
+                  | CKI                           |
             +-----------+  biases, VCMI, VCMO     |
   IBIAS --->|   bias    |--------------+          |
             +-----------+              |          |
@@ -29,10 +31,10 @@ from block simulations at each corner.
   INN ----->| TG, Cs, Cf|          | core: opamp + cmfb |----> OUTN --- 2 pF
             | range sw. |<---------+--------------------+
             +-----------+   OUTP, OUTN (Cf returns)
-                  ^ RANGE_SW, RANGE_SW_N
+                  ^ SW2, SW2_N, SW34, SW34_N
             +-----------+
-  RANGE --->|   ctrl    |----> RANGE_Q
-  RST_N --->|           |<---- CLK
+  GAIN ---->|   ctrl    |----> GAIN_Q
+  RST_N --->|           |<---- CKI
             +-----------+
 ```
 
@@ -40,17 +42,26 @@ During P1 (CLK high) the input TGs track the input onto the bottom plates of
 Cs while the op-amp is reset. P1A falls first and fixes the charge on the
 virtual grounds, which is the sampling instant. During P2 the bottom plates are
 shorted and the charge moves onto Cf, so the output settles to Cs/Cf times the
-sample and is valid at the rising edge of CLK. RANGE high selects gain 1.
-ctrl synchronises RANGE with two flops and moves the range switches only at a
-rising edge of CLK, the start of P1, so a change of RANGE takes effect for the
-sample taken two rising edges later and never disturbs a held sample. RANGE_Q
-follows the switches at the falling edge and names the range of the sample
-that the next stage takes. While RST_N is low the stage runs at gain 1.
+sample and is valid at the rising edge of CLK. Cs is four 250 fF units a side.
+Cf is one unit at gain 4, two at gain 2 and four at gain 1, and Cf1 is drawn
+25 nm narrower than the others to centre the gain error that the op-amp's
+floating output gates leave (design notes).
+
+ctrl runs on CKI, a buffered copy of clkgen's P1 node, so the edge at the CLK
+pin reaches only clkgen's input inverter. It synchronises each GAIN bit with
+two flops and applies a code only when two successive synchronised samples
+agree, so a two-bit change never shows an intermediate gain. The range
+switches therefore move at the fourth rising CKI edge after GAIN changes (the
+fifth if the change falls in a flop's setup window), always at the start of
+P1, after the next stage has taken the held sample. GAIN_Q follows at the
+falling CKI edge and names the gain of the held sample. While RST_N is low
+the stage runs at gain 1, and a GAIN set before the release takes effect at
+the sixth rising edge after it.
 
 ## Getting started
 
 ```
-make typical   # the whole stage at tt_27C_1v20, both ranges, with its figures
+make typical   # the whole stage at tt_27C_1v20, all three gains, with its figures
 make test      # installs numpy and pytest, then runs the measurement tests
 ```
 
@@ -61,7 +72,9 @@ flow` the OpenROAD flow of ctrl into `build/flow/`, `make
 bench-NAME` one bench at typical, `make model-records` the 4096-sample
 spectrum and the ramps on the model, and `make crossings` every bench at the
 crossings that the locked corners leave out (`crossings/crossings.toml`,
-outside CI). `make layout-png` draws `doc/core_layout.png`, and `doc/plots.py`
+outside CI). `make gain-terms` splits the gain error of gain 4 into its terms
+(`crossings/gain_terms.toml`, outside CI), and `bash rtl/cells.sh` runs ctrl's
+routed netlist alone as transistors through every GAIN code. `make layout-png` draws `doc/core_layout.png`, and `doc/plots.py`
 (with matplotlib) draws the datasheet's other plots from a signoff run's
 folders and from `make model-records`. `.ci/run` is what CI runs: the tests,
 then `signoff run` on every configuration in `signoff/`, then the pending list.
@@ -81,12 +94,12 @@ none of them needs scipy.
 | VDDA | supply | 1.08 to 1.32 V | op-amp, CMFB, bias and sampler |
 | VDDD | supply | equal to VDDA | clock generator and ctrl |
 | VSS | ground | 0 V | ground and substrate |
-| INP, INN | input | common mode VDDA/2, 1.2 Vpp (gain 1) or 0.3 Vpp (gain 4) differential | input |
+| INP, INN | input | common mode VDDA/2, 1.2 Vpp (gain 1), 0.6 Vpp (gain 2) or 0.3 Vpp (gain 4) differential | input |
 | OUTP, OUTN | output | common mode VDDA/2, 1.2 Vpp differential | held output, valid at the rising CLK edge |
-| CLK | input | CMOS on VDDD, 10 MS/s | sample clock |
-| RANGE | input | CMOS on VDDD, asynchronous | 1 selects gain 1, 0 gain 4, from the second rising CLK edge on |
-| RST_N | input | CMOS on VDDD, asynchronous | 0 resets ctrl at once (gain 1), released at a rising CLK edge |
-| RANGE_Q | output | CMOS on VDDD | range of the held sample (1 for gain 1), valid around the rising CLK edge |
+| CLK | input | CMOS on VDDD, 10 MS/s, 1 ns edges simulated | sample clock |
+| GAIN1, GAIN0 | input | CMOS on VDDD, asynchronous | GAIN[1:0]: 0 gain 1, 1 gain 2, 2 gain 4, 3 reserved (runs as gain 4), from the fourth rising edge after a change |
+| RST_N | input | CMOS on VDDD, asynchronous | 0 resets ctrl at once (gain 1), released at a rising edge |
+| GAIN_Q1, GAIN_Q0 | output | CMOS on VDDD | GAIN_Q[1:0], the gain code of the held sample (2 for a reserved 3), valid around the rising CLK edge |
 | IBIAS | input | 10 uA into the pin | reference current |
 
 ## Results
