@@ -1,5 +1,5 @@
 * stage testbench fixture: supplies, reference current, clock, source impedance, load
-* Decks drive clkin, sp, sn and range. The control block at the end fills the ic_
+* Decks drive clkin, sp, sn, gain1 and gain0. The control block at the end fills the ic_
 * parameters from an operating point and runs before the deck's own.
 
 Vdda vdda 0 {vdd}
@@ -17,9 +17,12 @@ Rsp sp inp 50
 Rsn sn inn 50
 
 * RST_N is low for the operating point, so every flop of ctrl has its reset
-* state, and is released before the first rising edge. The range switches
-* follow RANGE from the fourth rising edge on, and stay at gain 1 before it.
-Vrst rst_n 0 pwl(0 0 2n 0 3n {vddd})
+* state, and is released before the first rising edge. ctrl applies GAIN from
+* the sixth rising edge after the release and runs at gain 1 before it.
+* The release takes 0.1 ns. With a 1 ns ramp from 2 ns the settle deck at ss,
+* -40 C, 1.08 V with bcs passives stopped at 2.5 ns with 'timestep too small'
+* (design notes).
+Vrst rst_n 0 pwl(0 0 2.9n 0 3n {vddd})
 
 Xdut vdda vddd 0 inp inn outp outn clk gain1 gain0 rst_n gain_q1 gain_q0 ibias pgsh
 

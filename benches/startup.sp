@@ -16,7 +16,7 @@ Rsp sp inp 50
 Rsn sn inn 50
 
 * reset held until the supplies are up
-Vrst rst_n 0 pwl(0 0 110n 0 111n {vddd})
+Vrst rst_n 0 pwl(0 0 110.9n 0 111n {vddd})
 
 Xdut vdda vddd 0 inp inn outp outn clk gain1 gain0 rst_n gain_q1 gain_q0 ibias pgsh
 

@@ -150,6 +150,9 @@ Operating conditions
    * - CLK edge at the pin
      - 1 ns from 10% to 90% (a kit sg13g2_buf_4 through 450 ohm into 1 pF in
        every stage bench); the edge reaches only clkgen's input inverter
+   * - RST_N edge at the pin
+     - 0.1 ns (the stage benches release it 3 ns into the first p1); ctrl
+       takes it through a kit buffer
    * - Source impedance
      - 50 ohm a side
    * - Load
@@ -205,17 +208,21 @@ Layout
 ------
 
 The core (opamp and cmfb) is drawn by layout/core.tcl from the kit's Magic
-device generators and covers 29,706 um2 (figure core.area_um2 of
-``signoff run signoff/core.toml`` in the same CI run). It passes DRC with
-zero errors and LVS with a match, and its own rule script finds the farthest N+ area 7.0 um from a substrate
-tie and no wide-line spacing violation. The input pair sits on the axis of
-symmetry, and the capacitor array above it is mirrored about the same axis.
+device generators and covers 27,720 um2 (figure core.area_um2 of ``signoff
+run signoff/core.toml``). It passes DRC with zero errors and LVS with a
+match, and its own rule script finds the farthest N+ area 10.5 um from a
+substrate tie and no wide-line spacing violation. Every row is mirrored about
+the axis of the input pair with the p and n devices swapped, every short is
+two mirrored halves, and every differential pair of nets carries the same
+wiring within 0.15 of its allowance of 1 fF or 1% (row wiring_symmetry). The
+capacitor array above the rows is mirrored about the same axis.
 
 .. image:: core_layout.png
    :width: 90%
 
-The control logic is routed by the kit's stock OpenROAD flow in 21 cells on a
-100.8 um by 105.84 um die.
+The gain control is routed by the kit's stock OpenROAD flow in 47 cells (12
+flops) on a 100.8 um by 105.84 um die, and OpenROAD's write_cdl writes its
+netlist for the stage benches.
 
 Crossings
 ---------

@@ -351,6 +351,17 @@ Model agreement over the range
    stage clip differently. A third GAIN event (back to gain 1 at 1075 ns)
    puts them at gain 1, and the agreement reads 0.139 mV.
 
+Reset release stopped a crossing run
+   ``make crossings`` stopped the settle deck at ss, -40 C, 1.08 V with bcs
+   passives at 2.51 ns with 'timestep too small', ngspice naming a flop
+   output of ctrl, while RST_N rose from 2 to 3 ns. ctrl's input buffer
+   (placed by the flow) already gives the flops a sharp edge, so the stop is
+   numerical, of the kind described above. In ngspice outside signoff, on
+   the deck signoff wrote, the stop came back every time; with the release
+   in 0.1 ns (2.9 to 3 ns), or with a 2 ns step limit, the run went past it.
+   Every stage deck now releases RST_N in 0.1 ns, and the datasheet gives
+   that edge as the one simulated.
+
 Drawn core
 ----------
 

@@ -46,8 +46,9 @@ First review
      - The X short is a boosted switch, bound Rx Ro under 1 Mohm squared.
      - ``switches`` (own row switch_x_short), and ``gain`` with 16 mismatch
        samples at tt_27C_1v20 (offset_g1, offset_g4 and the mismatch gain
-       rows) and at ss_125C_1v08 (own rows gain_error_g1_hot_mismatch and
-       gain_error_g4_hot_mismatch). The gain bench with 16 mismatch samples at
+       rows) and at ff, 125 C, 1.08 V (own rows
+       gain_error_g1_ff_125C_1v08_mismatch and the two like it, which took
+       over from the rows at ss_125C_1v08). The gain bench with 16 mismatch samples at
        ss_m40C_1v08 ran once, on the first landing's circuit and outside CI
        (design notes, Mismatch at ss_m40C_1v08).
    * - DR4
@@ -146,9 +147,10 @@ locked corners leave out.
        devices are wider at 250 uA quiescent, and the PMOS loads keep about
        0.22 V (see RV7 to RV10 below for the numbers).
      - ``openloop`` (openloop_ends, now at least 70 dB) at every corner, the
-       own rows gain_error_g1_ff_125C_1v08 and the three like it, the
-       16-sample rows gain_error_g1_hot_mismatch and gain_error_g4_hot_mismatch
-       at ss_125C_1v08, and ``make crossings``.
+       own rows gain_error_g1_ff_125C_1v08 and the rows like it, the
+       16-sample rows at ff, 125 C, 1.08 V (gain_error_g1_ff_125C_1v08_mismatch
+       and the two like it, which took over from those at ss_125C_1v08), and
+       ``make crossings``.
    * - L2
      - serious
      - VBST followed the rppd corner. With ss transistors and bcs passives at
@@ -234,7 +236,7 @@ Review of the amended plan
      - The gain-error line summed to more than 0.5% with a 68 dB floor.
      - 70 dB at the swing ends, and the mismatch term measured at the worst
        corner.
-     - openloop_ends and gain_error_g4_hot_mismatch.
+     - openloop_ends and gain_error_g4_ff_125C_1v08_mismatch.
    * - RV5
      - serious
      - X at the output NMOS gate-source voltage left the NMOS cascodes 0.14
@@ -291,7 +293,7 @@ is named.
        ss_125C_1v08 and -0.33% at ff, 125 C, 1.08 V, and -0.22% to -0.41%
        over 16 mismatch samples at ss_125C_1v08.
      - openloop_ends, gain_error_g4_ff_125C_1v08 and the rows like it,
-       gain_error_g4_hot_mismatch.
+       gain_error_g4_ff_125C_1v08_mismatch.
    * - RV9
      - moderate
      - Each floating output gate is loaded by its device's Cgd times the

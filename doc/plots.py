@@ -70,17 +70,21 @@ def settle_plot(run, corner):
     vod = wave.column("vod")
     held = wave.at("vod", holds.samples)
     lengths = holds.ends - holds.starts
-    if len(held) < 4 or lengths[-1] < 2 * np.median(lengths[:-1]):
-        raise MeasureError(f"{wave.path}: no stretched last hold after at least three regular ones")
-    final = held[-1]
+
+    # The deck runs gain 4 first and ends it in the first stretched hold
+    stretched = np.flatnonzero(lengths >= 2 * np.median(lengths))
+    if len(held) < 4 or not stretched.size or stretched[0] < 3:
+        raise MeasureError(f"{wave.path}: no stretched hold after at least three regular ones")
+    last = stretched[0]
+    final = held[last]
 
     # last regular hold at the level of the final value
-    same = [index for index in range(len(held) - 1) if np.sign(held[index]) == np.sign(final)]
+    same = [index for index in range(last) if np.sign(held[index]) == np.sign(final)]
     if not same or same[-1] < 1:
         raise MeasureError(f"{wave.path}: no regular hold has the level of the stretched hold")
     shown = same[-1]
     start = holds.ends[shown - 1] - 10e-9
-    stop = holds.ends[min(shown + 1, len(held) - 2)] + 10e-9
+    stop = holds.ends[min(shown + 1, last - 1)] + 10e-9
 
     figure, (output, error) = plt.subplots(1, 2, figsize=SIZE)
     figure.suptitle(f"Settling of full-scale steps at gain 4, {corner}", fontsize=11)
@@ -130,7 +134,7 @@ def settle_plot(run, corner):
     right.set_ylabel(f"error (% of {FULL_SCALE:g} V full scale)", fontsize=8)
 
     caption(figure, f"Source: {folder}, transistors with the {core_source(folder)}. "
-            "CLK high is p1, low is p2. The final value is read at the end of the stretched last hold, "
+            "CLK high is p1, low is p2. The final value is read at the end of the stretched gain-4 hold, "
             f"every held sample {1e9 * GUARD:g} ns before the CLK rising edge.")
     figure.tight_layout(rect=(0, 0.07, 1, 1))
     return figure
