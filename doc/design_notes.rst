@@ -989,6 +989,19 @@ open-loop gain reads 69.9 dB against 79.7 dB with the gates tied to X
 agreement with the stage went from 0.705 mV to 0.139 mV there. The rest of
 the charge (-0.013 to -0.019% at gain 4) is not carried.
 
+The aim of 0.3 mV holds at tt_27C_1v20 and ff_m40C_1v32 but not at
+ss_125C_1v08, where the model bench of the CI run named under CI time read
+0.80 mV, the worst sample being a full-scale gain-4 sample. There the model's
+gain error at gain 4 is -0.218% against -0.089% in the gain bench. We read
+the difference as settling, which was not traced further: the model
+settles with one time constant taken from the loop's crossover (7.1 ns at
+gain 4), while the stage settles faster, because the nulling zero now sits
+near p2: the settle bench leaves 0.023% after the hold, which is a time
+constant near 5.6 ns. Over a 45 ns hold the difference is about 0.15% of a
+full-scale step, which is the size of the disagreement. A time constant
+fitted to a step of the p2 network, in place of the crossover, is the next
+step for the model and was not made.
+
 Model
 -----
 
