@@ -31,8 +31,8 @@ Vsn sn 0 pwl(0 {vdd/2-0.225}
 * 2 ns before the rise (1098 ns: 4 to 2, both bits). ctrl moves the switches
 * at the fourth rising edge after each change and leaves reset at the second
 * edge, so every range holds two samples from sample 7 on.
-Vgain1 gain1 0 pwl(0 0 230n 0 231n {vddd} 475n {vddd} 476n 0 849n 0 850n {vddd} 1098n {vddd} 1099n 0)
-Vgain0 gain0 0 pwl(0 0 625n 0 626n {vddd} 849n {vddd} 850n 0 1098n 0 1099n {vddd} 1230n {vddd} 1231n 0)
+Vgain1 gain1 0 pwl(0 0 230n 0 230.1n {vddd} 475n {vddd} 475.1n 0 849n 0 849.1n {vddd} 1098n {vddd} 1098.1n 0)
+Vgain0 gain0 0 pwl(0 0 625n 0 625.1n {vddd} 849n {vddd} 849.1n 0 1098n 0 1098.1n {vddd} 1230n {vddd} 1230.1n 0)
 
 .csparam vddd_bench={vddd}
 

@@ -29,8 +29,8 @@ Vsn sn 0 pwl(0 {vdd/2} 60n {vdd/2} 61n {vdd/2-0.3}
 * moves the switches at the fourth edge after a change, so samples 1 to 6 are
 * at gain 1, the first gain-2 sample is the seventh and the first gain-4
 * sample the tenth.
-Vgain1 gain1 0 pwl(0 0 550n 0 551n {vddd})
-Vgain0 gain0 0 pwl(0 {vddd} 550n {vddd} 551n 0)
+Vgain1 gain1 0 pwl(0 0 550n 0 550.1n {vddd})
+Vgain0 gain0 0 pwl(0 {vddd} 550n {vddd} 550.1n 0)
 
 .control
 set wr_singlescale

@@ -44,8 +44,8 @@ Bsn sn 0 v = {vdd/2} - v(amplitude) * v(square)
 
 * GAIN is 2 (gain 4) from the start and 1 (gain 2) from 1050 ns, four rising
 * edges before hold 18
-Vgain1 gain1 0 pwl(0 {vddd} 1050n {vddd} 1051n 0)
-Vgain0 gain0 0 pwl(0 0 1050n 0 1051n {vddd})
+Vgain1 gain1 0 pwl(0 {vddd} 1050n {vddd} 1050.1n 0)
+Vgain0 gain0 0 pwl(0 0 1050n 0 1050.1n {vddd})
 
 .control
 set wr_singlescale

@@ -19,9 +19,9 @@ Rsn sn inn 50
 * RST_N is low for the operating point, so every flop of ctrl has its reset
 * state, and is released before the first rising edge. ctrl applies GAIN from
 * the sixth rising edge after the release and runs at gain 1 before it.
-* The release takes 0.1 ns. With a 1 ns ramp from 2 ns the settle deck at ss,
-* -40 C, 1.08 V with bcs passives stopped at 2.5 ns with 'timestep too small'
-* (design notes).
+* The release takes 0.1 ns, and so does every change of GAIN in the decks.
+* With 1 ns ramps into ctrl's input buffers, one settle and one function run
+* at the crossings stopped with 'timestep too small' (design notes).
 Vrst rst_n 0 pwl(0 0 2.9n 0 3n {vddd})
 
 Xdut vdda vddd 0 inp inn outp outn clk gain1 gain0 rst_n gain_q1 gain_q0 ibias pgsh

@@ -16,7 +16,7 @@ Vsn sn 0 pwl(0 {vdd/2} 460n {vdd/2} 462n {vdd/2-0.3} 760n {vdd/2-0.3} 762n {vdd/
 + 1060n {vdd/2+0.3} 1062n {vdd} 1360n {vdd} 1362n 0 1660n 0 1662n {vdd} 1960n {vdd} 1962n 0)
 
 * gain 4 at the switches from sample 7, gain 1 again from sample 17
-Vgain1 gain1 0 pwl(0 {vddd} 1250n {vddd} 1251n 0)
+Vgain1 gain1 0 pwl(0 {vddd} 1250n {vddd} 1250.1n 0)
 Vgain0 gain0 0 0
 
 .control

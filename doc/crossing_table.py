@@ -27,6 +27,7 @@ def rows():
 
 
 def figures(folders):
+    """{(bench.name, crossing): value}; a later folder wins for the same run."""
     values = {}
     for folder in folders:
         for run in sorted(Path(folder, "spec").glob("*/*")):

@@ -150,9 +150,9 @@ Operating conditions
    * - CLK edge at the pin
      - 1 ns from 10% to 90% (a kit sg13g2_buf_4 through 450 ohm into 1 pF in
        every stage bench); the edge reaches only clkgen's input inverter
-   * - RST_N edge at the pin
-     - 0.1 ns (the stage benches release it 3 ns into the first p1); ctrl
-       takes it through a kit buffer
+   * - RST_N and GAIN edges at the pins
+     - 0.1 ns in the stage benches (RST_N released 3 ns into the first p1);
+       ctrl takes both through kit buffers
    * - Source impedance
      - 50 ohm a side
    * - Load

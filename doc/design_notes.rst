@@ -359,8 +359,12 @@ Reset release stopped a crossing run
    numerical, of the kind described above. In ngspice outside signoff, on
    the deck signoff wrote, the stop came back every time; with the release
    in 0.1 ns (2.9 to 3 ns), or with a 2 ns step limit, the run went past it.
-   Every stage deck now releases RST_N in 0.1 ns, and the datasheet gives
-   that edge as the one simulated.
+   In the same crossing run the function deck at sf, -40 C, 1.32 V stopped
+   at 475.3 ns, inside the 1 ns ramp of a GAIN change at 475 ns. Every stage
+   deck now releases RST_N and changes GAIN in 0.1 ns, and the datasheet
+   gives those edges as the ones simulated. Note that ctrl's inputs pass the
+   flow's input buffers, so the flops see a sharp edge in either case, and
+   that the stops are numerical.
 
 Drawn core
 ----------

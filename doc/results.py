@@ -13,6 +13,9 @@ sys.path.insert(0, str(ROOT))
 
 from model.bench import read_figures  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "doc"))
+import crossing_table  # noqa: E402
+
 TYPICAL = "tt_27C_1v20"
 
 # What each bench simulates: the stage benches run the extracted core with
@@ -33,7 +36,6 @@ SOURCE = {
 ROW_SOURCE = {"pm_g1": "extracted core", "pm_cm": "schematic op-amp and CMFB",
               "pm_cm_ff_125C_1v08": "schematic op-amp and CMFB", "pm_cm_ff_125C_1v32": "schematic op-amp and CMFB"}
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 def entries(configuration, key):
@@ -90,22 +92,13 @@ def table(configuration, spec_folder):
     return lines
 
 
-def crossing_figures(folder):
-    """Figures of every bench run at a crossing, as {(bench.name): [(crossing, value)]}."""
-    crossings = [corner["name"] for corner in entries("crossings/crossings.toml", "corner")
-                 if corner["name"] not in {c["name"] for c in entries("signoff/pgsh.limits.toml", "corner")}]
+def crossing_figures(folders):
+    """Figures of every bench run at a crossing, as {bench.name: [(crossing, value)]}."""
     values = defaultdict(list)
-    for run in sorted(Path(folder, "spec").glob("*/*")):
-        bench, corner = run.parent.name, run.name
-        if corner not in crossings:
-            continue
-        for log in ("run.log", "post.log"):
-            if (run / log).is_file():
-                for line in (run / log).read_text(errors="replace").splitlines():
-                    if match := FIGURE.match(line):
-                        values[f"{bench}.{match.group(1)}"].append((corner, float(match.group(2))))
+    for (figure, corner), value in crossing_table.figures(folders).items():
+        values[figure].append((corner, value))
     if not values:
-        sys.exit(f"results: no crossing figures under {folder}")
+        sys.exit(f"results: no crossing figures under {', '.join(folders)}")
     return values
 
 
@@ -221,7 +214,8 @@ def main():
     parser.add_argument("--run", required=True, help="folder of a signoff run of signoff/pgsh.toml (build/signoff/pgsh)")
     parser.add_argument("--core-run", required=True, help="folder of a signoff run of signoff/core.toml")
     parser.add_argument("--name", required=True, help="the run, as the datasheet names it")
-    parser.add_argument("--crossings", required=True, help="folder of make crossings (build/crossings)")
+    parser.add_argument("--crossings", required=True, nargs="+",
+                        help="folders of make crossings runs (build/crossings); a later folder wins for the same run")
     parser.add_argument("--out", default=str(ROOT / "doc/results_table.rst"))
     parser.add_argument("--readme", action="store_true", help="also rewrite the results table of README.md")
     args = parser.parse_args()

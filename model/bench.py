@@ -94,7 +94,7 @@ def write_deck_stimulus(path, levels, gain_events):
             points.append((f"{change + 2:g}n", f"{{vdd/2{sign * levels[k] / 2:+.9g}}}"))
         return pwl(points)
 
-    # both bits of a code change together, with 1 ns ramps
+    # both bits of a code change together, with 0.1 ns ramps as in the stage decks
     def bit(number):
         points = [("0", "0")]
         level = 0
@@ -102,7 +102,7 @@ def write_deck_stimulus(path, levels, gain_events):
             value = (code >> number) & 1
             if value != level:
                 points.append((f"{at:g}n", "{vddd}" if level else "0"))
-                points.append((f"{at + 1:g}n", "{vddd}" if value else "0"))
+                points.append((f"{at + 0.1:g}n", "{vddd}" if value else "0"))
                 level = value
         return pwl(points)
 
