@@ -16,8 +16,8 @@ def test_deck_stimulus_matches_events(tmp_path):
     write_deck_stimulus(tmp_path / "stimulus.spice", [0.6, -0.6], [(230.0, 1), (675.0, 2), (900.0, 0)])
     text = (tmp_path / "stimulus.spice").read_text()
     assert "Vsp sp 0 pwl(0 {vdd/2+0.3} 60n {vdd/2+0.3} 62n {vdd/2-0.3})" in text
-    assert "Vgain1 gain1 0 pwl(0 0 675n 0 676n {vddd} 900n {vddd} 901n 0)" in text
-    assert "Vgain0 gain0 0 pwl(0 0 230n 0 231n {vddd} 675n {vddd} 676n 0)" in text
+    assert "Vgain1 gain1 0 pwl(0 0 675n 0 675.1n {vddd} 900n {vddd} 900.1n 0)" in text
+    assert "Vgain0 gain0 0 pwl(0 0 230n 0 230.1n {vddd} 675n {vddd} 675.1n 0)" in text
     assert ".csparam stop_time=2.1e-07" in text
 
 
