@@ -4,12 +4,13 @@ pgsh settle: alternating full-scale steps at gain 4 and then at gain 2, each end
 
 * Holds 1 to 6 run at gain 1 and 20 MS/s while ctrl leaves reset, and are not
 * measured. From hold 7 on the clock runs at 10 MS/s: holds 7 to 17 at gain 4
-* and 18 to 23 at gain 2. CLK stays low 400 ns longer in holds 17 and 23,
+* and 18 to 24 at gain 2. CLK stays low 400 ns longer in holds 17 and 24,
 * whose ends give the final values. The stretch is two periods of the input
-* square, so the input keeps its phase after it. Hold 18, the first after the
-* stretch, is left out of the gain-2 figure: it carries the recovery from a
-* 450 ns hold (about 5 mV at tt), which the clock-gap benches cover, rather
-* than the settling of a step.
+* square, so the input keeps its phase after it. Holds 18 and 19, the first
+* two after the stretch, are left out of the gain-2 figure: they carry the
+* recovery from a 450 ns hold (at ss, 125 C, 1.08 V about 24 mV and then
+* 2.3 mV), which the clock-gap benches cover, rather than the settling of a
+* step.
 Vclk clkin 0 pwl(0 {vddd}
 + 24.8n {vddd} 25.2n 0 49.8n 0 50.2n {vddd}
 + 74.8n {vddd} 75.2n 0 99.8n 0 100.2n {vddd}
@@ -33,7 +34,8 @@ Vclk clkin 0 pwl(0 {vddd}
 + 2049.8n {vddd} 2050.2n 0 2099.8n 0 2100.2n {vddd}
 + 2149.8n {vddd} 2150.2n 0 2199.8n 0 2200.2n {vddd}
 + 2249.8n {vddd} 2250.2n 0 2299.8n 0 2300.2n {vddd}
-+ 2349.8n {vddd} 2350.2n 0)
++ 2349.8n {vddd} 2350.2n 0 2399.8n 0 2400.2n {vddd}
++ 2449.8n {vddd} 2450.2n 0)
 
 * +-0.15 V at gain 4 and +-0.3 V at gain 2 (from the stretched hold 17 on), + in
 * odd holds from hold 7 on, changed 10 ns into each hold
@@ -54,7 +56,7 @@ set numdgt=12
 option method=gear reltol=2e-3 chgtol=1e-16
 
 save v(clk) v(outp) v(outn)
-tran 0.5n 2.8u
+tran 0.5n 2.9u
 let clk = v(clk)
 let vod = v(outp) - v(outn)
 wrdata settle.txt clk vod

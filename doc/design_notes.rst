@@ -1847,6 +1847,41 @@ reset leaves nothing near clipping. Note that the .ic levels are the nominal
 reference levels, so a mismatch sample does not start fully refreshed: its
 first and tenth samples of the same level differ by up to 3.6 mV.
 
+Tolerance check on the final circuit
+------------------------------------
+
+settle, gain and sfdr were run once at reltol=1e-4 at their worst corners, in
+ngspice outside signoff on the decks that the ``.ci/run`` of commit ee52522
+wrote (same circuit as today's except the 1 ns RST_N ramp, which precedes
+every figure, and the settle deck before it was shortened), with only the
+deck's own option line changed. The CI decks run at reltol=2e-3.
+
+.. list-table:: Figures at reltol=1e-4 and 2e-3, same deck and corner
+   :header-rows: 1
+
+   * - Deck and corner
+     - Figure
+     - reltol=1e-4
+     - reltol=2e-3
+   * - settle, ss_125C_1v08
+     - error_pct / error_g2_pct
+     - 0.0244% / 0.00197%
+     - 0.0229% / 0.00196%
+   * - gain, ss_125C_1v08
+     - error_g1 / g2 / g4
+     - -0.0537% / -0.0645% / -0.0889%
+     - -0.0547% / -0.0658% / -0.0891%
+   * - sfdr, ss_m40C_1v08
+     - sfdr_db
+     - 79.32 dB
+     - 80.65 dB
+
+The SFDR reads 1.3 dB better at the CI tolerance, so the CI figure of the
+sfdr rows carries that much optimism. Both stay far above the 62 dB row and
+the 68 dB stretch row. The gain and settling figures move by at most
+0.0015%. The gain deck at the ff, 125 C, 1.08 V crossing, where gain 4 is
+worst, was not run at reltol=1e-4.
+
 Open items
 ----------
 
