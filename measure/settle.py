@@ -43,6 +43,14 @@ def settling(values, expected, hold_lengths, first_tenth=True):
     return {"error_pct": error_pct, "first_tenth_mv": first_tenth_mv}
 
 
+def suffixed(name, suffix):
+    """error_pct with suffix g2 becomes error_g2_pct."""
+    if not suffix:
+        return name
+    stem, unit = name.rsplit("_", 1)
+    return f"{stem}_{suffix}_{unit}"
+
+
 def main(argv):
     parser = Parser(prog="python3 -m measure.settle", description=__doc__)
     parser.add_argument("file", help="wrdata file with time, the clock and the differential output")
@@ -69,8 +77,7 @@ def main(argv):
         raise MeasureError(f"{wave.path} holds {len(holds.samples)} samples, short of {stop}")
     values = wave.at(args.signal, holds.samples)[args.skip:stop]
     figures = settling(values, expected, (holds.ends - holds.starts)[args.skip:stop], args.first_tenth)
-    suffix = f"_{args.name}" if args.name else ""
-    report({name.replace("_", suffix + "_", 1) if suffix else name: value for name, value in figures.items()})
+    report({suffixed(name, args.name): value for name, value in figures.items()})
 
 
 if __name__ == "__main__":
