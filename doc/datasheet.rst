@@ -167,18 +167,23 @@ for gain and offset.
 Performance
 -----------
 
-The figures come from the ``.ci/run`` of commit 552c4c3 on a clean clone
-(1466 s on 8 cores), and the tables are written from its run folders by
-doc/results.py. Both signoff/pgsh.toml and signoff/core.toml ended with
-SIGNOFF PASS, every run of every bench finished, and every planted fault was
-caught: the input TG width (switch_input at 1274 ohm), the Cf unit size
-(model_gain_error_g1 at -1.92%) and the range phase of ctrl (36 failures of
-the logic bench), plus the layout fault of the core.
+The figures come from the ``.ci/run`` of commit 3be3cec on a clean clone
+(3145 s on 8 cores, shared with crossing runs), and the tables are written
+from its run folders by doc/results.py. Both signoff/pgsh.toml and
+signoff/core.toml ended with SIGNOFF PASS, every run of every bench finished,
+and every planted fault was caught: the input TG width (switch_input at
+1274 ohm), the Cf unit size (model_gain_error_g1 at -1.94%) and the range
+phase of ctrl (51 failures of the logic bench), plus the layout fault of the
+core. The last two columns of the table give the worst figure of each row
+over the crossings, from the crossing runs named in the design notes.
 
 The start-up benches end their records at 2.5 us (10 MS/s) and 1.5 us (20
 MS/s) to save CI time, so a start-up slower than about 2.2 us or 1.35 us
-would fail its row although the limit is 5 us. The worst figures are 1.1 us
-and 0.55 us (extracted core, same CI run).
+would fail its row although the limit is 5 us. After a clock gap the stage
+needs a few samples: after CLK was held low or high for 5 us the first
+settled sample comes within 0.35 us (gap rows), and after one hold stretched
+to 450 ns the next two samples at ss_125C_1v08 are 24 mV and 2.3 mV off
+(settle bench).
 
 Every row of the specification and every row of the project's own is listed
 with its limit, least, typical (tt_27C_1v20) and worst figure, and the corner
@@ -197,12 +202,14 @@ of 16 mismatch samples at tt_27C_1v20.
 Unmet rows and open items
 -------------------------
 
-Every binding row is met. The stretch row settle_g1_20m (gain 1 at 20 MS/s)
-misses its 0.1%: it reads 0.52% at ss_m40C_1v08 and 0.50% at ss_125C_1v08,
-against 0.065% and 0.0014% at the other two corners. It gates nothing, was
-not worked on, and is listed in signoff/pending. Also listed there is VBST at
-the ff, 125 C, 1.08 V crossing (1.159 V against the project's own floor of
-1.2 V). The CI run took 24 minutes on 8 cores, within the aim of 30.
+Every binding row and every row of the project's own is met at the locked
+corners. The stretch row settle_g1_20m (gain 1 at 20 MS/s) misses its 0.1%
+(0.83% at ss_m40C_1v08); it gates nothing and belongs to the fast speed
+mode. The model agrees with the stage within 0.06 mV at tt_27C_1v20 and
+0.80 mV at ss_125C_1v08, inside the 2 mV row. signoff/pending also lists
+the two crossing misses below and the CI time: the last CI run took 3145 s
+on 8 cores with other runs on the machine and 16,129 s of processor time,
+against an aim of 30 minutes and 12,000 s.
 
 Layout
 ------
@@ -230,11 +237,21 @@ Crossings
 The crossings that the locked corners leave out (ff at 125 C and both supply
 ends, sf and fs at -40 C and 1.08 V, ss and sf at -40 C and 1.32 V, ss
 transistors with bcs passives at both temperature ends, ff transistors with
-wcs passives at -40 C and 1.32 V) ran through ``make crossings`` before ctrl
-was in the stage decks. Their tables are in the design notes. The gain error
-at ff, 125 C is held in CI by own rows on both supply ends. The one crossing
-figure outside the project's own bounds is VBST at ff, 125 C, 1.08 V (1.159 V
-against a floor of 1.2 V), where every switch still meets its bound.
+wcs passives at -40 C and 1.32 V) ran through ``signoff sim`` on this
+landing's circuit, and the design notes hold their table with the runs that
+made it. The results table above gives, for every row that holds at every
+corner, its worst figure over the crossings and where it sits. CI holds the
+gain errors and both phase margins at ff, 125 C on both supply ends with own
+rows, and the 16-sample gain rows at ff, 125 C, 1.08 V. Two crossing
+figures miss the project's own bounds, and both are on signoff/pending:
+
+- VBST at ff, 125 C, 1.08 V lies under the floor of 1.2 V, and every switch
+  still meets its bound there.
+- The largest voltage across a device reaches 1.644 V at ss, -40 C, 1.32 V,
+  1.625 V at sf, -40 C, 1.32 V and 1.606 V with ff transistors and wcs
+  passives at -40 C and 1.32 V, against 1.6 V. It is the drain-source
+  voltage of the upper NMOS of a two-high stack in a kit cell of ctrl and in
+  clkgen's latch, at a clock edge.
 
 Checks not run
 --------------
@@ -257,11 +274,11 @@ Model records
 -------------
 
 The records that CI cannot afford run on the model with ``make
-model-records``. The run below is on commit 552c4c3 (the commit of the CI
-run above), with the model's parameters from its bench at tt_27C_1v20
-(agreement with the stage 0.705 mV).
-The model's only nonlinearity is the op-amp's static transfer, so these
-figures show what the op-amp adds. The distortion of the sampling switches
+model-records``. The run below is on commit 3be3cec, with the model's
+parameters from its bench at tt_27C_1v20 (agreement with the stage
+0.064 mV). The model's op-amp transfer is fitted with the output gates at
+their measured share of the X swing, so these figures carry the op-amp as
+the stage sees it, and nothing of the sampling switches, whose distortion
 shows only in the 64-sample transistor record (SFDR in the table above). No
 record failed.
 
@@ -271,11 +288,13 @@ record failed.
    * - Record
      - Figure
    * - 4096-sample coherent spectrum, gain 1, 1.2 Vpp, tone in bin 449 (1.096 MHz)
-     - SFDR 111.4 dB, largest spur in bin 1347 (third harmonic)
+     - SFDR 102.2 dB, largest spur in bin 1347 (third harmonic)
    * - 4096-step full-scale ramp, gain 1 (+-0.6 V)
-     - INL -0.0088 LSB (-2.6 uV), DNL -2.8e-5 LSB, slope 0.99976
+     - INL -0.026 LSB (-7.5 uV), DNL -7.8e-5 LSB, slope 0.99979
+   * - 4096-step full-scale ramp, gain 2 (+-0.3 V)
+     - INL 0.038 LSB (11.2 uV), DNL -1.1e-4 LSB, slope 1.99985
    * - 4096-step full-scale ramp, gain 4 (+-0.15 V)
-     - INL -0.022 LSB (-6.4 uV), DNL -6.5e-5 LSB, slope 3.99697
+     - INL -0.064 LSB (-18.7 uV), DNL -1.9e-4 LSB, slope 4.00024
 
 Here an LSB is one ramp step at the output, 0.293 mV, the step of a 12-bit
 code over 1.2 V.
@@ -289,7 +308,7 @@ and from ``make model-records``.
 .. figure:: settle_g4.png
    :width: 90%
 
-   Full-scale steps at gain 4 at ff_m40C_1v32, the corner of the worst
+   Full-scale steps at gain 4 at ss_125C_1v08, the corner of the worst
    settling error (extracted core).
 
 .. figure:: sfdr.png

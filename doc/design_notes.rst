@@ -1053,6 +1053,44 @@ openloop, stability, noise, gain, settle, function, stress, sfdr and startup
 (the longer gap, power and 20 MS/s decks were left out). Rows that hold only
 at one corner or need mismatch samples are not in them.
 
+On the final circuit
+~~~~~~~~~~~~~~~~~~~~
+
+The table below is on the circuit of this landing (gain 2, CKI, the 12 um
+nulling resistors, the trimmed Cf1 and the symmetric core), from ``signoff
+sim crossings/crossings.toml BENCH --corner CROSSINGS --samples 0`` in three
+parts, because the machine was shared with the CI runs:
+
+- function, gain, noise, power, sfdr and stability ran from commit fd63ee3
+  on, with the same circuit, while the decks' RST_N and GAIN edges went from
+  1 ns to 0.1 ns, so a run has one or the other. Two runs of that part
+  stopped with 'timestep too small' (settle at ss_m40C_1v08_bcs and function
+  at sf_m40C_1v32, see the design failures), and three function runs were
+  cut short when the run was stopped. Its settle runs were left out, since
+  the settle deck changed after them.
+- function at those four crossings ran again on commit 3be3cec.
+- stress, clkgen, switches and openloop, and then settle, startup,
+  startup20, settle20, gaplow and gaphigh ran on commit 3be3cec, as far as
+  the session's time allowed. A bench or crossing that did not run reads
+  "not run".
+
+``doc/crossing_table.py`` makes the table from the three run folders, the
+later folder winning where a run is in two. Rows that hold only at one
+corner, carry an ``at`` or need mismatch samples are not in it; the phase
+margins at ff, 125 C are held in CI by their own rows.
+
+.. include:: crossing_final.rst
+
+Three figures miss: device_stress at the three crossings at -40 C and
+1.32 V (1.644 V at ss, 1.625 V at sf, 1.606 V with ff transistors and wcs
+passives). In each the worst is the drain-source voltage of the upper NMOS of
+a two-high stack at a clock edge, in a kit cell of ctrl (x_27_) or in
+clkgen's latch NAND (xna1), where the output overshoots the supply and the
+stack's middle node undershoots ground. The locked corners reach 1.583 V
+(ff_m40C_1v32). The miss is listed in signoff/pending and was not mended in
+this landing. Slower edges inside clkgen's latch and a look at which of
+ctrl's cells see the overshoot come first.
+
 Before the changes
 ~~~~~~~~~~~~~~~~~~
 
@@ -2011,3 +2049,108 @@ gain took 1814 s, sfdr 1355 s, settle 734 s, startup20 674 s, gaplow 550 s,
 stress 531 s, settle20 514 s, gaphigh 513 s, startup 457 s, clkgen 376 s and
 function 299 s. KLU in place of the default solver ran the gain deck at tt
 6% quicker (67.5 s against 71.8 s) and was not taken.
+
+Gain 2, CKI and the symmetric core raised the processor time well past the
+aim. The ``.ci/run`` of commit 80cabbd on a clean clone took 2763 s on 8
+cores and 17,937 s of processor time (``time``), with three long ngspice runs
+of the tolerance check on the machine for most of it. The ``.ci/run`` of
+commit 3be3cec, the last one, ended with SIGNOFF PASS on both configurations
+in 3145 s and 16,129 s of processor time, while three or four crossing runs
+shared the machine. Its runs, summed by bench from their run folders
+(doc/run_times.py; each run is one thread, but with up to twelve runs on 8
+cores a run's time is about 1.4 times its processor time):
+
+.. list-table:: Run time by bench, ``.ci/run`` of commit 3be3cec (s)
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Run time (s)
+   * - gain
+     - 38
+     - 6671
+   * - sfdr
+     - 4
+     - 3543
+   * - settle
+     - 4
+     - 1640
+   * - startup20
+     - 4
+     - 1637
+   * - gaplow
+     - 4
+     - 1373
+   * - stress
+     - 4
+     - 1310
+   * - settle20
+     - 4
+     - 1209
+   * - startup
+     - 4
+     - 1204
+   * - model
+     - 4
+     - 1127
+   * - function
+     - 4
+     - 1114
+   * - gaphigh
+     - 4
+     - 942
+   * - clkgen
+     - 4
+     - 426
+   * - stability
+     - 10
+     - 229
+   * - power
+     - 1
+     - 186
+   * - modelgain
+     - 4
+     - 155
+   * - switches
+     - 20
+     - 30
+   * - noise
+     - 4
+     - 25
+   * - openloop
+     - 4
+     - 20
+   * - rules
+     - 1
+     - 1
+   * - logic
+     - 1
+     - 1
+   * - flow
+     - 1
+     - 0
+   * - symmetry
+     - 1
+     - 0
+   * - all
+     - 129
+     - 22844
+
+Against the run of commit 552c4c3 a stage run costs about 1.8 times as much
+for each simulated microsecond (gain: 45 s for 0.71 us then, about 140 s of
+processor time for 1.21 us in the run of commit 80cabbd). ctrl grew from 5 flops and 224 transistors
+to 12 flops and about 530, which is about two thirds of the stage's devices;
+in one pair of gain runs at tt_27C_1v20 under similar load it raised the cost of a
+time point by 28%. The rest was not separated, and the machine's load
+differed between the runs. The gain deck holds 12 samples (7 before) and runs
+38 times, and the settle deck two segments. Three cuts were made before this
+run: the model's gain errors got a bench of their own (modelgain), so the
+planted Cf fault reruns the block simulations and not the model bench's stage
+run at each corner; the settle deck runs its first six holds at 20 MS/s; and
+the 16-sample gain rows of the worst corner moved from ss_125C_1v08 to ff,
+125 C, 1.08 V, where the nominal gain error of every range is now largest
+(the last run at ss_125C_1v08, in the ``.ci/run`` of commit ee52522, was
+stopped before its mismatch samples). The CI time stays on the pending list.
+A ctrl with fewer flops (the agreement taken between the two synchroniser
+stages saves two flops and one edge of latency) and a shorter gain record are
+the next cuts.
