@@ -175,7 +175,10 @@ and every planted fault was caught: the input TG width (switch_input at
 1274 ohm), the Cf unit size (model_gain_error_g1 at -1.94%) and the range
 phase of ctrl (51 failures of the logic bench), plus the layout fault of the
 core. The last two columns of the table give the worst figure of each row
-over the crossings, from the crossing runs named in the design notes.
+over the crossings, from the crossing runs named in the design notes. They
+are blank for rows that hold at one corner, take mismatch samples or an
+``at`` point, and for the clock-gap rows, whose benches did not run at the
+crossings.
 
 The start-up benches end their records at 2.5 us (10 MS/s) and 1.5 us (20
 MS/s) to save CI time, so a start-up slower than about 2.2 us or 1.35 us

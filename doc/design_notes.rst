@@ -1070,9 +1070,10 @@ parts, because the machine was shared with the CI runs:
   the settle deck changed after them.
 - function at those four crossings ran again on commit 3be3cec.
 - stress, clkgen, switches and openloop, and then settle, startup,
-  startup20, settle20, gaplow and gaphigh ran on commit 3be3cec, as far as
-  the session's time allowed. A bench or crossing that did not run reads
-  "not run".
+  startup20 and settle20 ran on commit 3be3cec at all nine crossings.
+- gaplow and gaphigh did not run at any crossing, because the time of this
+  landing ran out, so the rows gap_low_recovery and gap_high_recovery are
+  not in the table. The model bench is not part of ``make crossings``.
 
 ``doc/crossing_table.py`` makes the table from the three run folders, the
 later folder winning where a run is in two. Rows that hold only at one
@@ -1084,7 +1085,7 @@ margins at ff, 125 C are held in CI by their own rows.
 Three figures miss: device_stress at the three crossings at -40 C and
 1.32 V (1.644 V at ss, 1.625 V at sf, 1.606 V with ff transistors and wcs
 passives). In each the worst is the drain-source voltage of the upper NMOS of
-a two-high stack at a clock edge, in a kit cell of ctrl (x_27_) or in
+a two-high stack at a clock edge, in a kit cell of ctrl (``x_27_``) or in
 clkgen's latch NAND (xna1), where the output overshoots the supply and the
 stack's middle node undershoots ground. The locked corners reach 1.583 V
 (ff_m40C_1v32). The miss is listed in signoff/pending and was not mended in

@@ -414,9 +414,14 @@ design notes unless a make target or another run is given.
      - moderate
      - The crossing tables predated the last changes, and stress and sfdr
        had not run at every crossing.
-     - ``make crossings`` runs every bench at every crossing on the final
-       circuit, and the design notes keep its table.
-     - ``make crossings``.
+     - Every bench runs at every crossing through ``signoff sim`` of
+       crossings/crossings.toml (``make crossings``), and the design notes
+       keep the table of the final circuit with the runs that made it. Of
+       those, the two clock-gap benches did not run in the time the landing
+       had, and the design notes say so. The run
+       found device_stress over 1.6 V at the three crossings at -40 C and
+       1.32 V, which is on the pending list.
+     - ``make crossings``; the crossing table of the design notes.
    * - L11
      - moderate
      - Only 60 to 80 ps CLK edges were simulated, and 1 ns edges into
