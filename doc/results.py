@@ -32,10 +32,8 @@ SOURCE = {
 }
 
 
-# Rows whose bench runs parts on different netlists
-ROW_SOURCE = {"pm_g1": "extracted core", "pm_cm": "schematic op-amp and CMFB",
-              "pm_cm_ff_125C_1v08": "schematic op-amp and CMFB", "pm_cm_ff_125C_1v32": "schematic op-amp and CMFB"}
-
+# Figures of a bench that runs parts on different netlists
+FIGURE_SOURCE = {"stability.cm_pm_deg": "schematic op-amp and CMFB"}
 
 
 def entries(configuration, key):
@@ -78,7 +76,7 @@ def table(configuration, spec_folder):
         found = values.get(name, [])
         if not found:
             lines.append((name, limit_text(row), "", "", "", "", row.get("unit", ""), "not measured",
-                          ROW_SOURCE.get(name, SOURCE.get(bench, bench))))
+                          FIGURE_SOURCE.get(row["figure"], SOURCE.get(bench, bench))))
             continue
         numbers = [value for _, value in found]
         typical = [value for where, value in found if where == TYPICAL]
@@ -88,7 +86,7 @@ def table(configuration, spec_folder):
         if row.get("stretch"):
             status = f"stretch, {status}" if status else "stretch"
         lines.append((name, limit_text(row), number(min(numbers)), number(typical[0]) if typical else "",
-                      worst, where, row.get("unit", ""), status, ROW_SOURCE.get(name, SOURCE.get(bench, bench))))
+                      worst, where, row.get("unit", ""), status, FIGURE_SOURCE.get(row["figure"], SOURCE.get(bench, bench))))
     return lines
 
 
