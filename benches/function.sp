@@ -29,8 +29,8 @@ Vsn sn 0 pwl(0 {vdd/2-0.225}
 * at four points of the period: mid p1 (230 ns: 4, 625 ns: 2, 1230 ns: 1),
 * mid p2 (475 ns: 1), 1 ns before the fall (849 ns: 2 to 4, both bits) and
 * 2 ns before the rise (1098 ns: 4 to 2, both bits). ctrl moves the switches
-* at the fourth rising edge after each change and leaves reset at the second
-* edge, so every range holds two samples from sample 7 on.
+* at the fourth rising edge after each change, so every range holds two
+* samples from sample 7 on.
 Vgain1 gain1 0 pwl(0 0 230n 0 230.1n {vddd} 475n {vddd} 475.1n 0 849n 0 849.1n {vddd} 1098n {vddd} 1098.1n 0)
 Vgain0 gain0 0 pwl(0 0 625n 0 625.1n {vddd} 849n {vddd} 849.1n 0 1098n 0 1098.1n {vddd} 1230n {vddd} 1230.1n 0)
 

@@ -18,7 +18,7 @@ Rsn sn inn 50
 
 * RST_N is low for the operating point, so every flop of ctrl has its reset
 * state, and is released before the first rising edge. ctrl applies GAIN from
-* the sixth rising edge after the release and runs at gain 1 before it.
+* the fourth rising edge after the release and runs at gain 1 before it.
 * The release takes 0.1 ns, and so does every change of GAIN in the decks.
 * With 1 ns ramps into ctrl's input buffers, one settle and one function run
 * at the crossings stopped with 'timestep too small' (design notes).

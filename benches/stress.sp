@@ -6,17 +6,17 @@ pgsh stress: over-range and rail inputs at both gains, largest voltage across an
 Vclk clkin 0 pulse({vddd} 0 49.8n 0.4n 0.4n 49.6n 100n)
 
 * three cycles per case, each input change in p2. The switches stay at gain 1
-* for the first six samples while ctrl leaves reset, so the first case holds
+* for the first four samples while ctrl leaves reset, so the first case holds
 * one sample at gain 1 and two at gain 4.
-* from 460n: +0.6 g4, 760n: -0.6 g4, 1060n: INP 0 INN vdd g4, 1360n: reversed g4,
-* 1660n: INP 0 INN vdd g1, 1960n: reversed g1
-Vsp sp 0 pwl(0 {vdd/2} 460n {vdd/2} 462n {vdd/2+0.3} 760n {vdd/2+0.3} 762n {vdd/2-0.3}
-+ 1060n {vdd/2-0.3} 1062n 0 1360n 0 1362n {vdd} 1660n {vdd} 1662n 0 1960n 0 1962n {vdd})
-Vsn sn 0 pwl(0 {vdd/2} 460n {vdd/2} 462n {vdd/2-0.3} 760n {vdd/2-0.3} 762n {vdd/2+0.3}
-+ 1060n {vdd/2+0.3} 1062n {vdd} 1360n {vdd} 1362n 0 1660n 0 1662n {vdd} 1960n {vdd} 1962n 0)
+* from 260n: +0.6 g4, 560n: -0.6 g4, 860n: INP 0 INN vdd g4, 1160n: reversed g4,
+* 1460n: INP 0 INN vdd g1, 1760n: reversed g1
+Vsp sp 0 pwl(0 {vdd/2} 260n {vdd/2} 262n {vdd/2+0.3} 560n {vdd/2+0.3} 562n {vdd/2-0.3}
++ 860n {vdd/2-0.3} 862n 0 1160n 0 1162n {vdd} 1460n {vdd} 1462n 0 1760n 0 1762n {vdd})
+Vsn sn 0 pwl(0 {vdd/2} 260n {vdd/2} 262n {vdd/2-0.3} 560n {vdd/2-0.3} 562n {vdd/2+0.3}
++ 860n {vdd/2+0.3} 862n {vdd} 1160n {vdd} 1162n 0 1460n 0 1462n {vdd} 1760n {vdd} 1762n 0)
 
-* gain 4 at the switches from sample 7, gain 1 again from sample 17
-Vgain1 gain1 0 pwl(0 {vddd} 1250n {vddd} 1250.1n 0)
+* gain 4 at the switches from sample 5, gain 1 again from sample 15
+Vgain1 gain1 0 pwl(0 {vddd} 1050n {vddd} 1050.1n 0)
 Vgain0 gain0 0 0
 
 .control
@@ -35,7 +35,7 @@ listing e > stress.lst
 * clock ramps, the largest voltage read 1.5660 V with it and 1.5661 V with a
 * 0.2 ns limit (ngspice outside signoff, design notes, CI time).
 save nointernals
-tran 0.2n 2.3u 0 2n
+tran 0.2n 2.1u 0 2n
 write stress.raw
 .endc
 .end

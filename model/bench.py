@@ -27,12 +27,12 @@ TAU_RESET_NS = 0.5
 FIT_SWING = 0.65
 
 # Agreement steps, one differential input for each held sample, and GAIN at the
-# pins. ctrl applies a GAIN code at the fourth rising edge after it changes, and
-# holds gain 1 until the sixth after reset, so samples 1 to 6 are at gain 1, 7
-# to 10 at gain 2, 11 to 14 at gain 4 and 15 to 17 at gain 1 again.
-AGREEMENT_LEVELS = [0.6, -0.6, 0.3, -0.45, 0.15, -0.3, 0.3, -0.3, 0.15, -0.075,
+# pins. ctrl applies a GAIN code at the fourth rising edge after it changes or
+# after the release of reset, so samples 1 to 4 are at gain 1, 5 to 8 at gain 2,
+# 9 to 12 at gain 4 and 13 to 15 at gain 1 again.
+AGREEMENT_LEVELS = [0.6, -0.6, 0.3, -0.45, 0.3, -0.3, 0.15, -0.075,
                     0.15, -0.15, 0.075, -0.1125, -0.6, 0.6, -0.3]
-AGREEMENT_GAIN = [(230.0, 1), (675.0, 2), (1075.0, 0)]
+AGREEMENT_GAIN = [(30.0, 1), (475.0, 2), (875.0, 0)]
 
 # Model gain: 0, half and full scale of both signs at each gain, samples 1 to
 # 6 at gain 1, 7 to 11 at gain 2 and 12 to 16 at gain 4

@@ -2,10 +2,10 @@
 // synchronised code is applied only when two successive samples of it agree,
 // so the code between old and new that a two-bit change can show at one edge
 // never reaches the range switches. The switches therefore move at the fourth
-// rising edge after GAIN settles (the fifth if it settles inside a setup
-// window), always at the start of p1 while Cf is reset, and GAIN_Q copies them
-// at the falling edge to name the gain of the held sample. RST_N clears at
-// once and is released on a rising edge, and in reset the stage runs at gain 1.
+// rising edge after GAIN settles or RST_N is released (the fifth if either
+// falls inside a setup window), always at the start of p1 while Cf is reset,
+// and GAIN_Q copies them at the falling edge to name the gain of the held
+// sample. In reset the stage runs at gain 1.
 module ctrl (
     input  logic clk,
     input  logic rst_n,
@@ -19,22 +19,17 @@ module ctrl (
     output logic gain_q0
 );
 
-    logic [1:0] release_sync;
-    logic       reset_n;
+    // RST_N clears every flop at once and is released without a synchroniser:
+    // at the first edge after the release every flop but gain_meta already sees
+    // its reset state at D, so a release inside a recovery window changes
+    // nothing, and gain_meta is a synchroniser stage anyway.
     logic [1:0] gain_meta;
     logic [1:0] gain_sync;
     logic [1:0] gain_last;
 
-    // reset release
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) release_sync <= 2'b00;
-        else        release_sync <= {release_sync[0], 1'b1};
-
-    assign reset_n = release_sync[1];
-
     // GAIN synchroniser and agreement
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) begin
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
             gain_meta <= 2'b00;
             gain_sync <= 2'b00;
             gain_last <= 2'b00;
@@ -46,8 +41,8 @@ module ctrl (
 
     // range switches: Cf2 at gains 1 and 2, Cf3 and Cf4 at gain 1
     // Code 3 is reserved and runs as gain 4.
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) begin
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
             sw2  <= 1'b1;
             sw34 <= 1'b1;
         end else if (gain_sync == gain_last) begin
@@ -59,8 +54,8 @@ module ctrl (
     assign sw34_n = !sw34;
 
     // gain of the held sample
-    always_ff @(negedge clk or negedge reset_n)
-        if (!reset_n) begin
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) begin
             gain_q1 <= 1'b0;
             gain_q0 <= 1'b0;
         end else begin

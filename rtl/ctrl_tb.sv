@@ -12,10 +12,8 @@ module ctrl_tb;
     localparam real EDGE_CHECK_DELAY = 5.0;
 
     // A settled GAIN reaches the switches at the fourth rising edge after it
-    // changes. Leaving reset counts as a change at the second rising edge
-    // after RST_N rises, where the release synchroniser lets go.
+    // changes. The release of RST_N counts as a change.
     localparam int LATENCY_EDGES = 4;
-    localparam int RELEASE_EDGES = 2;
 
     localparam real GAIN_ERROR = 0.005;
     localparam real OFFSET = 0.002;
@@ -126,7 +124,6 @@ module ctrl_tb;
     int      old_index = 0;
     int      new_index = 0;
     int      edges_since_change = 0;
-    int      edges_since_release = 0;
     int      expected_index = 0;
     realtime change_time = 0;
     logic    released = 1'b0;
@@ -140,21 +137,21 @@ module ctrl_tb;
         change_reached = 1'b0;
     endtask
 
-    always @(rst_n) if (rst_n !== 1'b1) begin
-        released = 1'b0;
-        sample_valid = 1'b0;
-        edges_since_release = 0;
-    end
-
-    always @(posedge clk) begin
-        if (rst_n === 1'b1 && !released && ++edges_since_release == RELEASE_EDGES) begin
+    always @(rst_n)
+        if (rst_n !== 1'b1) begin
+            released = 1'b0;
+            sample_valid = 1'b0;
+        end else begin
             released = 1'b1;
             old_index = 0;
             new_index = code_index(gain);
             edges_since_change = 0;
             change_time = $realtime;
             change_reached = 1'b0;
-        end else if ($realtime > change_time) edges_since_change++;
+        end
+
+    always @(posedge clk) begin
+        if (released && $realtime > change_time) edges_since_change++;
 
         if (!released) expected_index = 0;
         else expected_index = edges_since_change >= LATENCY_EDGES ? new_index : old_index;

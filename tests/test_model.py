@@ -54,7 +54,7 @@ def test_model_steps_reach_every_gain(tmp_path):
         assert fits[gain][1] == pytest.approx(0.0, abs=0.05)
 
     _, gain_q = icarus(tmp_path, AGREEMENT_LEVELS, AGREEMENT_GAIN, "model_steps")
-    assert list(gain_q) == [0] * 6 + [1] * 4 + [2] * 4 + [0] * 3
+    assert list(gain_q) == [0] * 4 + [1] * 4 + [2] * 4 + [0] * 3
 
 
 def write_sweep(path, output, drive):
