@@ -60,7 +60,10 @@ GAIN[1:0] selects the gain: 0 gain 1, 1 gain 2, 2 gain 4, and 3 is reserved
 and runs as gain 4. It is asynchronous to CLK. ctrl runs on CKI, a buffered
 copy of clkgen's p1 phase, synchronises each bit with two flops and applies a
 code only when two successive synchronised codes agree, so a change of both
-bits (1 to 2 or back) never shows a third gain. The range switches move at
+bits (1 to 2 or back) never shows a third gain, provided that both bits
+settle within one CLK period of each other. Bits that change further apart
+make two changes, and the code between them can reach the switches for a
+sample or more, with GAIN_Q naming it. The range switches move at
 the fourth rising CKI edge after GAIN changes, or the fifth if the change
 falls inside a flop's setup window, and always about 1 ns into p1, after the
 next stage has taken the held sample. For example, GAIN changed from 0 to 1
@@ -71,9 +74,13 @@ that the next stage takes at the following rising CLK edge (2 for a reserved
 3). It stays valid from about 1 ns after the CLK fall to 1 ns after the next
 CLK fall.
 
-RST_N clears ctrl at once and is released at a rising edge. In reset the
-stage runs at gain 1 with GAIN_Q at 0, and a GAIN set before the release
-reaches the switches at the sixth rising edge after it.
+RST_N clears ctrl at once. In reset the stage runs at gain 1 with GAIN_Q at
+0, and a GAIN set before the release reaches the switches at the fourth
+rising edge after it (the fifth if the release falls inside a setup window).
+The release needs no synchroniser of its own, because at the first edge
+after it every flop but the first synchroniser stage already has its reset
+state at its input. RST_N passes one buffer before the flops, so a slow
+ramp at the pin still releases all of them at once.
 
 The held output stays within 0.1% of full scale for a while after the rising
 CLK edge, until the p1 reset begins. The function bench prints the least of
@@ -123,7 +130,7 @@ Ports
    * - RST_N
      - input
      - CMOS on VDDD, asynchronous
-     - 0 resets ctrl (gain 1), released at a rising edge of CKI
+     - 0 resets ctrl (gain 1), GAIN applied from the fourth rising CKI edge after the release
    * - GAIN_Q1, GAIN_Q0
      - output
      - CMOS on VDDD

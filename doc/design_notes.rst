@@ -536,10 +536,27 @@ pair holds the previous synchronised code. A code is applied only when two
 successive synchronised codes agree, so the 00 or 11 that a change between
 1 and 2 can show at one edge never reaches the switches. The switches
 therefore follow GAIN at the fourth rising CKI edge (the fifth if the change
-falls in a setup window), and after the reset release at the sixth. ctrl has
-12 flops in 47 cells; the stock flow routes it with no violation, with
-4.63 ns of setup slack and 0.10 ns of hold slack at a 50 ns clock and a 5%
-derate (``make flow``).
+falls in a setup window), and the same holds after the release of RST_N.
+
+RST_N resets every flop directly, through one input buffer, and its release
+has no synchroniser. At the first edge after a release, every flop but the
+first synchroniser stage already sees its reset state at D (the later stages
+see 00, the switch registers the decode of an agreed 00, which is gain 1,
+and the GAIN_Q flops the decode of gain 1), so a release inside a recovery
+window cannot change them. The input buffer makes one sharp release edge for
+all ten flops, however slowly the pin ramps. ctrl had a two-flop release
+synchroniser before, and 12 flops in 47 cells with a buffer on every port.
+Its 562 transistors were 73% of a stage deck's devices, and a gain deck at
+tt took 100 s with them against 23 s with ctrl replaced by resistors to
+fixed levels (ngspice outside signoff), so ctrl set most of CI's processor
+time. Without the release synchroniser and the output buffers that the
+resizer does not need, ctrl has 10 flops in 41 cells and 478 transistors, and
+the stock flow routes it with no violation, with 4.15 ns of setup slack and
+0.11 ns of hold slack at a 50 ns clock and a 5% derate (``make flow``). A
+first cut without the input buffers (466 transistors) ran the gain deck at tt
+in 85 s of processor time a run for the same twelve samples, against 111 s
+before, and in 72 s for the ten samples of the shorter deck below (``signoff
+sim`` of gain at tt_27C_1v20 with its two 125 C points, three runs at once).
 
 OpenROAD's ``write_cdl`` writes the routed netlist in the kit cells' pin
 order (flow/cdl.tcl). flow/cdl.py only checks that every used cell has the
@@ -556,10 +573,16 @@ CKI.
 
 Gain 2 is folded into the decks that exist, so no deck was added for it:
 
-- gain holds six samples at gain 1 (the reset and synchroniser latency), three
-  at gain 2 and three at gain 4. The gain-1 and gain-2 runs end on -0.3 V, so
-  a range that started a sample early would show in the fit.
-- settle runs twelve alternating steps at gain 4 ending in a hold stretched
+- gain holds four samples at gain 1 (the synchroniser latency after the
+  reset release: 0, +0.6, -0.6 and +0.3 V), three at gain 2 and three at
+  gain 4. The gain-1 run ends on +0.3 V and the gain-2 run on -0.3 V, so a
+  range that started a sample early or late would show in the fit of gain 1
+  or of gain 2. Before the release synchroniser went, gain 1 held six samples
+  (0, +0.6, -0.6, +0.3, 0 and -0.3 V). At tt the four-sample fit reads
+  -0.0220% against -0.0219%, and at 125 C and 1.08 V -0.0661% against
+  -0.0655% (``signoff sim`` of gain at tt_27C_1v20 with its own points).
+- settle runs its first four holds at 20 MS/s while ctrl leaves reset, then
+  twelve alternating steps at gain 4 ending in a hold stretched
   by 400 ns, then seven at gain 2 ending in a second one. The first gain-2
   hold is left out of error_g2_pct, because it follows the stretched hold and
   carries the recovery from it (about 5 mV at tt), which the clock-gap
@@ -568,8 +591,9 @@ Gain 2 is folded into the decks that exist, so no deck was added for it:
   of ranges, at mid p1, mid p2, 1 ns before a CLK fall and 2 ns before a rise
   (the last two as two-bit changes), and takes the ideal gain of each held
   sample from GAIN_Q.
-- stress keeps its cases, and its first gain-4 case now holds one sample at
-  gain 1 before two at gain 4.
+- stress keeps its cases, and its first gain-4 case holds one sample at gain
+  1 before two at gain 4. It starts two samples earlier than before the release
+  synchroniser went.
 
 The logic bench (rtl/ctrl_tb.sv) runs ctrl around the model with GAIN
 changing between every pair of ranges in both directions at offsets of 1 to
@@ -578,7 +602,7 @@ resets in p1, in p2 and with a change pending. It checks that every held
 sample is at the old or the new gain, at the new one from the fourth edge,
 and that GAIN_Q names it. With the agreement stage removed from a copy it
 reports 42 failures. The planted fault tests/faults/ctrl_range_phase.patch
-clocks the synchroniser on the falling edge and gives 51 failures.
+clocks the range-switch flops on the falling edge and gives 51 failures.
 
 The function bench also prints how long the held output stays within 0.1% of
 full scale after the rising CLK edge, apart for samples followed by a change
@@ -993,18 +1017,21 @@ open-loop gain reads 69.9 dB against 79.7 dB with the gates tied to X
 agreement with the stage went from 0.705 mV to 0.139 mV there. The rest of
 the charge (-0.013 to -0.019% at gain 4) is not carried.
 
-The aim of 0.3 mV holds at tt_27C_1v20 and ff_m40C_1v32 but not at
-ss_125C_1v08, where the model bench of the CI run named under CI time read
+The aim of 0.3 mV held at tt_27C_1v20 and ff_m40C_1v32 but not at
+ss_125C_1v08, where the model bench of the CI run of commit 3be3cec read
 0.80 mV, the worst sample being a full-scale gain-4 sample. There the model's
-gain error at gain 4 is -0.218% against -0.089% in the gain bench. We read
-the difference as settling, which was not traced further: the model
-settles with one time constant taken from the loop's crossover (7.1 ns at
-gain 4), while the stage settles faster, because the nulling zero now sits
-near p2: the settle bench leaves 0.023% after the hold, which is a time
-constant near 5.6 ns. Over a 45 ns hold the difference is about 0.15% of a
-full-scale step, which is the size of the disagreement. A time constant
-fitted to a step of the p2 network, in place of the crossover, is the next
-step for the model and was not made.
+gain error at gain 4 was -0.218% against -0.089% in the gain bench. The
+difference was settling. The model settled with one time constant taken
+from the loop's crossover, 1/(2 pi f_c), which was 7.1 ns at gain 4 there,
+while the stage settles faster, because the nulling zero sits near p2. A
+20 mV step on the bottom plates of the p2 network (model/loop.sp) settles
+at gain 4 with 3.55 ns at tt against 5.24 ns from the crossover, and at
+gain 1 it rings (4% overshoot at tt). The model now takes each range's time
+constant from that step, from the last times the error passes 30% and 1%,
+so that the ringing counts by its envelope. At ss_125C_1v08 this gives
+4.72 ns at gain 4, a model gain error of -0.084% against -0.088% in the
+gain bench, and an agreement of 0.051 mV (``signoff sim signoff/pgsh.toml
+model --corner ss_125C_1v08``, before the last CI run).
 
 Model
 -----
@@ -1022,10 +1049,11 @@ same netlists at the corner:
   measured share of the X swing, gives f(v) as a cubic over +-0.65 V, and a
   0.4 V input step gives the slew rate.
 - An AC run of the p2 network gives beta from the virtual grounds against the
-  outputs, G from a source on the Cs bottom plates, and the time constant of
-  each range from the loop's crossover, for each of the three gains.
+  outputs and G from a source on the Cs bottom plates, for each of the three
+  gains. A 20 mV step on the bottom plates gives each range's settling time
+  constant.
 
-The same bench then runs the stage and the model behind ctrl on 17 steps
+The same bench then runs the stage and the model behind ctrl on 15 steps
 (full scale of both signs at every gain, and a change of gain in each
 direction between gain 1 and the others) and prints the worst difference of
 the held outputs. The planted fault tests/faults/cf_unit_size.patch draws one

@@ -572,3 +572,80 @@ crossings and CI run.
      - The gain-1 and gain-2 runs now end on -0.3 V, and the deck states
        the release at 3 ns.
      - ``gain`` at every corner.
+
+Review of the smaller control logic
+-----------------------------------
+
+ctrl lost its two-flop release synchroniser and its output port buffers, and
+the gain, settle, stress and model decks became two samples shorter, to cut
+CI's processor time. The change was given with the specification to a fresh
+reviewer, who worked by reading and arithmetic before it was merged. The
+output buffers were gone in the plan that was reviewed, and so were the
+input buffers, which C1 brought back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - moderate
+     - With no buffer on RST_N, a slow ramp at the pin reaches ten reset
+       pins with different thresholds. A 1 ms ramp and a 30 mV spread
+       release one GAIN_Q flop about 250 samples after the switches, so
+       GAIN_Q names gain 1 for gain-4 samples, and other orders give a
+       gain of 4/3.
+     - The flow buffers the inputs again (BUFFER_PORTS_ARGS = -inputs), so
+       RST_N passes one buf_1 and releases every flop from one sharp edge.
+       The datasheet says so.
+     - The routed netlist of ``make flow``. rtl/ctrl_cells.sp with RST_N
+       ramped over 900 ns passed its 792 checks (ngspice outside CI); a
+       millisecond ramp was not simulated.
+   * - C2
+     - moderate
+     - A gain-2 range that starts a sample late, or a gain-4 range that
+       starts a sample early, shows only in the gain-2 fit, and a GAIN edge
+       near a CKI rise lands on either side of it by corner.
+     - The GAIN edge sits at 350 ns, 50 ns from each CKI rise. The gain-2
+       fit is the own row gain_error_g2 (within 0.5% at every corner), so
+       both slips fail it (about -25% and +25%). The function bench takes
+       the gain of every held sample from GAIN_Q.
+     - ``gain`` (gain_error_g2) and ``function`` at every corner.
+   * - C3
+     - minor
+     - Gain 1 is fitted on the first four samples after the operating
+       point, and the charge-held loops may not have reached their periodic
+       state by then.
+     - No change. The decks start from the refreshed state that their
+       initial conditions give, which the own row refreshed_start holds
+       (first and tenth held samples of one level within 0.2 mV). The
+       four-sample fit agrees with the six-sample one within 0.001% at tt
+       and at 125 C, 1.08 V.
+     - ``function`` (refreshed_start) at every corner; ``gain`` at tt with
+       its 125 C points, before and after.
+   * - C4
+     - moderate
+     - The saving on one gain deck, scaled to the whole of CI, may still
+       leave the processor time above 12,000 s.
+     - Measured on a clean-clone ``.ci/run`` rather than scaled. The design
+       notes keep its table of processor time by bench.
+     - The CI time section of the design notes.
+   * - C5
+     - moderate
+     - Gain 2 and a two-bit GAIN go beyond the two ranges of the
+       specification and cost flops and deck samples.
+     - No change. Gain 2 is part of the product's requirement, beyond the
+       specification's two ranges, and holds rows of its own.
+     - gain_error_g2, settle_g2 and their mismatch rows.
+   * - C6
+     - minor
+     - The port description did not say that bits changing more than a
+       period apart make two changes, that the latency is four or five
+       edges, or that GAIN_Q reads 2 for a reserved 3.
+     - The datasheet's gain control section states all three.
+     - The logic bench (rtl/ctrl_tb.sv) changes GAIN with skewed bits and
+       checks the gain of every held sample against GAIN_Q.

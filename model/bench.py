@@ -249,7 +249,7 @@ def main(argv):
         "RESET_DELAY": need(clock, "reset_delay_ns", "clkgen.sp"),
         **{f"GAIN_G{gain}": need(loop, f"charge_gain_g{gain}", "loop.sp") for gain in CODES},
         **{f"BETA_G{gain}": need(loop, f"beta_g{gain}", "loop.sp") for gain in CODES},
-        **{f"TAU_G{gain}": 1e9 / (2 * math.pi * need(loop, f"crossover_hz_g{gain}", "loop.sp")) for gain in CODES},
+        **{f"TAU_G{gain}": need(loop, f"tau_step_ns_g{gain}", "loop.sp") for gain in CODES},
         "SLEW": need(amplifier, "slew_v_per_ns", "openloop.sp"),
         "ERROR_C0": coefficients[0],
         "ERROR_C1": coefficients[1],

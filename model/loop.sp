@@ -8,7 +8,12 @@ pgsh model: feedback factor, charge gain and loop crossover of the hold network
 * virtual-ground charge, so the charge gain Cs/Cf comes out with every
 * parasitic that the netlists hold. At 1 MHz the capacitors set both ratios
 * and the DC ties below count for under 0.1%.
-.param sw2_level=1 sw34_level=1 vxd=0 vbot=0
+* A 20 mV step on the bottom plates then gives the time constant of the
+* closed loop's settling, from the last times the error passes 30% and 1% of
+* the step, so that the ringing at gain 1 counts by its envelope. The DC ties
+* leave a slow tail of a few tenths of a percent, which the stage does not
+* have, so the fit stays above it.
+.param sw2_level=1 sw34_level=1 vxd=0 vbot=0 vstep=0
 
 Vdda vdda 0 {vdd}
 Ibias vdda ibias 10u
@@ -39,8 +44,8 @@ Xlp outp 0 cap_cmim w=36.5u l=36.5u
 Xln outn 0 cap_cmim w=36.5u l=36.5u
 
 * bottom plates at VCMO, where the p2 short holds them
-Vbp xsamp.bp vcmo dc 0 ac {vbot/2}
-Vbn xsamp.bn vcmo dc 0 ac {-vbot/2}
+Vbp xsamp.bp vcmo dc 0 ac {vbot/2} pwl(0 0 1n 0 1.1n {vstep/2})
+Vbn xsamp.bn vcmo dc 0 ac {-vbot/2} pwl(0 0 1n 0 1.1n {-vstep/2})
 
 * DC of the charge-held nodes
 Elsp lsp 0 vol='v(xcore.xamp_xp)-v(vx_ref)+v(vbp_ref)'
@@ -98,6 +103,21 @@ foreach gain 1 2 4
   echo "beta_g$gain = $beta_re"
   echo "crossover_hz_g$gain = $crossover"
   echo "charge_gain_g$gain = $&charge_gain"
+
+  * step on the bottom plates: settling time constant
+  alterparam vbot=0
+  alterparam vstep=0.02
+  reset
+  tran 0.01n 60n 0 0.05n
+  let vout = v(outp) - v(outn)
+  meas tran vstart find vout at=0.9n
+  meas tran vfinal avg vout from=40n to=60n
+  let error = abs((vout - vfinal) / (vfinal - vstart))
+  meas tran t30 when error=0.3 cross=LAST
+  meas tran t01 when error=0.01 cross=LAST
+  let tau_step = 1e9 * (t01 - t30) / ln(30)
+  echo "tau_step_ns_g$gain = $&tau_step"
+  alterparam vstep=0
 end
 .endc
 .end

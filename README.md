@@ -50,13 +50,14 @@ floating output gates leave (design notes).
 ctrl runs on CKI, a buffered copy of clkgen's P1 node, so the edge at the CLK
 pin reaches only clkgen's input inverter. It synchronises each GAIN bit with
 two flops and applies a code only when two successive synchronised samples
-agree, so a two-bit change never shows an intermediate gain. The range
+agree, so a two-bit change whose bits settle within one period never shows an
+intermediate gain. The range
 switches therefore move at the fourth rising CKI edge after GAIN changes (the
 fifth if the change falls in a flop's setup window), always at the start of
 P1, after the next stage has taken the held sample. GAIN_Q follows at the
 falling CKI edge and names the gain of the held sample. While RST_N is low
 the stage runs at gain 1, and a GAIN set before the release takes effect at
-the sixth rising edge after it.
+the fourth rising edge after it.
 
 ## Getting started
 
@@ -98,7 +99,7 @@ none of them needs scipy.
 | OUTP, OUTN | output | common mode VDDA/2, 1.2 Vpp differential | held output, valid at the rising CLK edge |
 | CLK | input | CMOS on VDDD, 10 MS/s, 1 ns edges simulated | sample clock |
 | GAIN1, GAIN0 | input | CMOS on VDDD, asynchronous | GAIN[1:0]: 0 gain 1, 1 gain 2, 2 gain 4, 3 reserved (runs as gain 4), from the fourth rising edge after a change |
-| RST_N | input | CMOS on VDDD, asynchronous | 0 resets ctrl at once (gain 1), released at a rising edge |
+| RST_N | input | CMOS on VDDD, asynchronous | 0 resets ctrl at once (gain 1), GAIN applied from the fourth rising edge after the release |
 | GAIN_Q1, GAIN_Q0 | output | CMOS on VDDD | GAIN_Q[1:0], the gain code of the held sample (2 for a reserved 3), valid around the rising CLK edge |
 | IBIAS | input | 10 uA into the pin | reference current |
 
