@@ -1,11 +1,11 @@
-pgsh gaphigh: CLK held high for 5 us after 1 us of sampling, then restarted, gain 1, +0.6 V input
+pgsh gaphigh: CLK held high for 5 us after 0.5 us of sampling, then restarted, gain 1, +0.6 V input
 .include circuit/pgsh.sp
 .include benches/stage.inc
 
-* 10 MS/s, with CLK high from 1 us to the restart at 6.05 us
+* 10 MS/s, with CLK high from 0.5 us to the restart at 5.55 us
 * The gate changes in the middle of a high phase, so it leaves no glitch on clkin.
 Vrun run 0 pulse({vddd} 0 49.8n 0.4n 0.4n 49.6n 100n)
-Vgate gate 0 pwl(0 1 1020n 1 1021n 0 6020n 0 6021n 1)
+Vgate gate 0 pwl(0 1 520n 1 521n 0 5520n 0 5521n 1)
 Bclk clkin 0 v = v(run) * v(gate) + {vddd} * (1 - v(gate))
 
 * +0.6 V differential
@@ -26,7 +26,7 @@ save v(clk) v(outp) v(outn) v(xdut.vcmo) v(xdut.xbias.vcmb) v(xdut.vbst) v(xdut.
 + v(xdut.vx_ref) v(xdut.vbp_ref) v(xdut.vctrl_ref)
 + v(xdut.xcore.xamp_xp) v(xdut.xcore.xamp_xn) v(xdut.xcore.xamp_gpp) v(xdut.xcore.xamp_gpn)
 + v(xdut.xcore.xcm_vctrl)
-tran 0.5n 7.01u 0 2n
+tran 0.5n 6.51u 0 2n
 
 let clk = v(clk)
 let vod = v(outp) - v(outn)
@@ -47,14 +47,14 @@ let vctrl_ref = v(xdut.vctrl_ref)
 wrdata gaphigh_nodes.txt clk voc vcmo vcmb vbst p1h p2h ls_ref lsp lsn vctrl vctrl_ref
 
 * boost sag over the gap
-meas tran vbst_before find v(xdut.vbst) at=0.9998u > /dev/null
-meas tran vbst_low min v(xdut.vbst) from=1u to=7u > /dev/null
+meas tran vbst_before find v(xdut.vbst) at=0.4998u > /dev/null
+meas tran vbst_low min v(xdut.vbst) from=0.5u to=6.5u > /dev/null
 let vbst_before_v = vbst_before
 let vbst_min_v = vbst_low
 
 * last time after the restart that VBST is more than 2% below its level before the gap
-let low = (vbst lt 0.98 * vbst_before) * (time gt 6.05u)
-let vbst_back_us = 1e6 * max(vecmax(time * low) - 6.05u, 0)
+let low = (vbst lt 0.98 * vbst_before) * (time gt 5.55u)
+let vbst_back_us = 1e6 * max(vecmax(time * low) - 5.55u, 0)
 
 print vbst_before_v vbst_min_v vbst_back_us
 .endc

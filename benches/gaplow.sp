@@ -1,11 +1,11 @@
-pgsh gaplow: CLK held low for 5 us after 1 us of sampling, then restarted, gain 1, +0.6 V input
+pgsh gaplow: CLK held low for 5 us after 0.5 us of sampling, then restarted, gain 1, +0.6 V input
 .include circuit/pgsh.sp
 .include benches/stage.inc
 
-* 10 MS/s, with CLK low from 0.95 us to the restart at 6 us
+* 10 MS/s, with CLK low from 0.45 us to the restart at 5.5 us
 * The gate changes in the middle of a low phase, so it leaves no glitch on clkin.
 Vrun run 0 pulse({vddd} 0 49.8n 0.4n 0.4n 49.6n 100n)
-Vgate gate 0 pwl(0 1 970n 1 971n 0 5970n 0 5971n 1)
+Vgate gate 0 pwl(0 1 470n 1 471n 0 5470n 0 5471n 1)
 Bclk clkin 0 v = v(run) * v(gate)
 
 * +0.6 V differential
@@ -26,7 +26,7 @@ save v(clk) v(outp) v(outn) v(xdut.vcmo) v(xdut.xbias.vcmb) v(xdut.vbst) v(xdut.
 + v(xdut.vx_ref) v(xdut.vbp_ref) v(xdut.vctrl_ref)
 + v(xdut.xcore.xamp_xp) v(xdut.xcore.xamp_xn) v(xdut.xcore.xamp_gpp) v(xdut.xcore.xamp_gpn)
 + v(xdut.xcore.xcm_vctrl)
-tran 0.5n 7.01u 0 2n
+tran 0.5n 6.51u 0 2n
 
 let clk = v(clk)
 let vod = v(outp) - v(outn)
@@ -47,17 +47,17 @@ let vctrl_ref = v(xdut.vctrl_ref)
 wrdata gaplow_nodes.txt clk voc vcmo vcmb vbst p1h p2h ls_ref lsp lsn vctrl vctrl_ref
 
 * boost sag over the gap, and the held output across it
-meas tran vbst_before find v(xdut.vbst) at=0.9498u > /dev/null
-meas tran vbst_low min v(xdut.vbst) from=0.95u to=7u > /dev/null
-meas tran held_before find vod at=0.9998u > /dev/null
-meas tran held_after find vod at=5.9998u > /dev/null
+meas tran vbst_before find v(xdut.vbst) at=0.4498u > /dev/null
+meas tran vbst_low min v(xdut.vbst) from=0.45u to=6.5u > /dev/null
+meas tran held_before find vod at=0.4998u > /dev/null
+meas tran held_after find vod at=5.4998u > /dev/null
 let vbst_before_v = vbst_before
 let vbst_min_v = vbst_low
 let droop_mv = 1000 * (held_after - held_before)
 
 * last time after the restart that VBST is more than 2% below its level before the gap
-let low = (vbst lt 0.98 * vbst_before) * (time gt 6u)
-let vbst_back_us = 1e6 * max(vecmax(time * low) - 6u, 0)
+let low = (vbst lt 0.98 * vbst_before) * (time gt 5.5u)
+let vbst_back_us = 1e6 * max(vecmax(time * low) - 5.5u, 0)
 
 print vbst_before_v vbst_min_v vbst_back_us droop_mv
 .endc

@@ -41,14 +41,14 @@ set wr_vecnames
 set numdgt=12
 option method=gear reltol=2e-3 chgtol=1e-16
 
-* No .ic and uic, so every node starts at 0 V. The run ends 10 ns past 2.5 us to close the last hold,
-* so a start-up slower than about 2.2 us fails the row although its limit is 5 us.
+* No .ic and uic, so every node starts at 0 V. The run ends 10 ns past 2 us to close the last hold,
+* so a start-up slower than about 1.7 us fails the row although its limit is 5 us.
 save v(clk) v(outp) v(outn) v(xdut.vcmo) v(xdut.xbias.vcmb) v(xdut.vbst) v(xdut.xbias.brs)
 + v(xdut.vx_ref) v(xdut.vbp_ref) v(xdut.vctrl_ref)
 + v(xdut.xcore.xamp_xp) v(xdut.xcore.xamp_xn) v(xdut.xcore.xamp_gpp) v(xdut.xcore.xamp_gpn)
 + v(xdut.xcore.xamp_rtp) v(xdut.xcore.xamp_rtn) v(xdut.xcore.xamp_rbp) v(xdut.xcore.xamp_rbn)
 + v(xdut.xcore.xcm_vctrl) v(xdut.xcore.xcm_rtp) v(xdut.xcore.xcm_rtn) v(xdut.xcore.xcm_rbp) v(xdut.xcore.xcm_rbn)
-tran 0.5n 2.51u 0 2n uic
+tran 0.5n 2.01u 0 2n uic
 
 let clk = v(clk)
 let vod = v(outp) - v(outn)
@@ -71,13 +71,13 @@ let cmrn = v(xdut.xcore.xcm_rtn) - v(xdut.xcore.xcm_rbn)
 wrdata startup_nodes.txt clk voc vcmo vcmb vbst ls_ref lsp lsn lsrp lsrn vctrl vctrl_ref cmrp cmrn
 
 * boost and CMFB at the last sample
-meas tran vbst_end find v(xdut.vbst) at=2.4998u > /dev/null
-meas tran vcmb_end find v(xdut.xbias.vcmb) at=2.4998u > /dev/null
-meas tran rs_end find v(xdut.xbias.brs) at=2.4998u > /dev/null
-meas tran voc_end find voc at=2.4998u > /dev/null
-meas tran vcmo_end find v(xdut.vcmo) at=2.4998u > /dev/null
-meas tran vctrl_end find v(xdut.xcore.xcm_vctrl) at=2.4998u > /dev/null
-meas tran vctrl_ref_end find v(xdut.vctrl_ref) at=2.4998u > /dev/null
+meas tran vbst_end find v(xdut.vbst) at=1.9998u > /dev/null
+meas tran vcmb_end find v(xdut.xbias.vcmb) at=1.9998u > /dev/null
+meas tran rs_end find v(xdut.xbias.brs) at=1.9998u > /dev/null
+meas tran voc_end find voc at=1.9998u > /dev/null
+meas tran vcmo_end find v(xdut.vcmo) at=1.9998u > /dev/null
+meas tran vctrl_end find v(xdut.xcore.xcm_vctrl) at=1.9998u > /dev/null
+meas tran vctrl_ref_end find v(xdut.vctrl_ref) at=1.9998u > /dev/null
 let vbst_end_v = vbst_end
 let regulation_mv = 1000 * (rs_end - vcmb_end)
 let cm_offset_mv = 1000 * (voc_end - vcmo_end)

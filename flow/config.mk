@@ -28,13 +28,8 @@ export CORE_AREA = 20.16 22.68 80.64 83.16
 export MAKE_TRACKS = $(PROJECT_DIR)/flow/tracks.tcl
 
 # Timing repair
-export HOLD_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.05
 
-# Port buffers
-# Inputs only. RST_N goes straight to every flop's reset, and its buffer gives
-# all of them one sharp release edge even when the pin ramps slowly. The
-# outputs get drivers from the resizer where the transition limit needs them.
-export BUFFER_PORTS_ARGS = -inputs
 
 # Clock tree
 # Liberty limits every net to a fanout of 8, the clock tree too.
