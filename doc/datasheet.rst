@@ -237,7 +237,7 @@ capacitor array above the rows is mirrored about the same axis.
 .. image:: core_layout.png
    :width: 90%
 
-The gain control is routed by the kit's stock OpenROAD flow in 47 cells (12
+The gain control is routed by the kit's stock OpenROAD flow in 40 cells (10
 flops) on a 100.8 um by 105.84 um die, and OpenROAD's write_cdl writes its
 netlist for the stage benches.
 

@@ -366,6 +366,17 @@ Reset release stopped a crossing run
    flow's input buffers, so the flops see a sharp edge in either case, and
    that the stops are numerical.
 
+Resizer's inverter overstressed a kit cell
+   With the flow's port buffers turned off (inputs only, then none), the
+   resizer drove the range-switch nets itself and put an inv_4 between the
+   sw2 flop and an o21ai_1 of the agreement logic. Its sharp edge pushed the
+   inner node of the o21ai's PMOS stack past the supply, and the ``.ci/run``
+   of commit 6e7d559 failed device_stress with 1.605 V at ff_m40C_1v32
+   (x_18_, at the switch move of 1.4 us), against 1.583 V before. Every port
+   is buffered again, as before, so the logic sees the flops through inv_1
+   cells, and the stress deck reads 1.583 V there (``signoff sim`` of stress
+   at ff_m40C_1v32).
+
 Drawn core
 ----------
 
@@ -549,14 +560,18 @@ synchroniser before, and 12 flops in 47 cells with a buffer on every port.
 Its 562 transistors were 73% of a stage deck's devices, and a gain deck at
 tt took 100 s with them against 23 s with ctrl replaced by resistors to
 fixed levels (ngspice outside signoff), so ctrl set most of CI's processor
-time. Without the release synchroniser and the output buffers that the
-resizer does not need, ctrl has 10 flops in 41 cells and 478 transistors, and
-the stock flow routes it with no violation, with 4.15 ns of setup slack and
-0.11 ns of hold slack at a 50 ns clock and a 5% derate (``make flow``). A
-first cut without the input buffers (466 transistors) ran the gain deck at tt
-in 85 s of processor time a run for the same twelve samples, against 111 s
-before, and in 72 s for the ten samples of the shorter deck below (``signoff
-sim`` of gain at tt_27C_1v20 with its two 125 C points, three runs at once).
+time. Without the release synchroniser, ctrl has 10 flops in 40 cells and
+462 transistors, and the stock flow routes it with no violation, with
+4.15 ns of setup slack and 0.074 ns of hold slack at a 50 ns clock and a 5%
+derate (``make flow``). Hold repair now aims at a 0.05 ns margin in place of
+0.1 ns. With 0.1 ns it put three delay cells (24 transistors) on the
+synchroniser's flop-to-flop paths, whose slack without them is 0.074 ns.
+
+A first cut without any port buffers (466 transistors) ran the gain deck at
+tt in 85 s of processor time a run for the same twelve samples, against
+111 s before, and in 72 s for the ten samples of the shorter deck below
+(``signoff sim`` of gain at tt_27C_1v20 with its two 125 C points, three runs
+at once). Its CI run failed device_stress, see the design failures.
 
 OpenROAD's ``write_cdl`` writes the routed netlist in the kit cells' pin
 order (flow/cdl.tcl). flow/cdl.py only checks that every used cell has the
@@ -1084,41 +1099,37 @@ at one corner or need mismatch samples are not in them.
 On the final circuit
 ~~~~~~~~~~~~~~~~~~~~
 
-The table below is on the circuit of this landing (gain 2, CKI, the 12 um
-nulling resistors, the trimmed Cf1 and the symmetric core), from ``signoff
-sim crossings/crossings.toml BENCH --corner CROSSINGS --samples 0`` in three
-parts, because the machine was shared with the CI runs:
-
-- function, gain, noise, power, sfdr and stability ran from commit fd63ee3
-  on, with the same circuit, while the decks' RST_N and GAIN edges went from
-  1 ns to 0.1 ns, so a run has one or the other. Two runs of that part
-  stopped with 'timestep too small' (settle at ss_m40C_1v08_bcs and function
-  at sf_m40C_1v32, see the design failures), and three function runs were
-  cut short when the run was stopped. Its settle runs were left out, since
-  the settle deck changed after them.
-- function at those four crossings ran again on commit 3be3cec.
-- stress, clkgen, switches and openloop, and then settle, startup,
-  startup20 and settle20 ran on commit 3be3cec at all nine crossings.
-- gaplow and gaphigh did not run at any crossing, because the time of this
-  landing ran out, so the rows gap_low_recovery and gap_high_recovery are
-  not in the table. The model bench is not part of ``make crossings``.
-
-``doc/crossing_table.py`` makes the table from the three run folders, the
-later folder winning where a run is in two. Rows that hold only at one
-corner, carry an ``at`` or need mismatch samples are not in it; the phase
-margins at ff, 125 C are held in CI by their own rows.
+The table below is from one run of ``make crossings JOBS=8`` on commit
+2f1c89b (every bench of signoff/pgsh.toml at the nine crossings, 144 runs,
+47 minutes on 8 cores), the circuit of the last CI run apart from the model.
+It is made by ``doc/crossing_table.py`` from build/crossings. Rows that hold
+only at one corner, carry an ``at`` or need mismatch samples are not in it;
+the phase margins at ff, 125 C are held in CI by their own rows, and the
+model bench is not part of ``make crossings``.
 
 .. include:: crossing_final.rst
 
-Three figures miss: device_stress at the three crossings at -40 C and
-1.32 V (1.644 V at ss, 1.625 V at sf, 1.606 V with ff transistors and wcs
-passives). In each the worst is the drain-source voltage of the upper NMOS of
-a two-high stack at a clock edge, in a kit cell of ctrl (``x_27_``) or in
-clkgen's latch NAND (xna1), where the output overshoots the supply and the
-stack's middle node undershoots ground. The locked corners reach 1.583 V
-(ff_m40C_1v32). The miss is listed in signoff/pending and was not mended in
-this landing. Slower edges inside clkgen's latch and a look at which of
-ctrl's cells see the overshoot come first.
+Four rows miss or did not run:
+
+- device_stress reads 1.641 V at ss, -40 C, 1.32 V and 1.625 V at sf, -40 C,
+  1.32 V. In both the worst is the drain-source voltage of the upper NMOS of
+  a two-high stack in ctrl's a22oi_1 cell (``x_26_``), from the cell's
+  output to the stack's middle node, at the switch move. The locked corners reach 1.583 V (ff_m40C_1v32).
+  With ff transistors and wcs passives at -40 C and 1.32 V it now reads
+  1.586 V (1.606 V with the 12-flop ctrl). It is listed in signoff/pending.
+- sfdr at ss, -40 C, 1.32 V stopped at 3.45 us with 'timestep too small' at
+  clkgen's node a1, which drives CKI. The same deck, run by ngspice outside
+  signoff with a 1 ns step limit in place of 2 ns, ran through and reads
+  81.2 dB, and with the deck as it is the stop came back at the same time.
+  It is listed in signoff/pending.
+- boost_level reads 1.159 V at ff, 125 C, 1.08 V, as before, under the
+  project's floor of 1.2 V, with every switch row met there (listed).
+- settle_g1_20m, the stretch row at 20 MS/s, misses at five crossings
+  (worst 0.376% at fs, -40 C, 1.08 V). It gates nothing and is the work of
+  the fast speed mode.
+
+gaplow and gaphigh ran at the crossings for the first time, and both
+recovery rows hold with 0.30 and 0.35 us at most.
 
 Before the changes
 ~~~~~~~~~~~~~~~~~~

@@ -576,12 +576,12 @@ crossings and CI run.
 Review of the smaller control logic
 -----------------------------------
 
-ctrl lost its two-flop release synchroniser and its output port buffers, and
-the gain, settle, stress and model decks became two samples shorter, to cut
-CI's processor time. The change was given with the specification to a fresh
+ctrl lost its two-flop release synchroniser, and the gain, settle, stress
+and model decks became two samples shorter, to cut CI's processor time. The change was given with the specification to a fresh
 reviewer, who worked by reading and arithmetic before it was merged. The
-output buffers were gone in the plan that was reviewed, and so were the
-input buffers, which C1 brought back.
+plan that was reviewed had no port buffers. C1 brought the input buffers
+back, and a failed stress row (design notes) brought back the output
+buffers.
 
 .. list-table::
    :header-rows: 1
@@ -599,9 +599,9 @@ input buffers, which C1 brought back.
        release one GAIN_Q flop about 250 samples after the switches, so
        GAIN_Q names gain 1 for gain-4 samples, and other orders give a
        gain of 4/3.
-     - The flow buffers the inputs again (BUFFER_PORTS_ARGS = -inputs), so
-       RST_N passes one buf_1 and releases every flop from one sharp edge.
-       The datasheet says so.
+     - The flow buffers the ports again, as before, so RST_N passes one
+       buf_1 and releases every flop from one sharp edge. The datasheet
+       says so.
      - The routed netlist of ``make flow``. rtl/ctrl_cells.sp with RST_N
        ramped over 900 ns passed its 792 checks (ngspice outside CI); a
        millisecond ramp was not simulated.
