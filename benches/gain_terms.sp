@@ -5,8 +5,8 @@ pgsh gain terms: the gain deck's gain-4 samples with the virtual grounds and bot
 * 10 MS/s
 Vclk clkin 0 pulse({vddd} 0 49.8n 0.4n 0.4n 49.6n 100n)
 
-* Samples 7 to 9 hold the gain-4 levels of the gain deck (+0.15, -0.15, 0),
-* so its gain-4 figure comes out the same. Samples 10 to 15 repeat each level
+* Samples 7 to 9 hold the gain-4 levels of the gain deck (+0.15, -0.15) and
+* 0, so its gain-4 figure comes out close to the gain deck's. Samples 10 to 15 repeat each level
 * after a different predecessor (+0.15 +0.15 -0.15 -0.15 0 0), which measures
 * the memory of the previous held output. Samples 1 to 4 run at gain 1 while
 * ctrl leaves reset, and 5 and 6 at gain 4, with no input.

@@ -589,10 +589,13 @@ CKI.
 Gain 2 is folded into the decks that exist, so no deck was added for it:
 
 - gain holds four samples at gain 1 (the synchroniser latency after the
-  reset release: 0, +0.6, -0.6 and +0.3 V), three at gain 2 and three at
-  gain 4. The gain-1 run ends on +0.3 V and the gain-2 run on -0.3 V, so a
-  range that started a sample early or late would show in the fit of gain 1
-  or of gain 2. Before the release synchroniser went, gain 1 held six samples
+  reset release: 0, +0.6, -0.6 and +0.3 V), and full scale of both signs at
+  gain 2 and at gain 4 (two samples each). Every range ends on a level other
+  than 0, so a range that started a sample early or late would show in the
+  fit of one of them. With two samples a range's line goes through both, and
+  at tt its figures moved by under 0.0003% against three samples a range
+  (gain 4: 0.0138% against 0.0136%; ``signoff sim`` of gain at
+  tt_27C_1v20). Before the release synchroniser went, gain 1 held six samples
   (0, +0.6, -0.6, +0.3, 0 and -0.3 V). At tt the four-sample fit reads
   -0.0220% against -0.0219%, and at 125 C and 1.08 V -0.0661% against
   -0.0655% (``signoff sim`` of gain at tt_27C_1v20 with its own points).

@@ -610,10 +610,11 @@ buffers.
      - A gain-2 range that starts a sample late, or a gain-4 range that
        starts a sample early, shows only in the gain-2 fit, and a GAIN edge
        near a CKI rise lands on either side of it by corner.
-     - The GAIN edge sits at 350 ns, 50 ns from each CKI rise. The gain-2
-       fit is the own row gain_error_g2 (within 0.5% at every corner), so
-       both slips fail it (about -25% and +25%). The function bench takes
-       the gain of every held sample from GAIN_Q.
+     - The GAIN edge sits in the middle of p2 (275 ns), 25 ns from the next
+       CKI rise and 75 ns from the last. The gain-2 fit is the own row
+       gain_error_g2 (within 0.5% at every corner), so both slips fail it
+       (about -25%, and several percent with the gain-4 sample clipped).
+       The function bench takes the gain of every held sample from GAIN_Q.
      - ``gain`` (gain_error_g2) and ``function`` at every corner.
    * - C3
      - minor

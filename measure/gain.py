@@ -21,8 +21,8 @@ def read_record(path, levels, skip, clock, signal, guard):
 
 
 def fit(vin, vout, gain):
-    if len(vin) < 3 or np.ptp(vin) <= 0:
-        raise MeasureError("a line needs at least three samples at two or more input levels")
+    if len(vin) < 2 or np.ptp(vin) <= 0:
+        raise MeasureError("a line needs samples at two or more input levels")
     slope, intercept = np.polyfit(vin, vout, 1)
 
     # An inverted output would read as a gain error near -200%, so it fails outright

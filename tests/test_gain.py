@@ -34,6 +34,17 @@ def test_held_samples_with_input_levels():
     assert figures == pytest.approx({"error_pct": 0.5, "offset_mv": 3.0}, abs=1e-6)
 
 
+def test_two_held_samples_give_the_line():
+    _, figures = measure(CASES / "gain_record.txt", "--gain", 4, "--skip", 3, "--levels=0.075,0.15")
+    assert figures == pytest.approx({"error_pct": 0.5, "offset_mv": 3.0}, abs=1e-6)
+
+
+@pytest.mark.parametrize("levels", ["--levels=0", "--levels=0.075,0.075"])
+def test_one_input_level_fails(levels):
+    done, figures = measure(CASES / "gain_record.txt", "--gain", 4, "--skip", 2, levels)
+    assert done.returncode != 0 and not figures
+
+
 def test_wrong_nominal_gain_is_seen():
     _, figures = measure(CASES / "gain_slope_4p02.txt", "--gain", 1)
     assert figures["error_pct"] == pytest.approx(302.0, abs=1e-6)
