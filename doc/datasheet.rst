@@ -174,21 +174,21 @@ for gain and offset.
 Performance
 -----------
 
-The figures come from the ``.ci/run`` of commit 3be3cec on a clean clone
-(3145 s on 8 cores, shared with crossing runs), and the tables are written
+The figures come from the ``.ci/run`` of commit f2d4d78 on a clean clone
+(2241 s on 8 cores), and the tables are written
 from its run folders by doc/results.py. Both signoff/pgsh.toml and
 signoff/core.toml ended with SIGNOFF PASS, every run of every bench finished,
 and every planted fault was caught: the input TG width (switch_input at
 1274 ohm), the Cf unit size (model_gain_error_g1 at -1.94%) and the range
 phase of ctrl (51 failures of the logic bench), plus the layout fault of the
 core. The last two columns of the table give the worst figure of each row
-over the crossings, from the crossing runs named in the design notes. They
-are blank for rows that hold at one corner, take mismatch samples or an
-``at`` point, and for the clock-gap rows, whose benches did not run at the
-crossings.
+over the crossings, from the crossing run named in the design notes, which
+came before the eight-sample gain deck and the model's settling time
+constant. They are blank for rows that hold at one corner or take mismatch
+samples or an ``at`` point.
 
-The start-up benches end their records at 2.5 us (10 MS/s) and 1.5 us (20
-MS/s) to save CI time, so a start-up slower than about 2.2 us or 1.35 us
+The start-up benches end their records at 2 us (10 MS/s) and 1.1 us (20
+MS/s) to save CI time, so a start-up slower than about 1.7 us or 0.95 us
 would fail its row although the limit is 5 us. After a clock gap the stage
 needs a few samples: after CLK was held low or high for 5 us the first
 settled sample comes within 0.35 us (gap rows), and after one hold stretched
@@ -214,12 +214,13 @@ Unmet rows and open items
 
 Every binding row and every row of the project's own is met at the locked
 corners. The stretch row settle_g1_20m (gain 1 at 20 MS/s) misses its 0.1%
-(0.83% at ss_m40C_1v08); it gates nothing and belongs to the fast speed
-mode. The model agrees with the stage within 0.06 mV at tt_27C_1v20 and
-0.80 mV at ss_125C_1v08, inside the 2 mV row. signoff/pending also lists
-the two crossing misses below and the CI time: the last CI run took 3145 s
-on 8 cores with other runs on the machine and 16,129 s of processor time,
-against an aim of 30 minutes and 12,000 s.
+(0.84% at ss_m40C_1v08); it gates nothing and belongs to the fast speed
+mode. The model agrees with the stage within 0.051 mV at every corner,
+inside the 2 mV row. signoff/pending also lists the crossing misses below
+and the CI time: the last CI run took 2241 s on 8 cores and 15,796 s of
+processor time, against an aim of 30 minutes and 12,000 s, on a machine
+that ran the same reference deck 1.2 to 1.35 times slower than earlier that
+day (design notes, CI time).
 
 Layout
 ------
@@ -253,15 +254,18 @@ made it. The results table above gives, for every row that holds at every
 corner, its worst figure over the crossings and where it sits. CI holds the
 gain errors and both phase margins at ff, 125 C on both supply ends with own
 rows, and the 16-sample gain rows at ff, 125 C, 1.08 V. Two crossing
-figures miss the project's own bounds, and both are on signoff/pending:
+figures miss the project's own bounds and one run stopped, and all three are
+on signoff/pending:
 
 - VBST at ff, 125 C, 1.08 V lies under the floor of 1.2 V, and every switch
   still meets its bound there.
-- The largest voltage across a device reaches 1.644 V at ss, -40 C, 1.32 V,
-  1.625 V at sf, -40 C, 1.32 V and 1.606 V with ff transistors and wcs
-  passives at -40 C and 1.32 V, against 1.6 V. It is the drain-source
-  voltage of the upper NMOS of a two-high stack in a kit cell of ctrl and in
-  clkgen's latch, at a clock edge.
+- The largest voltage across a device reaches 1.641 V at ss, -40 C, 1.32 V
+  and 1.625 V at sf, -40 C, 1.32 V, against 1.6 V. It is the drain-source
+  voltage of the upper NMOS of a two-high stack in a kit cell of ctrl, at
+  the switch move.
+- The SFDR deck stopped with 'timestep too small' at ss, -40 C, 1.32 V. With
+  a 1 ns step limit in place of 2 ns the same deck ran through and reads
+  81.2 dB (ngspice outside signoff).
 
 Checks not run
 --------------
@@ -312,8 +316,9 @@ code over 1.2 V.
 Plots
 -----
 
-The plots are made by doc/plots.py from the run folders of the same CI run
-and from ``make model-records``.
+The plots are made by doc/plots.py from the run folders of the ``.ci/run``
+of commit 3be3cec and from ``make model-records`` on that commit; the
+circuit has not changed since, but ctrl and the decks have.
 
 .. figure:: settle_g4.png
    :width: 90%

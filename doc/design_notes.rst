@@ -2096,14 +2096,39 @@ function 299 s. KLU in place of the default solver ran the gain deck at tt
 Gain 2, CKI and the symmetric core raised the processor time well past the
 aim. The ``.ci/run`` of commit 80cabbd on a clean clone took 2763 s on 8
 cores and 17,937 s of processor time (``time``), with three long ngspice runs
-of the tolerance check on the machine for most of it. The ``.ci/run`` of
-commit 3be3cec, the last one, ended with SIGNOFF PASS on both configurations
-in 3145 s and 16,129 s of processor time, while three or four crossing runs
-shared the machine. Its runs, summed by bench from their run folders
-(doc/run_times.py; each run is one thread, but with up to twelve runs on 8
-cores a run's time is about 1.4 times its processor time):
+of the tolerance check on the machine for most of it, and that of commit
+3be3cec 3145 s and 16,129 s, while three or four crossing runs shared the
+machine. ctrl had grown from 5 flops and 224 transistors to 12 flops and 562,
+and the gain deck to 12 samples, run 38 times.
 
-.. list-table:: Run time by bench, ``.ci/run`` of commit 3be3cec (s)
+The next cuts went into ctrl and the records:
+
+- ctrl lost its release synchroniser and its hold-repair delay cells (10
+  flops and 462 transistors, see Gain control and gain 2), so a stage deck
+  holds 673 transistors in place of 773.
+- The gain deck holds eight samples (four at gain 1 while ctrl leaves reset,
+  then full scale of both signs at gains 2 and 4), the settle, stress and
+  model decks two samples fewer, the start-up records end at 2 us and 1.1 us,
+  and the clock-gap decks start their gap after 0.5 us of sampling in place
+  of 1 us.
+
+The processor time of a CI run also depends on how fast this machine runs
+at the time. One reference deck (the gain deck at tt with ctrl replaced by
+resistors, ngspice outside signoff) took 23.2 s before the ``.ci/run`` of
+commit 6e7d559, 31.4 s between it and the next, and 27.4 s and 28.1 s
+before and after the last one, and the clkgen bench, whose circuit did not
+change, took 266 s in the first of those runs and 385 s in the last. The
+``.ci/run`` of commit 6e7d559 (ten-sample gain deck, longer records, failed
+on device_stress) took 1726 s on 8 cores and 11,865 s of processor time,
+with one model bench run (155 s) beside it.
+The ``.ci/run`` of commit f2d4d78, the last one, ended with SIGNOFF PASS on
+both configurations in 2241 s on 8 cores and 15,796 s of processor time,
+with no other run on the machine. Scaled by the clkgen bench to the speed of
+the earlier run, that is about 1,550 s and 10,900 s, but as measured it is
+over the aim of 30 minutes and 12,000 s, and it stays on the pending list.
+Its runs, summed by bench from their run folders (doc/run_times.py):
+
+.. list-table:: Run time by bench, ``.ci/run`` of commit f2d4d78 (s)
    :header-rows: 1
 
    * - Bench
@@ -2111,62 +2136,62 @@ cores a run's time is about 1.4 times its processor time):
      - Run time (s)
    * - gain
      - 38
-     - 6671
+     - 3445
    * - sfdr
      - 4
-     - 3543
+     - 2877
    * - settle
      - 4
-     - 1640
-   * - startup20
-     - 4
-     - 1637
-   * - gaplow
-     - 4
-     - 1373
-   * - stress
-     - 4
-     - 1310
+     - 1018
    * - settle20
      - 4
-     - 1209
-   * - startup
-     - 4
-     - 1204
+     - 998
    * - model
      - 4
-     - 1127
+     - 973
+   * - stress
+     - 4
+     - 968
+   * - startup
+     - 4
+     - 847
    * - function
      - 4
-     - 1114
+     - 824
+   * - startup20
+     - 4
+     - 801
    * - gaphigh
      - 4
-     - 942
+     - 715
+   * - gaplow
+     - 4
+     - 680
    * - clkgen
      - 4
-     - 426
+     - 385
    * - stability
      - 10
-     - 229
-   * - power
-     - 1
-     - 186
+     - 251
    * - modelgain
      - 4
-     - 155
+     - 187
+   * - power
+     - 1
+     - 159
    * - switches
      - 20
-     - 30
-   * - noise
-     - 4
-     - 25
+     - 26
    * - openloop
      - 4
-     - 20
-   * - rules
-     - 1
-     - 1
+     - 24
+   * - noise
+     - 4
+     - 21
    * - logic
+     - 1
+     - 1
+   * - rules
      - 1
      - 1
    * - flow
@@ -2177,23 +2202,8 @@ cores a run's time is about 1.4 times its processor time):
      - 0
    * - all
      - 129
-     - 22844
+     - 15204
 
-Against the run of commit 552c4c3 a stage run costs about 1.8 times as much
-for each simulated microsecond (gain: 45 s for 0.71 us then, about 140 s of
-processor time for 1.21 us in the run of commit 80cabbd). ctrl grew from 5 flops and 224 transistors
-to 12 flops and about 530, which is about two thirds of the stage's devices;
-in one pair of gain runs at tt_27C_1v20 under similar load it raised the cost of a
-time point by 28%. The rest was not separated, and the machine's load
-differed between the runs. The gain deck holds 12 samples (7 before) and runs
-38 times, and the settle deck two segments. Three cuts were made before this
-run: the model's gain errors got a bench of their own (modelgain), so the
-planted Cf fault reruns the block simulations and not the model bench's stage
-run at each corner; the settle deck runs its first six holds at 20 MS/s; and
-the 16-sample gain rows of the worst corner moved from ss_125C_1v08 to ff,
-125 C, 1.08 V, where the nominal gain error of every range is now largest
-(the last run at ss_125C_1v08, in the ``.ci/run`` of commit ee52522, was
-stopped before its mismatch samples). The CI time stays on the pending list.
-A ctrl with fewer flops (the agreement taken between the two synchroniser
-stages saves two flops and one edge of latency) and a shorter gain record are
-the next cuts.
+The ctrl netlist is still about 70% of a stage deck's transistors. An
+agreement taken between the two synchroniser stages would save two more
+flops and one edge of latency, and is the next cut.
