@@ -318,7 +318,7 @@ Plots
 
 The plots are made by doc/plots.py from the run folders of the ``.ci/run``
 of commit 3be3cec and from ``make model-records`` on that commit; the
-circuit has not changed since, but ctrl and the decks have.
+analog blocks have not changed since, but ctrl and the decks have.
 
 .. figure:: settle_g4.png
    :width: 90%
