@@ -1,4 +1,8 @@
-"""Wiring capacitance of the p and n nets of each differential pair in an extracted netlist."""
+"""Wiring capacitance of the p and n nets of each differential pair in an extracted netlist.
+
+With --pairs the listed nets are compared instead, for blocks whose mirrored
+nets are not named p and n; the first net of each pair is reported as p.
+"""
 
 import math
 import re
@@ -61,6 +65,22 @@ def pairs(nets, unpaired):
     return found
 
 
+def listed(nets, text):
+    by_name = {net.lower(): net for net in nets}
+    found, missing = {}, []
+    for entry in text.split(","):
+        names = entry.split(":")
+        if len(names) != 2 or not all(names):
+            raise MeasureError(f"--pairs entry {entry!r} is not NET:MATE")
+        known = [by_name.get(name.lower()) for name in names]
+        missing += [name for name, net in zip(names, known) if net is None]
+        if None not in known:
+            found[known[0]] = known[1]
+    if missing:
+        raise MeasureError(f"no wiring on the listed nets: {' '.join(missing)}")
+    return found
+
+
 def ratio(positive, negative):
     return abs(positive - negative) / max(FLOOR, SHARE * max(positive, negative))
 
@@ -69,11 +89,15 @@ def main(argv):
     parser = Parser(prog="python3 -m measure.symmetry", description=__doc__)
     parser.add_argument("netlist", help="extracted netlist, relative to the working directory or to $SIGNOFF_DIR")
     parser.add_argument("--unpaired", default="", help="comma-separated nets that end in p or n but are no pair")
+    parser.add_argument("--pairs", help="comma-separated NET:MATE pairs to compare in place of the p and n nets")
     args = parser.parse_args(argv)
 
     path, totals = wiring(args.netlist)
-    unpaired = [name for name in args.unpaired.split(",") if name]
-    found = pairs(totals, unpaired)
+    if args.pairs is not None:
+        found = listed(totals, args.pairs)
+    else:
+        unpaired = [name for name in args.unpaired.split(",") if name]
+        found = pairs(totals, unpaired)
     rows = sorted(((ratio(totals[p], totals[n]), p, n) for p, n in found.items()), reverse=True)
     for value, p, n in rows:
         print(f"note: {p} {totals[p] * 1e15:.2f} fF, {n} {totals[n] * 1e15:.2f} fF, ratio {value:.3f}")

@@ -75,3 +75,17 @@ def test_pair_with_one_side_missing_fails(tmp_path):
     path = tmp_path / "case.spice"
     path.write_text((CASES / "symmetry_p_larger.spice").read_text().replace("xamp_foldn", "xamp_fold"))
     assert "one side missing: xamp_foldp" in failure(path)
+
+
+def test_listed_pairs_replace_the_p_and_n_rule():
+    done, found = measure(CASES / "symmetry_even.spice", "--pairs", "vbp:VBN")
+    assert done.returncode == 0, done.stderr
+    assert found["worst_ratio"] == pytest.approx(4.0, rel=1e-6)
+    assert (found["worst_p_ff"], found["worst_n_ff"]) == pytest.approx((5, 9), rel=1e-6)
+    assert "worst pair VBP and VBN of 1 pairs" in done.stdout
+
+
+@pytest.mark.parametrize("pairs, message", [("VBP:VBX", "no wiring on the listed nets: VBX"),
+                                            ("VBP-VBN", "is not NET:MATE"), ("VBP:", "is not NET:MATE")])
+def test_bad_listed_pair_fails(pairs, message):
+    assert message in failure(CASES / "symmetry_even.spice", "--pairs", pairs)
