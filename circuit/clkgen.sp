@@ -117,8 +117,6 @@ XCB1 tB bB cap_cmim w=36u l=36u
 XCB2 tB bB cap_cmim w=36u l=36u
 XCB3 tB bB cap_cmim w=36u l=36u
 XCB4 tB bB cap_cmim w=36u l=36u
-XCpA bA VSS cparasitic c=400f
-XCpB bB VSS cparasitic c=400f
 
 * top-plate switches
 XTA VBST h1n tA VBST sg13_lv_pmos w=8u l=0.13u ng=4
