@@ -69,7 +69,10 @@ set device(su) {pmos 2 1 0.13 VBST VBST VDDD}
 set device(resa) {nmos 120 6 10 VSS VBST VSS}
 set device(resb) {nmos 120 6 10 VSS VBST VSS}
 
-# Delay resistors: W, L, the driven end, the end with the capacitor
+# Delay resistors: W, L, the driven end, the end with the capacitor. Each
+# is drawn as two segments of half the length in series, folded, so that
+# both ends lie under the inverters; the match merges them. Drawn straight,
+# the driven end's 40 um run put 13 fF on the output of a 0.5 um inverter.
 set resistor_size {0.5 40}
 array set resistor {
   dl1_r {dl1_mid dl1}
@@ -103,10 +106,15 @@ foreach {p q} $mates {
 
 # Ports: channel and the edges that their track runs out to. The supply
 # tracks run from edge to edge, so both sides have the same neighbours.
+# The phases leave through the channels beside the reservoir and the
+# resistors, where a trunk takes them from their drivers. Their runs out to
+# the edge made the logic's signal channels twice as tall, and every node of
+# the delay chain paid for it in riser length, which put the non-overlap at
+# ss_m40C_1v08 at 2.5 ns.
 array set port {
-  CLK {2 left}   VCTL {2 right} CKI {2 left}  P1A {2 left}
-  P1 {2 left}    P1B {2 left}   P2 {2 right}  P2B {2 right}
-  P1H {4 left}   P2H {4 right}
+  CLK {1 left}   VCTL {1 right} CKI {1 left}  P1A {1 left}
+  P1 {1 left}    P1B {1 left}   P2 {1 right}  P2B {1 right}
+  P1H {5 left}   P2H {5 right}
   VSS {1 {left right}} VDDD {3 {left right}} VBST {3 {left right}}
 }
 
@@ -136,15 +144,16 @@ set row_count [llength $row_kind]
 # Columns of the two stripes, each a unit of the lower and of the upper
 # row. The P1 side is listed from the axis outwards, %i standing for the
 # phase and %s for the pump half; the P2 side is its mirror image, with
-# empty slots for the units that only the P1 side has. Those sit next to
-# the axis, so clkd runs out to na1 as far as clkb does to na2, and the two
-# latch inputs see the same neighbours.
+# empty slots for the units that only the P1 side has. The NOR of the
+# advanced phase sits in the middle beside the input inverter, so clkb runs
+# to the right about as far as clkd runs to the left.
 set stripe_rows(a) {2 3}
-set stripe_center(a) {{in_n in_p} {dl1_n dl1_p} {dl2_n dl2_p} {dl3_n dl3_p} {- cs}}
-set stripe_side(a) {{- s%s} {nr_n1 nr_p1} {nr_n2 nr_p2} {p1a1_n p1a1_p}
-  {p1a2_n p1a2_p} {ck2_n ck2_p} {ck1_n ck1_p} {na%i_n1 na%i_p1} {na%i_n2 na%i_p2}
-  {a%i_n a%i_p} {a%in_n a%in_p} {f%ia_n f%ia_p} {f%ib_n f%ib_p} {f%ic_n f%ic_p}
-  {f%id_n f%id_p} {o%i_n o%i_p} {o%ib_n o%ib_p}}
+set stripe_center(a) {{nr_n2 nr_p2} {nr_n1 nr_p1} {in_n in_p} {dl1_n dl1_p}
+  {dl2_n dl2_p} {dl3_n dl3_p} {- cs}}
+set stripe_side(a) {{- s%s} {na%i_n1 na%i_p1} {na%i_n2 na%i_p2} {a%i_n a%i_p}
+  {a%in_n a%in_p} {f%ia_n f%ia_p} {f%ib_n f%ib_p} {f%ic_n f%ic_p} {f%id_n f%id_p}
+  {p1a1_n p1a1_p} {p1a2_n p1a2_p} {ck2_n ck2_p} {ck1_n ck1_p} {o%i_n o%i_p}
+  {o%ib_n o%ib_p}}
 set stripe_rows(b) {4 5}
 set stripe_center(b) {{su -}}
 set stripe_side(b) {{q%s r%s} {t%s -} {h%io_p h%io_n} {h%i_p h%i_n}
@@ -162,11 +171,14 @@ proc span {name} {
   expr {$nf * ($l + 0.38)}
 }
 
-# Unit positions: row, x, and the side that the gate leaves on
-proc place {name row x} {
+# Unit positions: row, x, and the side of its outer face stripe (+1 right).
+# The gate leaves on the other side, towards the stage before it: side
+# units face away from the axis, and the middle ones, which feed from left
+# to right, face right.
+proc place {name row x {orient 0}} {
   set ::unit_row($name) $row
   set ::unit_x($name) $x
-  set ::outward($name) [expr {$x > 0.01 ? 1 : -1}]
+  set ::orient($name) [expr {$orient != 0 ? $orient : ($x > 0.01 ? 1 : -1)}]
   lappend ::row_units($row) $name
 }
 foreach stripe {a b} {
@@ -193,13 +205,13 @@ foreach stripe {a b} {
   set x [expr {-$center_width / 2}]
   foreach column $stripe_center($stripe) width $center_slots {
     foreach name $column row $stripe_rows($stripe) {
-      if {$name ne "-"} {place $name $row [expr {$x + $width / 2}]}
+      if {$name ne "-"} {place $name $row [expr {$x + $width / 2}] 1}
     }
     set x [expr {$x + $width + $gap}]
   }
   unset center_slots
   foreach columns [list $left $right] sign {-1 1} {
-    set edge [expr {$center_width / 2 + $gap}]
+    set edge [expr {$center_width / 2 + $gap + 1.4}]
     foreach column $columns width $slots {
       foreach name $column row $stripe_rows($stripe) {
         if {$name ne "-"} {place $name $row [expr {$sign * ($edge + $width / 2)}]}
@@ -208,15 +220,15 @@ foreach stripe {a b} {
     }
   }
 }
-set reservoir_x [expr {[span resa] / 2 + 1.0}]
+set reservoir_x [expr {[span resa] / 2 + 1.5}]
 place resa 6 [expr {-$reservoir_x}]
 place resb 6 $reservoir_x
 
-# Resistors lie across the row
-set resistor_pitch [expr {[lindex $resistor_size 1] + 2.0}]
-set resistor_x(dl1_r) 0
-set resistor_x(f1a_r) [expr {-$resistor_pitch}]
-set resistor_x(f2a_r) $resistor_pitch
+# Resistors: the x of their ends, under their inverter, and the way they run
+foreach {name unit way} {dl1_r dl1_n 1 f1a_r f1a_n -1 f2a_r f2a_n 1} {
+  set resistor_x($name) $unit_x($unit)
+  set resistor_way($name) $way
+}
 
 # Capacitors: row, x, y above the row's centre line, the offsets of the top
 # and bottom plate pins (outwards), so that risers from the upper units
@@ -225,9 +237,9 @@ set cap_rows {}
 proc cap_place {name row x y top bottom} {
   set ::cap_at($name) [list $row $x $y $top $bottom]
 }
-cap_place dl1_c 0 12 0 -1.5 1.5
-cap_place f1a_c 0 -24 0 -1.5 1.5
-cap_place f2a_c 0 24 0 -1.5 1.5
+cap_place dl1_c 0 $resistor_x(dl1_r) 0 -1.5 1.5
+cap_place f1a_c 0 $resistor_x(f1a_r) 0 -1.5 1.5
+cap_place f2a_c 0 $resistor_x(f2a_r) 0 -1.5 1.5
 set big_plate [expr {36 / 2.0 + 0.6}]
 set small_plate [expr {3 / 2.0 + 0.6}]
 foreach s {a b} i {1 2} sign {-1 1} {
@@ -259,7 +271,7 @@ for {set r 0} {$r < $row_count} {incr r} {
         set extent($r) [list [expr {$big_plate + 3.6}] [expr {$big_pitch_y + $big_plate}]]
       }
     }
-    resistors {set extent($r) {1.0 1.0}}
+    resistors {set extent($r) {1.6 1.6}}
     default {
       set half [mos_half $r]
       set row_half($r) $half
@@ -321,12 +333,14 @@ proc generate {kind name x y params {flips {}} {diffusion 0}} {
 
 # One MOS unit centred on its diffusion. Straps on Metal3 join the face
 # terminal on the face side and the back terminal beyond the diffusion on
-# the other side; the gate leaves on the side away from the axis.
+# the other side. The gate riser runs a whole unit away from the face
+# riser: beside it, the input and output of the small inverters of the
+# delay chain coupled by 1.2 fF, which the gain of the stage multiplies.
 proc mos {name row y} {
   lassign $::device($name) kind w_total nf l face gate back
   set w [expr {double($w_total) / $nf}]
   set x $::unit_x($name)
-  set out $::outward($name)
+  set out $::orient($name)
   set dir [lindex $::row_dir $row]
   set pitch [expr {$l + 0.38}]
   set span [expr {$nf * $pitch}]
@@ -353,15 +367,15 @@ proc mos {name row y} {
     rect metal2 [expr {$xs - 0.1}] $y [expr {$xs + 0.1}] $yend
     rect via2 [expr {$xs - 0.1}] [expr {$ystrap - 0.15}] [expr {$xs + 0.1}] [expr {$ystrap + 0.15}]
   }
-  set xg [expr {$x0 + $out * 0.7}]
-  rect metal1 $xg [expr {$yg - 0.08}] $x0 [expr {$yg + 0.08}]
+  set xg [expr {$x - $out * ($span / 2 + 0.7)}]
+  rect metal1 $xg [expr {$yg - 0.08}] [expr {$x - $out * $span / 2}] [expr {$yg + 0.08}]
 
   set face_channel [expr {$dir > 0 ? $row : $row - 1}]
   set back_channel [expr {$dir > 0 ? $row - 1 : $row}]
   pin $face $face_channel $row $x0 $yf 3
   pin $gate $face_channel $row $xg $yg 1
   pin $back $back_channel $row [expr {$x0 - $out * $pitch}] $yb 3
-  return [list $xg $back_channel]
+  return [list [expr {$x0 + $out * 0.7}] $back_channel]
 }
 
 # Substrate or well tie, Metal1 over the contacts
@@ -383,8 +397,8 @@ proc mos_row {r y} {
   set ytie [expr {$y - $dir * ($half + 1.2)}]
   set xs {}
   foreach name $::row_units($r) {
-    lassign [mos $name $r $y] xg channel
-    pin $tie_net $channel $r $xg $ytie 1
+    lassign [mos $name $r $y] xtie channel
+    pin $tie_net $channel $r $xtie $ytie 1
     set span [span $name]
     lappend xs [expr {$::unit_x($name) - $span / 2 - 0.7}] [expr {$::unit_x($name) + $span / 2 + 0.7}]
   }
@@ -399,22 +413,27 @@ proc mos_row {r y} {
   }
 }
 
-# Delay resistors across the row, on its own centre line. The end with the
-# capacitor lies towards the axis, under the inverter that it feeds, and
-# drops to the channel below; the driven end rises to the channel above, so
-# the long run is on the driven node and not on the RC node.
+# Delay resistors across the row, one segment above the centre line and one
+# below, joined on Metal2 at the far end. The driven end rises to the
+# channel above, the end with the capacitor drops to the one below.
 proc resistors {r y} {
   lassign $::resistor_size w l
+  set segment [expr {$l / 2.0}]
+  set reach [expr {$segment / 2 + 0.28}]
   foreach name [lsort [array names ::resistor]] {
-    lassign $::resistor($name) outer inner
-    set x $::resistor_x($name)
+    lassign $::resistor($name) driven capped
+    set xn $::resistor_x($name)
+    set way $::resistor_way($name)
+    set xc [expr {$xn + $way * $reach}]
     set params [sg13g2::rppd_defaults]
-    foreach {key value} [list w $w l $l bar 0 guard 0] {dict set params $key $value}
-    generate rppd $name $x $y $params {{clockwise 90}}
-    set toward [expr {$x > 0.01 ? -1 : 1}]
-    set reach [expr {$l / 2 + 0.28}]
-    pin $inner [expr {$r - 1}] $r [expr {$x + $toward * $reach}] $y 2
-    pin $outer $r $r [expr {$x - $toward * $reach}] $y 2
+    foreach {key value} [list w $w l $segment bar 0 guard 0] {dict set params $key $value}
+    foreach part {a b} side {1 -1} {
+      generate rppd ${name}$part $xc [expr {$y + $side * 0.6}] $params {{clockwise 90}}
+    }
+    set xf [expr {$xn + 2 * $way * $reach}]
+    rect metal2 [expr {$xf - 0.18}] [expr {$y - 0.78}] [expr {$xf + 0.18}] [expr {$y + 0.78}]
+    pin $driven $r $r $xn [expr {$y + 0.6}] 2
+    pin $capped [expr {$r - 1}] $r $xn [expr {$y - 0.6}] 2
   }
 }
 
@@ -471,6 +490,13 @@ foreach key [array names pin_x] {
   lassign $key channel net
   lappend channels($net) $channel
 }
+foreach net [array names port] {
+  set key [list [lindex $port($net) 0] $net]
+  if {![info exists pin_x($key)]} {
+    set pin_x($key) {}
+    lappend channels($net) [lindex $port($net) 0]
+  }
+}
 proc mean {values} {
   expr {[tcl::mathop::+ 0.0 {*}$values] / [llength $values]}
 }
@@ -478,7 +504,7 @@ proc mean {values} {
 # Trunks on Metal5 join the tracks of a net in several channels. A column
 # is free where no rising pin lies within 0.7 um in a channel that the
 # trunk has a via in, unless it is one of its own exactly under it, and no
-# other trunk within 1 um over the channels that it spans.
+# other trunk within 1.6 um over the channels that it spans.
 set trunks {}
 proc column_free {net x} {
   set low [tcl::mathfunc::min {*}$::channels($net)]
@@ -493,7 +519,7 @@ proc column_free {net x} {
   }
   foreach placed $::trunks {
     lassign $placed other xt other_low other_high
-    if {abs($x - $xt) < 1.0 && $low <= $other_high && $high >= $other_low} {return 0}
+    if {abs($x - $xt) < 1.6 && $low <= $other_high && $high >= $other_low} {return 0}
   }
   return 1
 }
@@ -504,13 +530,36 @@ proc claim {net x} {
 }
 
 # Pairs take mirrored columns, the supplies two mirrored columns each, and
-# any other net one column near the mean of its pins
+# any other net one column. Each goes where its tracks are shortest, each
+# track weighed by the number of pins in its channel, so that long runs go
+# to the quiet channels; between equal places, the one nearest the middle
+# of its pins.
+foreach p $pins {incr load([lindex $p 1])}
+proc run_cost {net x} {
+  set cost 0.0
+  foreach c $::channels($net) {
+    set xs [concat $::pin_x([list $c $net]) $x]
+    set cost [expr {$cost + $::load($c) * ([tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs])}]
+  }
+  return $cost
+}
 foreach net [lsort [array names channels]] {
   set trunk($net) {}
 }
 foreach net [lsort [array names channels]] {
   if {[llength $channels($net)] < 2 || $trunk($net) ne ""} continue
-  set target [mean $net_x($net)]
+  set x1 [tcl::mathfunc::min {*}$net_x($net)]
+  set x2 [tcl::mathfunc::max {*}$net_x($net)]
+  set middle [mean $net_x($net)]
+  set best {}
+  for {set x $x1} {$x <= $x2 + 0.01} {set x [expr {$x + 0.1}]} {
+    set score [list [run_cost $net $x] [expr {abs($x - $middle)}]]
+    if {$best eq "" || [lindex $score 0] < [lindex $best 0] - 1e-6 ||
+        (abs([lindex $score 0] - [lindex $best 0]) < 1e-6 && [lindex $score 1] < [lindex $best 1])} {
+      set best [list {*}$score $x]
+    }
+  }
+  set target [lindex $best 2]
   set paired [expr {[info exists mate($net)] || [lsearch -exact $supplies $net] >= 0}]
   if {[info exists mate($net)]} {
     set sign [expr {[lsearch -exact $mates $net] % 2 ? 1 : -1}]
@@ -518,6 +567,7 @@ foreach net [lsort [array names channels]] {
     set sign -1
   }
   if {$paired} {set target [expr {$sign * max(1.0, abs($target))}]}
+  set ideal($net) $target
   for {set k 0} {$trunk($net) eq ""} {incr k} {
     if {$k > 2000} {error "$net: no free trunk column"}
     foreach x [list [snap [expr {$target + 0.1 * $k}]] [snap [expr {$target - 0.1 * $k}]]] {
@@ -547,16 +597,19 @@ foreach net [lsort [array names channels]] {
 
 # Track extent of each net in each channel, with its trunks and its run out
 # to the edge
-foreach key [array names pin_x] {
+proc track_span {key} {
   lassign $key channel net
-  set xs [concat $pin_x($key) $trunk($net)]
-  set span_x($key) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-  if {[info exists port($net)] && [lindex $port($net) 0] == $channel} {
-    lassign $span_x($key) x1 x2
-    if {"left" in [lindex $port($net) 1]} {set x1 [expr {-$edge}]}
-    if {"right" in [lindex $port($net) 1]} {set x2 $edge}
-    set span_x($key) [list $x1 $x2]
+  set xs [concat $::pin_x($key) $::trunk($net)]
+  set x1 [tcl::mathfunc::min {*}$xs]
+  set x2 [tcl::mathfunc::max {*}$xs]
+  if {[info exists ::port($net)] && [lindex $::port($net) 0] == $channel} {
+    if {"left" in [lindex $::port($net) 1]} {set x1 [expr {-$::edge}]}
+    if {"right" in [lindex $::port($net) 1]} {set x2 $::edge}
   }
+  list $x1 $x2
+}
+foreach key [array names pin_x] {
+  set span_x($key) [track_span $key]
 }
 foreach net [array names port] {
   if {![info exists span_x([list [lindex $port($net) 0] $net])]} {
@@ -630,6 +683,68 @@ foreach key [array names track_index] {
   set track_y($key) [expr {$channel_y([lindex $key 0]) + 0.35 + $pitch * $track_index($key)}]
 }
 
+# With the tracks placed, each trunk moves as near its best column as it
+# can inside its own tracks, so that the packing holds. It now need only
+# clear the rising pins whose risers reach its vias.
+proc trunk_ys {net} {
+  set ys [lmap c $::channels($net) {set ::track_y([list $c $net])}]
+  list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+proc clear_at {net x moving} {
+  foreach c $::channels($net) {
+    lassign $::span_x([list $c $net]) x1 x2
+    if {$x < $x1 || $x > $x2} {return 0}
+    if {![info exists ::rising($c)]} continue
+    set yn $::track_y([list $c $net])
+    foreach entry $::rising($c) {
+      lassign $entry other xr
+      set distance [expr {abs($x - $xr)}]
+      if {$distance >= 0.7 || ($other eq $net && $distance < 0.01)} continue
+      if {$::track_y([list $c $other]) > $yn - 0.7} {return 0}
+    }
+  }
+  lassign [trunk_ys $net] low high
+  foreach other [array names ::trunk] {
+    if {$other in $moving} continue
+    lassign [trunk_ys $other] other_low other_high
+    if {$low > $other_high + 1.0 || $high < $other_low - 1.0} continue
+    foreach xt $::trunk($other) {
+      if {abs($x - $xt) < 1.6} {return 0}
+    }
+  }
+  return 1
+}
+foreach net [lsort [array names ideal]] {
+  set current [lindex $trunk($net) 0]
+  set target $ideal($net)
+  set other [expr {[info exists mate($net)] ? $mate($net) : $net}]
+  set mirrored [expr {[info exists mate($net)] || [llength $trunk($net)] == 2}]
+  set moving [lsort -unique [list $net $other]]
+  for {set k 0} {$k <= 2000} {incr k} {
+    set found ""
+    foreach x [list [snap [expr {$target - 0.1 * $k}]] [snap [expr {$target + 0.1 * $k}]]] {
+      if {abs($x - $target) >= abs($current - $target) - 0.05} continue
+      if {![clear_at $net $x $moving]} continue
+      if {$mirrored && (abs($x) < 1.0 || ![clear_at $other [expr {-$x}] $moving])} continue
+      set found $x
+      break
+    }
+    if {$found ne "" || 0.1 * $k >= abs($current - $target)} break
+  }
+  if {$found eq ""} continue
+  if {$other ne $net} {
+    set trunk($net) $found
+    set trunk($other) [expr {-$found}]
+  } elseif {$mirrored} {
+    set trunk($net) [list $found [expr {-$found}]]
+  } else {
+    set trunk($net) $found
+  }
+  foreach key [concat [array names span_x [list * $net]] [array names span_x [list * $other]]] {
+    set span_x($key) [track_span $key]
+  }
+}
+
 load clkgen
 box 0 0 0 0
 set plan 0
@@ -640,6 +755,7 @@ draw_rows
 foreach p $pins {
   lassign $p net channel zone x y layer
   set yt $track_y([list $channel $net])
+  lappend pad_x([list $channel $net]) $x
   if {$zone eq "low"} {
     stack $x $y $layer 4
     rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $yt
@@ -651,15 +767,18 @@ foreach p $pins {
   }
 }
 
-# Tracks on Metal3, as wide as the via pads on them, which would otherwise
-# leave notches between pins half a finger apart; a port's track ends on
-# the block's edge
+# Tracks on Metal3; a port's track ends on the block's edge. Via pads less
+# than 1 um apart are joined at their own width, or they leave a notch.
 foreach key [array names span_x] {
   lassign $span_x($key) x1 x2
   set yt $track_y($key)
   set x1 [expr {$x1 > -$edge ? $x1 - 0.2 : $x1}]
   set x2 [expr {$x2 < $edge ? $x2 + 0.2 : $x2}]
-  rect metal3 $x1 [expr {$yt - 0.2}] $x2 [expr {$yt + 0.2}]
+  rect metal3 $x1 [expr {$yt - 0.15}] $x2 [expr {$yt + 0.15}]
+  set pads [lsort -real [concat [expr {[info exists pad_x($key)] ? $pad_x($key) : {}}] $trunk([lindex $key 1])]]
+  foreach a [lrange $pads 0 end-1] b [lrange $pads 1 end] {
+    if {$b - $a < 1.0} {rect metal3 $a [expr {$yt - 0.2}] $b [expr {$yt + 0.2}]}
+  }
 }
 
 # Trunks
