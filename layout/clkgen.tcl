@@ -106,11 +106,10 @@ foreach {p q} $mates {
 
 # Ports: channel and the edges that their track runs out to. The supply
 # tracks run from edge to edge, so both sides have the same neighbours.
-# The phases leave through the channels beside the reservoir and the
-# resistors, where a trunk takes them from their drivers. Their runs out to
-# the edge made the logic's signal channels twice as tall, and every node of
-# the delay chain paid for it in riser length, which put the non-overlap at
-# ss_m40C_1v08 at 2.5 ns.
+# The phases leave through the channels beside the resistors and the
+# reservoir, where a trunk takes them from their drivers. Run out in the
+# logic's own channel they made it twice as tall, and every node of the
+# delay chain slower by the longer risers.
 array set port {
   CLK {1 left}   VCTL {1 right} CKI {1 left}  P1A {1 left}
   P1 {1 left}    P1B {1 left}   P2 {1 right}  P2B {1 right}
@@ -134,8 +133,10 @@ set track_order {CKI P1A CLK P1 P1B P1H VSS VDDD VBST}
 
 # Rows from the bottom up. MOS rows face up (+1) or down (-1): the face
 # holds the gates and the first terminal, the back the second terminal and
-# the tie. Rows 2 and 3 hold the logic on VDDD, rows 4 and 5 the level
-# shifters and boosted drivers with the pump switches.
+# the tie. Row 0 holds the delay capacitors, row 1 the delay resistors,
+# rows 2 and 3 the logic on VDDD, rows 4 and 5 the level shifters and
+# boosted drivers with the pump switches, row 6 the reservoir and row 7 the
+# flying and level-shift capacitors.
 set row_kind {caps resistors nmos pmos pmos nmos nmos caps}
 set row_dir {1 0 1 -1 1 -1 -1 -1}
 set row_tie {- - VSS VDDD VBST VSS VSS -}
@@ -233,7 +234,6 @@ foreach {name unit way} {dl1_r dl1_n 1 f1a_r f1a_n -1 f2a_r f2a_n 1} {
 # Capacitors: row, x, y above the row's centre line, the offsets of the top
 # and bottom plate pins (outwards), so that risers from the upper units
 # pass under the lower ones clear of their vias
-set cap_rows {}
 proc cap_place {name row x y top bottom} {
   set ::cap_at($name) [list $row $x $y $top $bottom]
 }
