@@ -217,10 +217,10 @@ corners. The stretch row settle_g1_20m (gain 1 at 20 MS/s) misses its 0.1%
 (0.84% at ss_m40C_1v08); it gates nothing and belongs to the fast speed
 mode. The model agrees with the stage within 0.051 mV at every corner,
 inside the 2 mV row. signoff/pending also lists the crossing misses below
-and the CI time: the last CI run took 2241 s on 8 cores and 15,796 s of
-processor time, against an aim of 30 minutes and 12,000 s, on a machine
-that ran the same reference deck 1.2 to 1.35 times slower than earlier that
-day (design notes, CI time).
+and the CI time: the CI run of commit f2d4d78 took 2241 s on 8 cores and
+15,796 s of processor time, and a second run of the same circuit 3860 s and
+27,194 s, against an aim of 30 minutes and 12,000 s, on a machine whose
+speed moved by a factor of 2.5 that day (design notes, CI time).
 
 Layout
 ------

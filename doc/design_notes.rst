@@ -2121,88 +2121,120 @@ change, took 266 s in the first of those runs and 385 s in the last. The
 ``.ci/run`` of commit 6e7d559 (ten-sample gain deck, longer records, failed
 on device_stress) took 1726 s on 8 cores and 11,865 s of processor time,
 with one model bench run (155 s) beside it.
-The ``.ci/run`` of commit f2d4d78, the last one, ended with SIGNOFF PASS on
-both configurations in 2241 s on 8 cores and 15,796 s of processor time,
-with no other run on the machine. Scaled by the clkgen bench to the speed of
-the earlier run, that is about 1,550 s and 10,900 s, but as measured it is
-over the aim of 30 minutes and 12,000 s, and it stays on the pending list.
-Its runs, summed by bench from their run folders (doc/run_times.py):
 
-.. list-table:: Run time by bench, ``.ci/run`` of commit f2d4d78 (s)
+The ``.ci/run`` of commit f2d4d78 ended with SIGNOFF PASS on both
+configurations in 2241 s on 8 cores and 15,796 s of processor time, with no
+other run on the machine. The ``.ci/run`` of commit 7602dbb, the last one,
+ran the same circuit and decks and ended with SIGNOFF PASS in 3860 s and
+27,194 s, with the layout runs of other blocks on the machine for its last
+20 minutes. Every bench took about 1.7 times as long as in the run before,
+the clkgen bench 662 s against 385 s, so the machine itself ran slower.
+Scaled by the clkgen bench to the speed of the run of commit 6e7d559, both
+runs come to about 10,900 s of processor time, but as measured they are over
+the aim of 30 minutes and 12,000 s, and the CI time stays on the pending
+list. Their runs, summed by bench from their run folders
+(doc/run_times.py):
+
+.. list-table:: Run time by bench (s)
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Run time (s)
+     - Commit f2d4d78
+     - Commit 7602dbb
    * - gain
      - 38
      - 3445
+     - 6445
    * - sfdr
      - 4
      - 2877
+     - 4413
    * - settle
      - 4
      - 1018
-   * - settle20
-     - 4
-     - 998
-   * - model
-     - 4
-     - 973
+     - 1897
    * - stress
      - 4
      - 968
-   * - startup
-     - 4
-     - 847
-   * - function
-     - 4
-     - 824
+     - 1713
    * - startup20
      - 4
      - 801
-   * - gaphigh
-     - 4
-     - 715
+     - 1621
    * - gaplow
      - 4
      - 680
+     - 1600
+   * - gaphigh
+     - 4
+     - 715
+     - 1535
+   * - settle20
+     - 4
+     - 998
+     - 1530
+   * - model
+     - 4
+     - 973
+     - 1487
+   * - function
+     - 4
+     - 824
+     - 1420
+   * - startup
+     - 4
+     - 847
+     - 1402
    * - clkgen
      - 4
      - 385
-   * - stability
-     - 10
-     - 251
+     - 662
    * - modelgain
      - 4
      - 187
+     - 465
+   * - stability
+     - 10
+     - 251
+     - 416
    * - power
      - 1
      - 159
+     - 207
    * - switches
      - 20
      - 26
-   * - openloop
-     - 4
-     - 24
+     - 46
    * - noise
      - 4
      - 21
+     - 41
+   * - openloop
+     - 4
+     - 24
+     - 34
    * - logic
      - 1
      - 1
+     - 2
    * - rules
      - 1
      - 1
-   * - flow
      - 1
-     - 0
    * - symmetry
      - 1
      - 0
+     - 0
+   * - flow
+     - 1
+     - 0
+     - 0
    * - all
      - 129
-     - 15204
+     - 15201
+     - 26937
+
 
 The ctrl netlist is still about 70% of a stage deck's transistors. An
 agreement taken between the two synchroniser stages would save two more
