@@ -70,7 +70,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout layout-png
 layout: deps build/layout/core.gds build/extracted/core_merged.spice \
-	build/layout/bias.gds build/extracted/bias_merged.spice
+	build/layout/bias.gds build/extracted/bias_merged.spice build/benches/bias_schematic.spice
 
 build/layout/core.gds: layout/core.tcl layout/extblock.py
 	mkdir -p build/layout
@@ -94,6 +94,12 @@ build/layout/bias.gds: layout/bias.tcl layout/extblock.py
 build/extracted/bias_merged.spice: build/layout/bias.gds layout/merge_fingers.py
 	$(SIGNOFF) extract layout/extract_bias.toml bias
 	$(PYTHON) layout/merge_fingers.py build/extracted/bias.spice $@
+
+# The bias schematic under another name, which benches/bias_levels.sp runs
+# beside the extracted block
+build/benches/bias_schematic.spice: circuit/bias.sp
+	mkdir -p build/benches
+	sed -e 's/^\.subckt bias /.subckt bias_schematic /' -e 's/^\.ends bias$$/.ends bias_schematic/' $< > $@
 
 layout-png: build/layout/core.gds
 	$(PYTHON) layout/png.py build/layout/core.gds doc/core_layout.png

@@ -1,4 +1,4 @@
-# pgsh bias layout (mirrors, references, dividers and reservoirs), drawn from the kit's generators
+# pgsh bias layout, drawn from the kit's generators
 
 # Magic exits with 0 when this script fails, so the last GDS goes first and
 # a failed run leaves none behind for the build to take
@@ -50,15 +50,12 @@ array set device {
   mba4    {amp_p     VCTL      bdg       VDDA}
 }
 
-# Resistor strings: width, segment length (um), then the nets along the
-# string with the number of segments between them. Each string is one array
-# of equal segments with a dummy at either end.
+# Resistor strings: width, segment length (um), nets with the segments between
 #
-# The replica and tail resistors are cut into segments too, and every joint
-# adds two contact heads (70 ohm at w 1u, 0.27 um of body). Their segments
-# are shortened by that much, so the drawn resistance keeps the schematic's
-# value and LVS sees l within 0.9% of it. The dividers keep the schematic's
-# l, since equal segments keep their ratios.
+# Each joint adds two contact heads (70 ohm at w 1u, or 0.27 um of body), so
+# the replica and tail segments are that much shorter. They keep the
+# schematic's resistance at 27 C, and LVS sees l within 0.9% of it. The
+# dividers keep the schematic's l, because equal segments keep the ratio.
 array set resistor {
   cm  {1   23.75  {VDDA 8 VCMO 4 VCMI 4 VSS}}
   cmb {1   25     {VDDA 6 VCMB 6 VSS}}
@@ -68,9 +65,9 @@ array set resistor {
   vx  {1   8      {VDDA 11 VX_REF 14 VSS}}
 }
 
-# Reservoirs: width, top plate, bottom plate. The 36 um one is past the
-# generator's default limit of 30 um, which it raises on request; the kit
-# allows 5625 um2 a device.
+# Reservoirs: width, top plate, bottom plate
+# The generator stops at 30 um unless told otherwise, and the kit allows
+# 5625 um2 a device, so cres2 is drawn at its 36 um.
 array set reservoir {
   cres1 {25.7 VCMO      VSS}
   cres2 {36   VCMI      VSS}
@@ -81,9 +78,9 @@ array set reservoir {
   cres7 {25.7 VX_REF    VSS}
 }
 
-# Rows from the bottom up: kind, tie net, units from left to right. A name
-# that repeats is one device split into equal units, and d.NAME is a
-# one-finger dummy shaped like NAME with every terminal on the tie net.
+# Rows from the bottom up: kind, tie net, units from left to right
+# A repeated name is one device split into equal units. d.NAME is a
+# one-finger dummy like NAME with every terminal on the tie net.
 set rows {
   {rppd VSS {vx}}
   {rppd VSS {cm cmb rcn rcp rbt}}
@@ -100,8 +97,7 @@ set rows {
 set ports {VDDA VSS IBIAS VBP VCP VCN VBN VCMI VCMO VCTRL_REF VBN_REF VBP_REF
   VX_REF VBST VCTL}
 
-# Drawing helpers, in um. With plan set nothing is drawn, and the pins
-# are only collected.
+# Drawing helpers (um), which only collect pins while plan is set
 set plan 1
 proc snap {v} {expr {round($v * 200) / 200.0}}
 proc rect {layer x1 y1 x2 y2} {
@@ -122,8 +118,8 @@ proc generate {kind name x y params} {
   magic::gencell sg13g2::$kind $name {*}$params
 }
 
-# A pin is where a Metal4 riser starts: net, channel, zone, x, y. Zone low
-# holds the nets of the row under a channel, zone high those of the row over it.
+# Pins, where Metal4 risers start
+# Zone low of a channel holds the row under it, zone high the row over it.
 set pins {}
 proc pin {net channel zone x y} {
   lappend ::pins [list $net $channel $zone $x $y]
@@ -202,8 +198,8 @@ for {set r 1} {$r <= $row_count} {incr r} {
   set row_y($r) 0
 }
 
-# One MOS unit centred on its diffusion at (x, y), gate on the left. The
-# sources strap on Metal3 above it, the drains below.
+# MOS unit, gate on the left
+# Sources strap on Metal3 above the diffusion, drains below.
 proc mos {name kind w nf l x y drain gate source row} {
   set pitch [expr {$l + 0.38}]
   set span [expr {$nf * $pitch}]
@@ -240,9 +236,9 @@ proc mos {name kind w nf l x y drain gate source row} {
   return $xg
 }
 
-# One resistor string from its left edge x, centred on y. Neighbouring
-# segments join on Metal2 at their heads, alternately above and below, and
-# the string starts at the foot of its first segment.
+# Resistor string from its left edge
+# Neighbouring segments join on Metal2, alternately at the top and the foot,
+# starting from the foot of the first segment.
 proc resistor_string {name x y row} {
   lassign $::resistor($name) w l chain
   set count [string_segments $name]
@@ -282,9 +278,9 @@ proc resistor_string {name x y row} {
   }
 }
 
-# One reservoir from its left edge x, centred on y. The top plate comes out
-# on TopMetal1 (metal6 in Magic, with TopVia1 as via5) to a pad under the
-# capacitor, the bottom plate down through Via4 at its centre.
+# Reservoir from its left edge
+# The top plate comes out on TopMetal1 (metal6 in Magic, TopVia1 as via5) to
+# a pad under the capacitor, the bottom plate through Via4 at its centre.
 proc reservoir {name x y row} {
   lassign $::reservoir($name) w top bottom
   set plate [expr {$w / 2.0 + 0.6}]
@@ -313,7 +309,7 @@ proc tie {kind x1 x2 y} {
   rect metal1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
 
-# Every row starts at x 0
+# Rows
 proc draw_rows {} {
   global rows row_count row_y row_low row_width device gap
   for {set r 1} {$r <= $row_count} {incr r} {
@@ -367,8 +363,7 @@ foreach net $ports {
   if {![info exists entries($net)]} {error "port $net has no pin"}
 }
 
-# Tracks: in each channel the nets of the row below, then those of the row
-# above, one track each
+# Track heights, zone low first
 set pitch 0.7
 set y 0
 for {set c 0} {$c <= $row_count} {incr c} {
@@ -387,9 +382,9 @@ for {set c 0} {$c <= $row_count} {incr c} {
   }
 }
 
-# Trunks on Metal5 in a field left of the rows, for each net on two or more
-# tracks. Nets whose spans do not overlap share a column. Each port's lowest
-# track runs on to the left edge.
+# Trunk columns left of the rows
+# A net on two or more tracks gets a Metal5 trunk, and nets whose spans do
+# not overlap share a column. Each port's lowest track runs on to the left edge.
 set spans {}
 foreach net [array names entries] {
   if {[llength $entries($net)] < 2} continue
@@ -441,7 +436,7 @@ foreach net [array names trunk] {
   rect metal5 [expr {$trunk($net) - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$trunk($net) + 0.2}] [tcl::mathfunc::max {*}$ys]
 }
 
-# Port labels at the left end of each port's track
+# Port labels on the left edge
 set x_label [expr {$edge - 0.2}]
 foreach net $ports {
   set yt $track([list {*}[lindex $entries($net) 0] $net])
