@@ -4,9 +4,10 @@ pgsh bias levels: the extracted bias block against its schematic at the operatin
 * both run side by side at the same corner
 .include ../build/benches/bias_schematic.spice
 
-* Gates draw no current at the operating point, so the only load that matters
-* is clkgen's pump on VBST, drawn as in benches/boost.inc: a PMOS current
-* source that VCTL turns down, passed on to VBST at 0.9.
+* At the operating point no gate or switched capacitor draws current from the
+* references, so the only load that matters is clkgen's pump on VBST. It is
+* drawn as in benches/boost.inc, a PMOS current source from VDDD that VCTL
+* turns down, passed on to VBST at 0.9.
 .subckt pump vddd vctl vbst
 Xcs cs vctl vddd vddd sg13_lv_pmos w=12u l=0.5u ng=4
 Vcs cs 0 {vddd/2}
