@@ -69,7 +69,8 @@ clean:
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout layout-png
-layout: deps build/layout/core.gds build/extracted/core_merged.spice
+layout: deps build/layout/core.gds build/extracted/core_merged.spice \
+	build/layout/sampler.gds build/extracted/sampler_merged.spice
 
 build/layout/core.gds: layout/core.tcl layout/extblock.py
 	mkdir -p build/layout
@@ -82,6 +83,17 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py
 build/extracted/core_merged.spice: build/layout/core.gds layout/merge_fingers.py
 	$(SIGNOFF) extract layout/extract.toml core
 	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice $@
+
+# Sampler layout and its extraction, made the same way
+build/layout/sampler.gds: layout/sampler.tcl layout/extblock.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler.tcl > build/layout/sampler_magic.log 2>&1 \
+		|| { tail -20 build/layout/sampler_magic.log; exit 1; }
+	$(PYTHON) layout/extblock.py build/layout/sampler_magic.gds $@
+
+build/extracted/sampler_merged.spice: build/layout/sampler.gds layout/merge_fingers.py layout/extract_sampler.toml
+	$(SIGNOFF) extract layout/extract_sampler.toml sampler
+	$(PYTHON) layout/merge_fingers.py build/extracted/sampler.spice $@
 
 layout-png: build/layout/core.gds
 	$(PYTHON) layout/png.py build/layout/core.gds doc/core_layout.png

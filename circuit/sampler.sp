@@ -91,42 +91,4 @@ XRNGN4 VGN TN4 SW34 VSS sampler_sw_range
 XPARKN2 TN2 VCMI SW2_N VSS sampler_sw_park
 XPARKN3 TN3 VCMI SW34_N VSS sampler_sw_park
 XPARKN4 TN4 VCMI SW34_N VSS sampler_sw_park
-
-* Plate loads. cap_cmim models none, and its bottom plate (MINUS) is on
-* Metal5. The kit's Magic extraction rules give 7.1 aF/um2 and 27.5 aF/um to
-* substrate, about 3 fF for each 14 um plate.
-XPBP1 BP VSS cparasitic c=3f
-XPBP2 BP VSS cparasitic c=3f
-XPBP3 BP VSS cparasitic c=3f
-XPBP4 BP VSS cparasitic c=3f
-XPBN1 BN VSS cparasitic c=3f
-XPBN2 BN VSS cparasitic c=3f
-XPBN3 BN VSS cparasitic c=3f
-XPBN4 BN VSS cparasitic c=3f
-XPOP1 OUTP VSS cparasitic c=3f
-XPOP2 OUTP VSS cparasitic c=3f
-XPOP3 OUTP VSS cparasitic c=3f
-XPOP4 OUTP VSS cparasitic c=3f
-XPON1 OUTN VSS cparasitic c=3f
-XPON2 OUTN VSS cparasitic c=3f
-XPON3 OUTN VSS cparasitic c=3f
-XPON4 OUTN VSS cparasitic c=3f
-
-* Wire loads, at about 0.07 fF/um for a 0.5 um Metal3 line
-* VG, 150 um from the arrays to the op-amp input
-XWVGP VGP VSS cparasitic c=10f
-XWVGN VGN VSS cparasitic c=10f
-* BP and BN, 80 um joining the TGs, the short and Cs
-XWBP BP VSS cparasitic c=6f
-XWBN BN VSS cparasitic c=6f
-* OUT, 200 um from the op-amp output to the Cf array
-XWOP OUTP VSS cparasitic c=15f
-XWON OUTN VSS cparasitic c=15f
-* Cf top plates, 30 um to their range and park switches
-XWTP2 TP2 VSS cparasitic c=2f
-XWTP3 TP3 VSS cparasitic c=2f
-XWTP4 TP4 VSS cparasitic c=2f
-XWTN2 TN2 VSS cparasitic c=2f
-XWTN3 TN3 VSS cparasitic c=2f
-XWTN4 TN4 VSS cparasitic c=2f
 .ends sampler
