@@ -91,9 +91,13 @@ build/layout/sampler.gds: layout/sampler.tcl layout/extblock.py
 		|| { tail -20 build/layout/sampler_magic.log; exit 1; }
 	$(PYTHON) layout/extblock.py build/layout/sampler_magic.gds $@
 
-build/extracted/sampler_merged.spice: build/layout/sampler.gds layout/merge_fingers.py layout/extract_sampler.toml
-	$(SIGNOFF) extract layout/extract_sampler.toml sampler
-	$(PYTHON) layout/merge_fingers.py build/extracted/sampler.spice $@
+# The same Magic run draws the reference tile of the VG-to-OUT coupling
+build/layout/sampler_unit.gds: build/layout/sampler.gds
+
+build/extracted/sampler_merged.spice build/extracted/sampler_unit.spice &: build/layout/sampler.gds \
+		build/layout/sampler_unit.gds layout/sampler_unit.sp layout/merge_fingers.py layout/extract_sampler.toml
+	$(SIGNOFF) extract layout/extract_sampler.toml sampler sampler_unit
+	$(PYTHON) layout/merge_fingers.py build/extracted/sampler.spice build/extracted/sampler_merged.spice
 
 layout-png: build/layout/core.gds
 	$(PYTHON) layout/png.py build/layout/core.gds doc/core_layout.png

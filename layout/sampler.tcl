@@ -2,7 +2,7 @@
 
 # Magic exits with 0 when this script fails, so the last GDS goes first and
 # a failed run leaves none behind for the build to take
-file delete build/layout/sampler_magic.gds
+file delete build/layout/sampler_magic.gds build/layout/sampler_unit.gds
 
 # p and n names; the n half is the mirror image of the p half
 foreach {p n} {VGP VGN OUTP OUTN BP BN TP2 TN2 TP3 TN3 TP4 TN4 INP INN} {
@@ -104,74 +104,48 @@ set units_p {
 proc unit_x {column side} {expr {$side * ($column - 0.5) * $::pitch}}
 proc unit_y {row} {expr {$::array_y + $row * $::pitch}}
 
-# Every other place of the 4 by 5 half is a dummy with both plates on
-# VSS: the ring, and the inner place of the middle row
-foreach side {-1 1} {
-  for {set column 1} {$column <= 4} {incr column} {
-    for {set row -2} {$row <= 2} {incr row} {
-      set place($side,$column,$row) [list d_[expr {$side < 0 ? "p" : "n"}]${column}_[expr {$row + 2}] 12.85 VSS VSS]
-    }
-  }
-  foreach {column row name w top bottom} $units_p {
-    if {$side > 0} {set name [string map {p n} $name]}
-    set place($side,$column,$row) [list $name $w [side_net $top $side] [side_net $bottom $side]]
-  }
-}
-
-# The generator centres a unit on its own origin, so Cf1's 12.825 um
-# would put both edges off the 5 nm grid and come out 12.83 um. Cf1 is
-# generated 12.82 um wide instead, and its MIM and bottom plate get the
-# last 5 nm on the side away from the axis.
-foreach key [array names place] {
-  lassign [split $key ,] side column row
-  lassign $place($key) name w
-  set cx [unit_x $column $side]
-  set cy [unit_y $row]
+# One unit centred at (x, y). The generator centres a unit on its own
+# origin, so Cf1's 12.825 um would put both edges off the 5 nm grid and
+# come out 12.83 um. Such a unit is generated 12.82 um wide, and its MIM
+# and bottom plate get the last 5 nm on the outward side.
+proc unit {name x y w outward} {
   set drawn [expr {round($w * 100) / 100.0}]
   if {$drawn > $w} {set drawn [expr {$drawn - 0.01}]}
   set params [sg13g2::cap_cmim_defaults]
   dict set params w $drawn
   dict set params l 12.85
-  generate cap_cmim $name [expr {$cx - $drawn / 2 - 0.6}] [expr {$cy - 12.85 / 2 - 0.6}] $params
+  generate cap_cmim $name [expr {$x - $drawn / 2 - 0.6}] [expr {$y - 12.85 / 2 - 0.6}] $params
   if {$drawn < $w} {
-    set outer [expr {$cx + $side * $drawn / 2}]
-    rect mimcap $outer [expr {$cy - 12.85 / 2}] [expr {$outer + $side * ($w - $drawn)}] [expr {$cy + 12.85 / 2}]
-    set outer [expr {$outer + $side * 0.6}]
-    rect metal5 $outer [expr {$cy - 12.85 / 2 - 0.6}] [expr {$outer + $side * ($w - $drawn)}] [expr {$cy + 12.85 / 2 + 0.6}]
+    set rim [expr {$x + $outward * $drawn / 2}]
+    rect mimcap $rim [expr {$y - 12.85 / 2}] [expr {$rim + $outward * ($w - $drawn)}] [expr {$y + 12.85 / 2}]
+    set rim [expr {$rim + $outward * 0.6}]
+    rect metal5 $rim [expr {$y - 12.85 / 2 - 0.6}] [expr {$rim + $outward * ($w - $drawn)}] [expr {$y + 12.85 / 2 + 0.6}]
   }
 }
 
-# Shield grid on TopMetal1, in every gap and round the ring. It keeps the
-# fringe of each top plate off the bottom plates beside it: without it a Cs
-# top plate couples 0.11 fF into the Cf bottom plate next to it.
-set grid_half 0.85
-for {set k -4} {$k <= 4} {incr k} {
-  set x [expr {$k * $pitch}]
-  rect metal6 [expr {$x - $grid_half}] [expr {$array_y - 2.5 * $pitch - $grid_half}] \
-      [expr {$x + $grid_half}] [expr {$array_y + 2.5 * $pitch + $grid_half}]
-}
-for {set k -2} {$k <= 3} {incr k} {
-  set y [expr {$array_y + ($k - 0.5) * $pitch}]
-  rect metal6 [expr {-$edge}] [expr {$y - $grid_half}] $edge [expr {$y + $grid_half}]
+# Shield grid on TopMetal1 for a block of units centred on (x, y), in
+# every gap and round the outside. It keeps the fringe of each top plate
+# off the bottom plates beside it: without it a Cs top plate couples
+# 0.11 fF into the Cf bottom plate next to it.
+proc shield {x y columns rows} {
+  set half_width [expr {$columns * $::pitch / 2}]
+  set half_height [expr {$rows * $::pitch / 2}]
+  for {set k 0} {$k <= $columns} {incr k} {
+    set xk [expr {$x - $half_width + $k * $::pitch}]
+    rect metal6 [expr {$xk - 0.85}] [expr {$y - $half_height - 0.85}] [expr {$xk + 0.85}] [expr {$y + $half_height + 0.85}]
+  }
+  for {set k 0} {$k <= $rows} {incr k} {
+    set yk [expr {$y - $half_height + $k * $::pitch}]
+    rect metal6 [expr {$x - $half_width - 0.85}] [expr {$yk - 0.85}] [expr {$x + $half_width + 0.85}] [expr {$yk + 0.85}]
+  }
 }
 
-# Dummies: both plates to the grid line on the side away from the array's
-# middle (the axis for the inner one)
-foreach key [array names place] {
-  lassign [split $key ,] side column row
-  lassign $place($key) name w top
-  if {$top ne "VSS"} continue
-  set cx [unit_x $column $side]
-  set cy [unit_y $row]
-  if {abs($row) == 2} {
-    lassign [list 0 [expr {$row > 0 ? 1 : -1}]] dx dy
-  } else {
-    lassign [list [expr {$column == 1 ? -$side : $side}] 0] dx dy
-  }
-  set x2 [expr {$cx + $dx * $pitch / 2}]
-  set y2 [expr {$cy + $dy * $pitch / 2}]
-  set x1 [expr {$cx + $dx * 5.5}]
-  set y1 [expr {$cy + $dy * 5.5}]
+# Both plates of a dummy to the grid line in direction (dx, dy)
+proc tie_dummy {x y dx dy} {
+  set x1 [expr {$x + $dx * 5.5}]
+  set y1 [expr {$y + $dy * 5.5}]
+  set x2 [expr {$x + $dx * $::pitch / 2}]
+  set y2 [expr {$y + $dy * $::pitch / 2}]
   rect metal5 [expr {$x1 - 0.5 * (1 - abs($dx))}] [expr {$y1 - 0.5 * (1 - abs($dy))}] \
       [expr {$x2 + 0.5 * (1 - abs($dx))}] [expr {$y2 + 0.5 * (1 - abs($dy))}]
   rect metal6 [expr {$x1 - 0.82 * (1 - abs($dx))}] [expr {$y1 - 0.82 * (1 - abs($dy))}] \
@@ -179,16 +153,48 @@ foreach key [array names place] {
   square via5 $x2 $y2 0.31
 }
 
+# Every other place of the 4 by 5 half is a dummy with both plates on
+# VSS: the ring, and the inner place of the middle row. Dummies tie to the
+# grid on the side away from the array's middle, the inner one to the axis.
+set units {}
+foreach side {-1 1} {
+  foreach {column row name w top bottom} $units_p {
+    if {$side > 0} {set name [string map {p n} $name]}
+    set active($column,$row) [list $name $w [side_net $top $side] [side_net $bottom $side]]
+  }
+  for {set column 1} {$column <= 4} {incr column} {
+    for {set row -2} {$row <= 2} {incr row} {
+      set x [unit_x $column $side]
+      set y [unit_y $row]
+      if {[info exists active($column,$row)]} {
+        lappend units [list {*}$active($column,$row) $x $y $side]
+        continue
+      }
+      set name d[expr {$side < 0 ? "p" : "n"}]_${column}_[expr {$row + 2}]
+      unit $name $x $y 12.85 $side
+      if {abs($row) == 2} {
+        tie_dummy $x $y 0 [expr {$row > 0 ? 1 : -1}]
+      } else {
+        tie_dummy $x $y [expr {$column == 1 ? -$side : $side}] 0
+      }
+    }
+  }
+  array unset active
+}
+foreach entry $units {
+  lassign $entry name w top bottom x y side
+  unit $name $x $y $w $side
+}
+shield 0 $array_y 8 5
+
 # Top plates go up through TopVia2 to TopMetal2, which crosses the grid
 # over VSS, and only the VG and TP nets run there
 proc top_line {x1 y1 x2 y2} {
   rect metal7 [expr {min($x1, $x2) - 1.0}] [expr {min($y1, $y2) - 1.0}] [expr {max($x1, $x2) + 1.0}] [expr {max($y1, $y2) + 1.0}]
 }
-foreach key [array names place] {
-  lassign [split $key ,] side column row
-  if {[lindex $place($key) 2] ne "VSS"} {
-    square via6 [unit_x $column $side] [unit_y $row] 0.95
-  }
+foreach entry $units {
+  lassign $entry name w top bottom x y
+  square via6 $x $y 0.95
 }
 
 # Landing of a TopMetal2 or Metal5 line on its Metal3 track
@@ -434,4 +440,26 @@ set bbox [box values]
 puts "sampler: [format %.2f [expr {[lindex $bbox 2] - [lindex $bbox 0]}]] x [format %.2f [expr {[lindex $bbox 3] - [lindex $bbox 1]}]] um"
 file mkdir build/layout
 gds write build/layout/sampler_magic.gds
+
+# Reference tile: a Cf1 unit among dummies, wired as every VG unit in the
+# array is, by its TopVia2 and a TopMetal2 line across it, and to nothing
+# else. Its plate-to-plate coupling is what the extraction gives a unit of
+# its own, and measure.plate_coupling takes it off the VG-to-OUT coupling.
+load sampler_unit
+box 0 0 0 0
+unit cf 0 0 12.825 1
+foreach dx {-1 0 1} {
+  foreach dy {-1 0 1} {
+    if {$dx == 0 && $dy == 0} continue
+    unit d_[expr {$dx + 1}][expr {$dy + 1}] [expr {$dx * $pitch}] [expr {$dy * $pitch}] 12.85 1
+    tie_dummy [expr {$dx * $pitch}] [expr {$dy * $pitch}] [expr {$dy == 0 ? $dx : 0}] $dy
+  }
+}
+shield 0 0 3 3
+square via6 0 0 0.95
+top_line 0 [expr {-$pitch}] 0 $pitch
+label_port TOP metal7 0 0
+label_port BOTTOM metal5 0 -6.8
+label_port VSS metal6 [expr {$pitch / 2}] 0
+gds write build/layout/sampler_unit.gds
 quit -noprompt
