@@ -3,9 +3,10 @@ pgsh sampler ratio: Cs over Cf of each range on the sampler alone
 
 * One sampler a range, each with its own ideal op-amp, so that VG is a
 * virtual ground and OUT over IN is the capacitor ratio. The input switches
-* are on and everything else is held as in the hold phase. At 100 kHz the
-* switches' resistance and the 100 Gohm DC path of VG move the ratio by
-* less than 1e-6.
+* are on and everything else is held as in the hold phase. VG takes its DC
+* level from OUT through a 1e9 H inductor, which a 100 Gohm resistor could
+* not give without gmin stepping failing. At 100 kHz the inductor and the
+* switches' resistance move the ratio by less than 1e-6.
 Vdda vdda 0 {vdd}
 Vcmi vcmi 0 {vdd/2}
 Vp1h p1h 0 {vdd}
@@ -26,7 +27,7 @@ X2 vdda 0 inp inn vgp2 vgn2 outp2 outn2 vcmi on off off on p1 p1b p1a p2 p2b p1h
 X1 vdda 0 inp inn vgp1 vgn1 outp1 outn1 vcmi on off on off p1 p1b p1a p2 p2b p1h p2h sampler
 .subckt amp vg out vcmi
 Eamp out 0 vcmi vg 1e7
-Rdc out vg 100g
+Ldc out vg 1e9
 .ends amp
 Xa4p vgp4 outp4 vcmi amp
 Xa4n vgn4 outn4 vcmi amp

@@ -4,7 +4,7 @@
 # a failed run leaves none behind for the build to take
 file delete build/layout/sampler_magic.gds build/layout/sampler_unit.gds
 
-# p and n names; the n half is the mirror image of the p half
+# p and n mates
 foreach {p n} {VGP VGN OUTP OUTN BP BN TP2 TN2 TP3 TN3 TP4 TN4 INP INN} {
   set mate($p) $n
   set mate($n) $p
@@ -36,8 +36,7 @@ proc label_port {net layer x y} {
   port make
 }
 
-# Heights, from the bottom up. The gate tracks run under the switch row,
-# the tracks of the switched nets over it, and the array sits above them.
+# Heights from the bottom up
 set gate_tracks {SW34_N SW34 SW2_N SW2 P2B P2H P1A P1B P1H}
 set net_tracks {INP VCMI cross_a cross_b VDDA VGP TP4 TP2 TP3}
 set track_pitch 0.7
@@ -62,7 +61,7 @@ set edge [expr {4 * $pitch + 0.85}]
 # BP and BN share two tracks and cross at the axis, because each short
 # switch half reaches both of them
 proc track_of {net x} {
-  if {[lsearch -exact {BP BN} $net] >= 0} {
+  if {$net in {BP BN}} {
     set lower [expr {($net eq "BP") == ($x < 0)}]
     return [expr {$lower ? $::track_y(cross_a) : $::track_y(cross_b)}]
   }
@@ -70,7 +69,7 @@ proc track_of {net x} {
   return $::track_y($net)
 }
 
-# Vertical m4 wires from pins to their tracks, collected for the clearance check
+# Metal4 risers from pins to tracks
 set verticals {}
 proc riser {net x y1 y2} {
   lappend ::verticals [list $net $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
@@ -125,8 +124,8 @@ proc unit {name x y w outward} {
 
 # Shield grid on TopMetal1 for a block of units centred on (x, y), in
 # every gap and round the outside. It keeps the fringe of each top plate
-# off the bottom plates beside it: without it a Cs top plate couples
-# 0.11 fF into the Cf bottom plate next to it.
+# off the bottom plates beside it. Without it, two units 0.6 um apart
+# couple 0.11 fF from one's top plate into the other's bottom plate.
 proc shield {x y columns rows} {
   set half_width [expr {$columns * $::pitch / 2}]
   set half_height [expr {$rows * $::pitch / 2}]
@@ -153,9 +152,9 @@ proc tie_dummy {x y dx dy} {
   square via5 $x2 $y2 0.31
 }
 
-# Every other place of the 4 by 5 half is a dummy with both plates on
-# VSS: the ring, and the inner place of the middle row. Dummies tie to the
-# grid on the side away from the array's middle, the inner one to the axis.
+# Units and dummies. Every other place of the 4 by 5 half is a dummy
+# with both plates on VSS, tied to the grid away from the array's middle
+# (the inner one to the axis).
 set units {}
 foreach side {-1 1} {
   foreach {column row name w top bottom} $units_p {
@@ -187,8 +186,7 @@ foreach entry $units {
 }
 shield 0 $array_y 8 5
 
-# Top plates go up through TopVia2 to TopMetal2, which crosses the grid
-# over VSS, and only the VG and TP nets run there
+# Top plates up to TopMetal2
 proc top_line {x1 y1 x2 y2} {
   rect metal7 [expr {min($x1, $x2) - 1.0}] [expr {min($y1, $y2) - 1.0}] [expr {max($x1, $x2) + 1.0}] [expr {max($y1, $y2) + 1.0}]
 }
@@ -197,7 +195,7 @@ foreach entry $units {
   square via6 $x $y 0.95
 }
 
-# Landing of a TopMetal2 or Metal5 line on its Metal3 track
+# Landing on a Metal3 track
 proc land {net x y top} {
   if {$top == 7} {
     square via6 $x $y 0.95
@@ -222,10 +220,11 @@ foreach side {-1 1} {
   set yc [unit_y 0]
   set yb [unit_y -1]
 
-  # VG: a ring through the Cs corners and down across Cf1, up to the top
-  # edge and down to the switches. Each VG unit has exactly two of its
-  # bottom plate's edges crossed, so the coupling that TopMetal2 adds to
-  # Cf1 is matched on every Cs unit.
+  # VG runs from the inner Cs units out to the middle column and across
+  # Cf1. Its lines cross eight bottom-plate edges of the four Cs units and
+  # two of Cf1, so the coupling that TopMetal2 adds is in proportion on
+  # Cs and Cf1. With one crossing on Cf1, each Cs unit had 0.07 fF more
+  # than Cf1, 0.03% of the ratio at gain 4.
   set vg_x [expr {$side * 36.0}]
   top_line $x1 [expr {$top_y - 1.0}] $x1 $yt
   top_line $x2 $yt $x2 $yb
@@ -236,7 +235,7 @@ foreach side {-1 1} {
   top_line $vg_x $jog_y $vg_x $track_y(VGP)
   land $vg $vg_x $track_y(VGP) 7
 
-  # Range units: TP3 and TP2 out over the dummy column, TP4 straight down
+  # Range units' top plates
   set tp3_x [expr {$x4 + $side * 2.5}]
   set tp2_x [expr {$x4 - $side * 2.5}]
   top_line $x3 $yt $tp3_x $yt
@@ -248,9 +247,7 @@ foreach side {-1 1} {
   land [side_net TP2 $side] $tp2_x $track_y(TP2) 7
   land [side_net TP4 $side] $x3 $track_y(TP4) 7
 
-  # Bottom plates on Metal5 under the grid. OUT joins the range units to
-  # Cf1 and leaves for the top edge between the dummies; BP joins the Cs
-  # corners and goes down to the switches.
+  # Bottom plates under the grid
   set plate 7.025
   foreach y [list [expr {($yt + $yc) / 2}] [expr {($yc + $yb) / 2}]] {
     rect metal5 [expr {$x3 - 0.5}] [expr {$y - 3.0}] [expr {$x3 + 0.5}] [expr {$y + 3.0}]
@@ -271,10 +268,9 @@ foreach side {-1 1} {
   label_port $out metal5 $out_x [expr {$top_y - 0.5}]
 }
 
-# One switch unit centred at (x, y): its odd diffusion stripes strap on
-# Metal3 above it and rise to their track, its even ones strap below and
-# rise beside it on the side of the axis, and the gate leaves on the side
-# away from the axis for its track underneath. Units right of the axis
+# One switch centred at (x, y). The odd stripes strap above and the even
+# ones below, and both rise to the tracks over the row; the gate leaves
+# away from the axis for the tracks underneath. Units right of the axis
 # are mirror images.
 proc mos {name kind w nf l x y upper lower gate} {
   set pitch [expr {$l + 0.38}]
@@ -348,8 +344,7 @@ foreach side {-1 1} {
   }
 }
 
-# Ties: substrate either side, the PMOS well between, each with its own
-# riser to VDDA
+# Substrate and well ties
 set well 13.5
 tie nmos [expr {-$edge}] [expr {-$well - 1.5}] $tie_y
 tie nmos [expr {$well + 1.5}] $edge $tie_y
@@ -360,7 +355,7 @@ foreach x {-5.75 5.75} {
   pin_up VDDA $x $tie_y
 }
 
-# VSS: the grid comes down at both ends to the substrate tie
+# Grid down to the substrate tie
 foreach x [list [expr {-4 * $pitch}] [expr {4 * $pitch}]] {
   set y [expr {$array_y - 2.5 * $pitch}]
   square via5 $x $y 0.31
@@ -370,8 +365,7 @@ foreach x [list [expr {-4 * $pitch}] [expr {4 * $pitch}]] {
   stack $x $tie_y 1 3
 }
 
-# Tracks on Metal3. The full-width ones reach both edges and carry their
-# port labels on the left.
+# Tracks on Metal3
 foreach net {VCMI VDDA} {lappend track_x([list $net $track_y($net)]) [expr {-$edge}] $edge}
 foreach net $gate_tracks {
   rect metal3 [expr {-$edge}] [expr {$track_y($net) - 0.15}] $edge [expr {$track_y($net) + 0.15}]
@@ -397,8 +391,7 @@ foreach key [array names track_x] {
   rect metal3 [expr {max(-$edge, $low - 0.2)}] [expr {$y - 0.15}] [expr {min($edge, $high + 0.2)}] [expr {$y + 0.15}]
 }
 
-# Crossing of BP and BN at the axis: BP climbs on Metal4, BN passes under
-# it on Metal2
+# BP over BN at the axis
 set ya $track_y(cross_a)
 set yb $track_y(cross_b)
 square via3 0 $ya 0.2
@@ -412,8 +405,8 @@ rect metal2 -0.85 [expr {$middle - 0.1}] 0.85 [expr {$middle + 0.1}]
 rect metal2 0.65 $ya 0.85 $middle
 rect via2 0.65 [expr {$ya - 0.15}] 0.85 [expr {$ya + 0.15}]
 
-# Remaining ports on the left and right edges; P1 and P2 are not used
-# here and get stubs of their own
+# Ports on the left edge. P1 and P2 are not used here and get stubs of
+# their own.
 foreach {net y} [list VCMI $track_y(VCMI) VDDA $track_y(VDDA)] {
   label_port $net metal3 [expr {-$edge + 0.3}] $y
 }
@@ -423,7 +416,7 @@ foreach {net y} {P1 0.6 P2 1.3} {
   label_port $net metal3 [expr {-$edge + 0.3}] $y
 }
 
-# Clearance of the vertical Metal4 wires of different nets
+# Riser clearance
 foreach first $verticals {
   foreach second $verticals {
     lassign $first net1 x1 low1 high1
