@@ -70,7 +70,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout layout-png
 layout: deps build/layout/core.gds build/extracted/core_merged.spice \
-	build/layout/bias.gds build/extracted/bias_merged.spice build/benches/bias_schematic.spice
+	build/layout/bias.gds build/extracted/bias_merged.spice build/benches/bias_schematic.spice \
+	build/layout/sampler.gds build/extracted/sampler_merged.spice
 
 build/layout/core.gds: layout/core.tcl layout/extblock.py
 	mkdir -p build/layout
@@ -100,6 +101,21 @@ build/extracted/bias_merged.spice: build/layout/bias.gds layout/merge_fingers.py
 build/benches/bias_schematic.spice: circuit/bias.sp
 	mkdir -p build/benches
 	sed -e 's/^\.subckt bias /.subckt bias_schematic /' -e 's/^\.ends bias$$/.ends bias_schematic/' $< > $@
+
+# Sampler layout and its extraction, made the same way
+build/layout/sampler.gds: layout/sampler.tcl layout/extblock.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler.tcl > build/layout/sampler_magic.log 2>&1 \
+		|| { tail -20 build/layout/sampler_magic.log; exit 1; }
+	$(PYTHON) layout/extblock.py build/layout/sampler_magic.gds $@
+
+# The same Magic run draws the reference tile of the VG-to-OUT coupling
+build/layout/sampler_unit.gds: build/layout/sampler.gds
+
+build/extracted/sampler_merged.spice build/extracted/sampler_unit.spice &: build/layout/sampler.gds \
+		build/layout/sampler_unit.gds layout/sampler_unit.sp layout/merge_fingers.py layout/extract_sampler.toml
+	$(SIGNOFF) extract layout/extract_sampler.toml sampler sampler_unit
+	$(PYTHON) layout/merge_fingers.py build/extracted/sampler.spice build/extracted/sampler_merged.spice
 
 layout-png: build/layout/core.gds
 	$(PYTHON) layout/png.py build/layout/core.gds doc/core_layout.png
