@@ -479,6 +479,77 @@ to the extracted ones (xamp_gpp) in a deck's own lines, but not in an
 included file. ``benches/stage.inc`` therefore names them as the extracted
 netlist does, so the stage decks run only on the drawn core.
 
+Drawn sampler and bias
+----------------------
+
+``layout/sampler.tcl`` draws the sampler. The capacitor array is 8 by 5
+units at a 17.5 um pitch, and each half holds a 3 by 3 block: Cs on the four
+corners of a 2 by 2 square, Cf1 beside them in the middle row and Cf2 to Cf4
+in the outer column, with a ring of dummy units round it. Every unit sits on
+the middle row or is paired about it, and the n half is the mirror image of
+the p half, so Cs and every Cf combination share one centroid. A VSS grid on
+TopMetal1 runs in every gap and round the ring, and the top plates go up to
+TopMetal2. The switches sit in one row below the array, each p switch
+mirrored by its n twin, and the bottom-plate short is one finger a side with
+its terminals swapped, with BP and BN crossing at the axis. VGP, VGN, OUTP and
+OUTN are on the top edge, where the core abuts.
+
+The sampler's own configuration, ``signoff/sampler.toml``, holds the ratio of
+Cs to Cf of each range from an AC bench on the extracted sampler
+(``benches/sampler_ratio.sp``), the VG-to-OUT coupling, the wiring symmetry
+and the kit rules. Cf1 is trimmed 25 nm narrow on purpose (see Gain error by
+term), so the ratio row compares the extracted ratio with the ratio of the
+schematic's own unit sizes (4 x 12.85 / 12.825 at gain 4) and not with 4.
+Every MIM unit couples about 1 fF from plate to plate in Magic's
+extraction, the same on each unit, so the coupling row subtracts that of a
+reference tile (one Cf1 unit among dummies, drawn by the same script) from
+the extracted VGP-to-OUTP coupling.
+
+Three things went wrong on the way, each found by the ratio row:
+
+- Cf1 came out 12.83 um wide. The kit's generator centres a unit on its
+  origin, and half of 12.825 um is off the 5 nm grid. Cf1 is now generated
+  12.82 um wide with the last 5 nm of MIM and Metal5 added on its outer side.
+- The first ratios read +0.047, +0.046 and +0.069% at gains 4, 2 and 1. The
+  INP track ran under every VG and Cf top-plate riser and added 0.22 fF from
+  VG to Cs, and VG's TopMetal2 crossed eight Cs plate edges but only one of
+  Cf1's. INP and INN moved to the bottom edge, and VG now reaches Cf1 from
+  above and below. The errors fell to +0.0013, -0.0009 and +0.0066%.
+- Without the shield grid, two units 0.6 um apart coupled 0.11 fF from one's
+  top plate into the other's bottom plate.
+
+The grid costs VG wiring capacitance. VGP carries 56.4 fF of extracted
+wiring a side (38.2 fF of it to VSS) against the schematic's estimate of
+10 fF, and a variant without the grid had 41.9 fF but 0.124 fF of VG-to-OUT
+coupling, over the 0.12 fF bound. With the extracted sampler and bias in the
+stage, settle_g4 at ss_125C_1v08 reads 0.044% against 0.027% with the
+schematic sampler (signoff sim of the settle bench, commit 66eb92d), and the
+gain error at gain 4 at ff, 125 C, 1.08 V reads -0.109% against -0.101%
+(gain bench at tt with its ``at`` points).
+
+``layout/bias.tcl`` draws bias in rows: the rppd strings, the NMOS sinks and
+cascodes, the IBIAS mirror with the boost replica and error amplifier, the
+PMOS mirror and cascodes, and two rows of reservoirs. Every group has a
+dummy at each end. Each resistor is one rppd array of equal segments with a
+dummy segment at each end. Each joint adds two contact heads (70 ohm at
+1 um), so the replica and tail resistors have shorter segments to keep
+their value at 27 C, and LVS sees them 0.73 to 0.84% short in drawn length,
+inside its 1%. The dividers keep exact ratios, so VCMO reads 0.43 mV below
+the schematic's, whose heads are not split. ``signoff/bias.toml`` holds the
+reference levels of the extracted bias against the schematic at the
+operating point, within 2 mV (about three sigma of the dividers' own
+mismatch). The first DRC run found 52 Metal2 errors, because Tcl's integer
+division put the resistor joints half a strip off, and floating-point
+halves fixed it. bias has no p and n pair of nets, so the symmetry script
+finds nothing to measure there and the configuration holds no symmetry row
+(on the pending list).
+
+Each drawn block's slowdown was measured on the gain deck at tt with its two
+``at`` points (three runs, ``signoff sim``, the machine shared with layout
+runs of other blocks): 413 s with the schematic sampler and bias, 455 s with
+the extracted bias and 380 s with both extracted. The spread is that of the
+machine's load, and no slowdown shows above it.
+
 Phase margin at the hot ff crossings
 ------------------------------------
 
