@@ -7,7 +7,7 @@ Vaux vaux 0 PWL(0 0 0.2u {vddd})
 Vana vana 0 PWL(0 0 0.2u {vdd})
 
 * boost reference from the bias block
-Ibias vana ibias 10u
+Ibias vana ibias PWL(0 0 0.2u 10u)
 Xbias vana 0 ibias vbp vcp vcn vbn vcmi vcmo vctrl_ref vbn_ref vbp_ref vx_ref vbst vctl bias
 
 * clock

@@ -8,11 +8,11 @@ XP out in vp vp sg13_lv_pmos w={wp} l={l} ng={ngp}
 * Inverting RC delay stage, about 0.55 ns at tt. An RC node is used instead of
 * long-channel inverters, whose gate-drain coupling threw their outputs 0.3 V
 * past the rails.
-.subckt clkgen_delay in out vp vn
+.subckt clkgen_delay in out vp vn c=5u
 XN mid in vn vn sg13_lv_nmos w=0.5u l=0.13u
 XP mid in vp vp sg13_lv_pmos w=1u l=0.13u
 XR mid out vn rppd w=0.5u l=40u
-XC out vn cap_cmim w=5u l=5u
+XC out vn cap_cmim w={c} l={c}
 .ends clkgen_delay
 
 .subckt clkgen_nand2 a b out vp vn wn=1u wp=1u
@@ -48,8 +48,9 @@ XC2 outb vss cap_cmim w=3u l=3u
 Xin CLK clkb VDDD VSS clkgen_inv wn=1u wp=2u
 
 * P1 launch delay
+* Its 4 um capacitor sets the longer gap, from the fall of P2 to the rise of P1.
 * The P1A lead over P1 comes from this delay, so it sets the sampling edge margin.
-Xdl1 clkb dl1 VDDD VSS clkgen_delay
+Xdl1 clkb dl1 VDDD VSS clkgen_delay c=4u
 Xdl2 dl1 dl2 VDDD VSS clkgen_inv wn=0.5u wp=1u
 Xdl3 dl2 clkd VDDD VSS clkgen_inv wn=1u wp=2u
 
@@ -58,20 +59,19 @@ Xna1 clkd q2b n1 VDDD VSS clkgen_nand2 wn=2u wp=2u
 Xna2 clkb q1b n2 VDDD VSS clkgen_nand2 wn=2u wp=2u
 
 * phase 1 chain
+* The feedback delays take 3.5 um capacitors, and their output goes straight to
+* one inverter. With 5 um and two more inverters, the drawn wiring on f1 and f2
+* took the longest gap past 2 ns at ss, -40 C.
 Xa1 n1 a1 VDDD VSS clkgen_inv wn=2u wp=4u
 Xa1n a1 a1n VDDD VSS clkgen_inv wn=2u wp=4u
-Xf1a a1n f1 VDDD VSS clkgen_delay
-Xf1b f1 f1d VDDD VSS clkgen_inv wn=0.5u wp=1u
-Xf1c f1d f1e VDDD VSS clkgen_inv wn=0.5u wp=1u
-Xf1d f1e q1b VDDD VSS clkgen_inv wn=1u wp=2u
+Xf1a a1n f1 VDDD VSS clkgen_delay c=3.5u
+Xf1d f1 q1b VDDD VSS clkgen_inv wn=1u wp=2u
 
 * phase 2 chain
 Xa2 n2 a2 VDDD VSS clkgen_inv wn=2u wp=4u
 Xa2n a2 a2n VDDD VSS clkgen_inv wn=2u wp=4u
-Xf2a a2n f2 VDDD VSS clkgen_delay
-Xf2b f2 f2d VDDD VSS clkgen_inv wn=0.5u wp=1u
-Xf2c f2d f2e VDDD VSS clkgen_inv wn=0.5u wp=1u
-Xf2d f2e q2b VDDD VSS clkgen_inv wn=1u wp=2u
+Xf2a a2n f2 VDDD VSS clkgen_delay c=3.5u
+Xf2d f2 q2b VDDD VSS clkgen_inv wn=1u wp=2u
 
 * output drivers
 Xo1 a1n P1 VDDD VSS clkgen_inv wn=3u wp=6u ngn=2 ngp=4

@@ -31,9 +31,7 @@ foreach {i j s launch o_n o_p h_n h_p} {
   inverter a$i n$i a$i VDDD 2 4
   inverter a${i}n a$i a${i}n VDDD 2 4
   inverter f${i}a a${i}n f${i}a_mid VDDD 0.5 1
-  inverter f${i}b f$i f${i}d VDDD 0.5 1
-  inverter f${i}c f${i}d f${i}e VDDD 0.5 1
-  inverter f${i}d f${i}e q${i}b VDDD 1 2
+  inverter f${i}d f$i q${i}b VDDD 1 2
   inverter o$i a${i}n P$i VDDD 3 6 2 4
   inverter o${i}b a$i P${i}B VDDD [lindex $o_n 0] [lindex $o_p 0] [lindex $o_n 1] [lindex $o_p 1]
 
@@ -82,9 +80,9 @@ array set resistor {
 
 # Capacitors: side (W = L, um), top plate, bottom plate
 array set capacitor {
-  dl1_c {5 dl1 VSS}
-  f1a_c {5 f1 VSS}
-  f2a_c {5 f2 VSS}
+  dl1_c {4 dl1 VSS}
+  f1a_c {3.5 f1 VSS}
+  f2a_c {3.5 f2 VSS}
   sh1_c1 {3 s1 VSS}
   sh1_c2 {3 s1b VSS}
   sh2_c1 {3 s2 VSS}
@@ -97,8 +95,8 @@ foreach s {a b} {
 }
 
 # Pairs of nets, P1 side first, kept as mirror images of each other
-set mates {n1 n2 a1 a2 a1n a2n na1_mid na2_mid f1a_mid f2a_mid f1 f2 f1d f2d
-  f1e f2e q1b q2b P1 P2 P1B P2B P1H P2H s1 s2 s1b s2b h1n h2n tA tB bA bB}
+set mates {n1 n2 a1 a2 a1n a2n na1_mid na2_mid f1a_mid f2a_mid f1 f2
+  q1b q2b P1 P2 P1B P2B P1H P2H s1 s2 s1b s2b h1n h2n tA tB bA bB}
 foreach {p q} $mates {
   set mate($p) $q
   set mate($q) $p
@@ -152,7 +150,7 @@ set stripe_rows(a) {2 3}
 set stripe_center(a) {{nr_n2 nr_p2} {nr_n1 nr_p1} {in_n in_p} {dl1_n dl1_p}
   {dl2_n dl2_p} {dl3_n dl3_p} {- cs}}
 set stripe_side(a) {{- s%s} {na%i_n1 na%i_p1} {na%i_n2 na%i_p2} {a%i_n a%i_p}
-  {a%in_n a%in_p} {f%ia_n f%ia_p} {f%ib_n f%ib_p} {f%ic_n f%ic_p} {f%id_n f%id_p}
+  {a%in_n a%in_p} {f%ia_n f%ia_p} {f%id_n f%id_p}
   {p1a1_n p1a1_p} {p1a2_n p1a2_p} {ck2_n ck2_p} {ck1_n ck1_p} {o%i_n o%i_p}
   {o%ib_n o%ib_p}}
 set stripe_rows(b) {4 5}
@@ -237,9 +235,11 @@ foreach {name unit way} {dl1_r dl1_n 1 f1a_r f1a_n -1 f2a_r f2a_n 1} {
 proc cap_place {name row x y top bottom} {
   set ::cap_at($name) [list $row $x $y $top $bottom]
 }
-cap_place dl1_c 0 $resistor_x(dl1_r) 0 -1.5 1.5
-cap_place f1a_c 0 $resistor_x(f1a_r) 0 -1.5 1.5
-cap_place f2a_c 0 $resistor_x(f2a_r) 0 -1.5 1.5
+# The delay units are under 5 um, so each top-plate riser moves in to stay
+# on the plate's TopMetal1
+cap_place dl1_c 0 $resistor_x(dl1_r) 0 -0.9 1.5
+cap_place f1a_c 0 $resistor_x(f1a_r) 0 -0.65 1.5
+cap_place f2a_c 0 $resistor_x(f2a_r) 0 -0.65 1.5
 set big_plate [expr {36 / 2.0 + 0.6}]
 set small_plate [expr {3 / 2.0 + 0.6}]
 foreach s {a b} i {1 2} sign {-1 1} {
