@@ -662,20 +662,77 @@ foreach net [array names trunk] {
   }
 }
 
-# Port labels on the trunk or on the track
-foreach net $ports {
-  set entry [lindex $entries($net) 0]
-  if {$trunk($net) ne ""} {
-    set x [lindex $trunk($net) 0]
-    set layer metal5
-  } else {
-    set x [lindex $pin_x([list {*}$entry $net]) 0]
-    set layer metal3
-  }
-  set yt [track_at {*}$entry $net $x]
-  box values [snap [expr {$x - 0.1}]]um [snap [expr {$yt - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$yt + 0.1}]]um
+# Ports at the edges. VG and OUT leave through the bottom edge, which abuts
+# the sampler, at the x of the sampler's own ports, so that the two nets
+# cross no wiring of the level above. Every other port's common tracks run
+# out to both side edges, so the two halves keep the same neighbours.
+set widest 0
+for {set r 1} {$r <= $row_count} {incr r} {set widest [expr {max($widest, $row_width($r))}]}
+set edge [snap [expr {$widest / 2 + 1.25}]]
+set bottom -1.0
+set vg_x 8.75
+set out_x 52.5
+set out_top_x $cap_pitch
+set core_top [expr {$cap_y0 + ([llength $caps_p] - 1) * $cap_pitch + [lindex $size(cap) 1] / 2 + 0.6}]
+proc label_port {net layer x y} {
+  box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
   label $net c $layer
   port make
+}
+proc top_stack {x y} {
+  square metal5 $x $y 0.5
+  square via5 $x $y 0.31
+  square via6 $x $y 0.95
+}
+
+# VG from the foot of its trunk on TopMetal2
+foreach net {VGP VGN} sign {-1 1} {
+  set x [lindex $trunk($net) 0]
+  set y [lindex [trunk_span $net $x] 0]
+  set xv [expr {$sign * $vg_x}]
+  top_stack $x $y
+  rect metal7 [expr {$x - $sign * 1.0}] [expr {$y - 1.0}] [expr {$xv + $sign * 1.0}] [expr {$y + 1.0}]
+  rect metal7 [expr {$xv - 1.0}] $bottom [expr {$xv + 1.0}] [expr {$y + 1.0}]
+  label_port $net metal7 $xv [expr {$bottom + 0.5}]
+}
+
+# OUT from its lowest track on Metal5, and from its highest up through the
+# gap between the first two capacitor columns to the top edge on TopMetal2
+foreach net {OUTP OUTN} sign {-1 1} {
+  set x [expr {$sign * $out_x}]
+  set ys [lmap entry $entries($net) {track_at {*}$entry $net $x}]
+  set y [tcl::mathfunc::min {*}$ys]
+  set key [list 0 high $net]
+  if {![info exists track($key)] || $y != [track_at {*}$key $x] || abs($x) > max(abs([tcl::mathfunc::min {*}$pin_x($key)]), abs([tcl::mathfunc::max {*}$pin_x($key)]))} {
+    error "$net: no track in the bottom channel under x $x"
+  }
+  square via3 $x $y 0.2
+  square via4 $x $y 0.2
+  rect metal5 [expr {$x - 0.5}] $bottom [expr {$x + 0.5}] [expr {$y + 0.25}]
+  label_port $net metal5 $x [expr {$bottom + 0.5}]
+
+  set xt [lindex $trunk($net) 0]
+  set y [tcl::mathfunc::max {*}[lmap entry $entries($net) {track_at {*}$entry $net $xt}]]
+  set xg [expr {$sign * $out_top_x}]
+  top_stack $xt $y
+  rect metal7 [expr {$xt - $sign * 1.0}] [expr {$y - 1.0}] [expr {$xg + $sign * 1.0}] [expr {$y + 1.0}]
+  rect metal7 [expr {$xg - 1.0}] [expr {$y - 1.0}] [expr {$xg + 1.0}] $core_top
+}
+
+# Side ports: the clocks labelled on the left edge, the rest on the right
+foreach key [lsort [array names track]] {
+  lassign $key channel zone net
+  lassign $track($key) kind yt
+  if {$net in {VGP VGN OUTP OUTN} || $net ni $ports || $kind ne "common"} continue
+  rect metal3 [expr {-$edge}] [expr {$yt - 0.15}] $edge [expr {$yt + 0.15}]
+  if {[info exists labelled($net)]} continue
+  set labelled($net) 1
+  if {[string match P* $net]} {
+    label_port $net metal3 [expr {-$edge + 0.15}] $yt
+  } else {
+    label_port $net metal3 [expr {$edge - 0.15}] $yt
+  }
+  puts "port $net [expr {[string match P* $net] ? -$edge : $edge}] $yt metal3"
 }
 
 select top cell
