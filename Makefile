@@ -80,6 +80,9 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py
 		|| { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON) layout/extblock.py build/layout/core_magic.gds $@
 
+# The same Magic run writes the heights of the core's side tracks
+build/layout/core_edge.tcl: build/layout/core.gds
+
 # Magic's extraction with its LVS match, then one device for each set of
 # parallel fingers, which the stage benches simulate
 build/extracted/core_merged.spice: build/layout/core.gds layout/merge_fingers.py
@@ -149,3 +152,20 @@ $(FLOW_RESULTS) &: $(FLOW_SOURCES)
 flow-figures: $(FLOW_RESULTS)
 	$(PYTHON) -m measure.flow $(CURDIR)/build/flow/timing_slow.rpt $(CURDIR)/build/flow/timing_fast.rpt \
 		--route $(CURDIR)/build/flow/orfs/logs/ihp-sg13g2/ctrl/base/5_2_route.json
+
+# The macro: every drawn block and ctrl's routed GDS, wired by layout/pgsh.tcl.
+# It needs the flow's GDS, so CI makes it after make flow.
+.PHONY: macro macro-png
+MACRO_BLOCKS := build/layout/core.gds build/layout/sampler.gds build/layout/clkgen.gds build/layout/bias.gds
+
+macro: deps layout flow build/layout/pgsh.gds
+
+build/layout/pgsh.gds build/layout/pgsh.lef &: layout/pgsh.tcl layout/extblock.py $(MACRO_BLOCKS) \
+		build/layout/core_edge.tcl $(FLOW_RESULTS)
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pgsh.tcl > build/layout/pgsh_magic.log 2>&1 \
+		|| { tail -20 build/layout/pgsh_magic.log; exit 1; }
+	$(PYTHON) layout/extblock.py build/layout/pgsh_magic.gds build/layout/pgsh.gds
+
+macro-png: build/layout/pgsh.gds
+	$(PYTHON) layout/png.py build/layout/pgsh.gds doc/macro_layout.png

@@ -2,7 +2,7 @@
 
 # Magic exits with 0 when this script fails, so the last GDS goes first and
 # a failed run leaves none behind for the build to take
-file delete build/layout/core_magic.gds
+file delete build/layout/core_magic.gds build/layout/core_edge.tcl
 
 # Device sizes as in the schematic: kind, total W (um), fingers, L (um)
 array set size {
@@ -725,6 +725,7 @@ foreach key [lsort [array names track]] {
   lassign $track($key) kind yt
   if {$net in {VGP VGN OUTP OUTN} || $net ni $ports || $kind ne "common"} continue
   rect metal3 [expr {-$edge}] [expr {$yt - 0.15}] $edge [expr {$yt + 0.15}]
+  lappend edge_tracks($net) $yt
   if {[info exists labelled($net)]} continue
   set labelled($net) 1
   if {[string match P* $net]} {
@@ -732,12 +733,18 @@ foreach key [lsort [array names track]] {
   } else {
     label_port $net metal3 [expr {$edge - 0.15}] $yt
   }
-  puts "port $net [expr {[string match P* $net] ? -$edge : $edge}] $yt metal3"
 }
 
 select top cell
 set bbox [box values]
 puts "core: [format %.2f [expr {[lindex $bbox 2] - [lindex $bbox 0]}]] x [format %.2f [expr {[lindex $bbox 3] - [lindex $bbox 1]}]] um"
 file mkdir build/layout
+
+# Heights of the side tracks, for the macro's supply taps
+set out [open build/layout/core_edge.tcl w]
+foreach net [lsort [array names edge_tracks]] {
+  puts $out [list set core_edge_tracks($net) [lmap y $edge_tracks($net) {format %.3f $y}]]
+}
+close $out
 gds write build/layout/core_magic.gds
 quit -noprompt
