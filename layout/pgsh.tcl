@@ -30,18 +30,19 @@ proc square {layer x y half {net ""}} {
   rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $net
 }
 
-# Via stack from metal $from up to metal $to, top first as Magic stacks them
-set via_half {1 0.2 2 0.2 3 0.2 4 0.2 5 0.31 6 0.95}
-set pad_half {1 0.2 2 0.2 3 0.2 4 0.2 5 0.31 6 0.95 7 0.95}
+# Via stack from metal $from up to metal $to, top first as Magic stacks
+# them, with the half width of each via and of its pads below and above
+set via {1 {0.2 0.2 0.2} 2 {0.2 0.2 0.2} 3 {0.2 0.2 0.2} 4 {0.2 0.2 0.2}
+  5 {0.31 0.5 0.63} 6 {0.95 0.95 0.95}}
 proc stack {net x y from to} {
   for {set i [expr {$to - 1}]} {$i >= $from} {incr i -1} {
-    square via$i $x $y [dict get $::via_half $i]
-    if {$i == 5} {square metal5 $x $y 0.5}
-  }
-  for {set i $from} {$i <= $to} {incr i} {
-    lassign [list [dict get $::pad_half $i] metal$i] half layer
-    if {$i == 6} {set half [expr {$to == 6 ? 0.63 : 0.95}]}
-    lappend ::shapes [list $layer $net {*}[lmap v [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]] {snap $v}]]
+    lassign [dict get $::via $i] half below above
+    square via$i $x $y $half
+    if {$i == 5} {square metal5 $x $y $below}
+    foreach layer [list metal$i metal[expr {$i + 1}]] pad [list $below $above] {
+      lappend ::shapes [list $layer $net [snap [expr {$x - $pad}]] [snap [expr {$y - $pad}]] \
+          [snap [expr {$x + $pad}]] [snap [expr {$y + $pad}]]]
+    }
   }
 }
 
@@ -101,14 +102,19 @@ foreach {block nets} {
 proc y_of {key} {lindex $::at($key) 1}
 proc x_of {key} {lindex $::at($key) 0}
 
-# clkgen has VDDD, VSS and VBST on both edges; the right-hand ones are used
-# except for VDDD, which takes the left edge
-foreach net {VDDD VSS VBST} {
-  load clkgen
+# Block outlines in macro coordinates
+proc bounds {block} {
+  load $block
   select top cell
   lassign [box values] x1 y1 x2 y2
-  set clkgen_edge($net) [expr {$net eq "VDDD" ? $x1 - 180.4 : $x2 - 180.4}]
+  lassign $::origin($block) dx dy
+  list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
 }
+lassign [bounds sampler] sampler_left - sampler_right -
+lassign [bounds core] core_left - core_right core_top
+lassign [bounds clkgen] clkgen_left - clkgen_right -
+lassign [bounds ctrl] ctrl_left - ctrl_right -
+lassign [bounds bias] bias_left - - -
 
 load pgsh
 box 0 0 0 0
@@ -117,18 +123,10 @@ foreach block {sampler core clkgen ctrl bias} {
   getcell $block child 0 0 parent ${x}um ${y}um
 }
 
-# Frame
-set left -278.0
+# Frame: the far-left channel and the rows of pins above and below
+set left [expr {$clkgen_left - 13.2}]
 set bottom -8.0
-set top 357.6
-set core_top 350.925
-set core_edge 61.82
-set sampler_edge 70.85
-set clkgen_right -96.0
-set clkgen_left -264.8
-set ctrl_right -96.0
-set ctrl_left -196.8
-set bias_left 102.6
+set top [expr {$core_top + 6.675}]
 
 # Supply straps. TopMetal1 runs up and down, TopMetal2 across. VSS has a
 # strap on each side of the analog column, joined under the sampler;
@@ -163,25 +161,26 @@ proc tap {net side x y} {
   stack $net $xs $y 3 6
 }
 tap VSS left $clkgen_right [y_of clkgen,VSS]
-tap VDDD left $clkgen_edge(VDDD) [y_of clkgen,VDDD]
+tap VDDD left $clkgen_left [y_of clkgen,VDDD]
 tap VDDA right $bias_left [y_of bias,VDDA]
 tap VSS right $bias_left [y_of bias,VSS]
-tap VDDA right [expr {$sampler_edge - 0.3}] [y_of sampler,VDDA]
+tap VDDA right [expr {$sampler_right - 0.3}] [y_of sampler,VDDA]
 
 # The sampler's VSS is its substrate tie on Metal1
-foreach side {left right} sign {-1 1} {
+foreach side {left right} x [list [expr {$sampler_left + 0.3}] [expr {$sampler_right - 0.3}]] {
   set xs [strap_x VSS $side]
   set y [y_of sampler,VSS]
-  rect metal1 [expr {$sign * ($sampler_edge - 0.3)}] [expr {$y - 0.15}] $xs [expr {$y + 0.15}] VSS
+  rect metal1 $x [expr {$y - 0.15}] $xs [expr {$y + 0.15}] VSS
   stack VSS $xs $y 1 6
 }
 
 # The core's supply tracks run out to both side edges
 source build/layout/core_edge.tcl
 set core_y [lindex $origin(core) 1]
-foreach {net side sign} {VSS left -1 VSS right 1 VDDA left -1 VDDA right 1} {
+foreach {net side} {VSS left VSS right VDDA left VDDA right} {
+  set x [expr {$side eq "left" ? $core_left + 0.3 : $core_right - 0.3}]
   foreach y $core_edge_tracks($net) {
-    tap $net $side [expr {$sign * ($core_edge - 0.3)}] [expr {$y + $core_y}]
+    tap $net $side $x [expr {$y + $core_y}]
   }
 }
 
@@ -211,8 +210,8 @@ proc left_end {block net} {
   switch $block {
     clkgen {list [expr {$::clkgen_left + 0.1}] $y}
     ctrl {list [expr {$::ctrl_left + 0.1}] $y}
-    core {list [expr {-$::core_edge + 0.15}] $y}
-    sampler {list [expr {-$::sampler_edge + 0.3}] $y}
+    core {list [expr {$::core_left + 0.25}] $y}
+    sampler {list [expr {$::sampler_left + 0.3}] $y}
     bias {list [expr {$::bias_left + 0.15}] $y}
   }
 }
@@ -221,8 +220,8 @@ proc right_end {block net} {
   switch $block {
     clkgen {list [expr {$::clkgen_right - 0.1}] $y}
     ctrl {list [expr {$::ctrl_right - 0.1}] $y}
-    core {list [expr {$::core_edge - 0.15}] $y}
-    sampler {list [expr {$::sampler_edge - 0.3}] $y}
+    core {list [expr {$::core_right - 0.25}] $y}
+    sampler {list [expr {$::sampler_right - 0.3}] $y}
   }
 }
 

@@ -1,4 +1,4 @@
-"""Draw the core GDS to a PNG with the kit's layer colours."""
+"""Draw a GDS to a PNG with the kit's layer colours."""
 import os
 import sys
 
