@@ -154,7 +154,7 @@ flow-figures: $(FLOW_RESULTS)
 		--route $(CURDIR)/build/flow/orfs/logs/ihp-sg13g2/ctrl/base/5_2_route.json
 
 # The macro: every drawn block and ctrl's routed GDS, wired by layout/pgsh.tcl.
-# It needs the flow's GDS, so CI makes it after make flow.
+# It needs the flow's GDS, so it is made after make flow and not by make layout.
 .PHONY: macro macro-png
 MACRO_BLOCKS := build/layout/core.gds build/layout/sampler.gds build/layout/clkgen.gds build/layout/bias.gds
 

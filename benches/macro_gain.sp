@@ -1,8 +1,6 @@
 pgsh macro gain: the stage's gain deck on the whole extracted macro
-* The stimulus, fixture and post script are those of benches/gain.sp and
-* benches/stage.inc. Inner nets carry the flat extraction's names
-* (xcore_xamp_xp for xcore/xamp/xp), and the fixture is written out here
-* because signoff maps net names only in a deck's own lines.
+* benches/gain.sp with benches/stage.inc written out, because the inner nets
+* carry the flat extraction's names (xcore_xamp_xp for xcore/xamp/xp)
 
 * supplies, reference current
 Vdda vdda 0 {vdd}

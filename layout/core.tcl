@@ -700,12 +700,11 @@ foreach net {VGP VGN} sign {-1 1} {
 # gap between the first two capacitor columns to the top edge on TopMetal2
 foreach net {OUTP OUTN} sign {-1 1} {
   set x [expr {$sign * $out_x}]
-  set ys [lmap entry $entries($net) {track_at {*}$entry $net $x}]
-  set y [tcl::mathfunc::min {*}$ys]
   set key [list 0 high $net]
-  if {![info exists track($key)] || $y != [track_at {*}$key $x] || abs($x) > max(abs([tcl::mathfunc::min {*}$pin_x($key)]), abs([tcl::mathfunc::max {*}$pin_x($key)]))} {
+  if {![info exists track($key)] || abs($x) > [tcl::mathfunc::max {*}[lmap xp $pin_x($key) {expr {abs($xp)}}]]} {
     error "$net: no track in the bottom channel under x $x"
   }
+  set y [track_at {*}$key $x]
   square via3 $x $y 0.2
   square via4 $x $y 0.2
   rect metal5 [expr {$x - 0.5}] $bottom [expr {$x + 0.5}] [expr {$y + 0.25}]
