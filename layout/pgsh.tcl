@@ -71,15 +71,31 @@ proc label_port {net layer x y} {
 }
 
 # Block origins in the macro: the sampler's axis is x = 0 and its bottom
-# edge y = 0; the core abuts its top edge; clkgen and ctrl sit on the left,
-# bias on the right.
+# edge y = 0; the core abuts its top edge; clkgen sits on the left with
+# ctrl on it, flush with its right edge, and bias on the right.
 array set origin {
   sampler {0 0}
   core    {0 126.5}
   clkgen  {-180.4 10}
-  ctrl    {-196.8 172}
+  ctrl    {0 0}
   bias    {120 0}
 }
+
+# Block outlines in macro coordinates
+proc bounds {block} {
+  load $block
+  select top cell
+  lassign [box values] x1 y1 x2 y2
+  lassign $::origin($block) dx dy
+  list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+}
+lassign [bounds clkgen] clkgen_left - clkgen_right clkgen_top
+lassign [bounds ctrl] - - ctrl_width -
+set origin(ctrl) [list [expr {$clkgen_right - $ctrl_width}] [expr {$clkgen_top + 2.3}]]
+lassign [bounds ctrl] ctrl_left - ctrl_right -
+lassign [bounds sampler] sampler_left - sampler_right -
+lassign [bounds core] core_left - core_right core_top
+lassign [bounds bias] bias_left - - -
 
 # Port of a block in macro coordinates, from its label
 proc port_at {block net} {
@@ -102,20 +118,6 @@ foreach {block nets} {
 proc y_of {key} {lindex $::at($key) 1}
 proc x_of {key} {lindex $::at($key) 0}
 
-# Block outlines in macro coordinates
-proc bounds {block} {
-  load $block
-  select top cell
-  lassign [box values] x1 y1 x2 y2
-  lassign $::origin($block) dx dy
-  list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
-}
-lassign [bounds sampler] sampler_left - sampler_right -
-lassign [bounds core] core_left - core_right core_top
-lassign [bounds clkgen] clkgen_left - clkgen_right -
-lassign [bounds ctrl] ctrl_left - ctrl_right -
-lassign [bounds bias] bias_left - - -
-
 load pgsh
 box 0 0 0 0
 foreach block {sampler core clkgen ctrl bias} {
@@ -136,7 +138,7 @@ set strap(VSS,left) {-80.0 -75.0}
 set strap(VDDA,left) {-70.0 -65.0}
 set strap(VDDA,right) {75.0 80.0}
 set strap(VSS,right) {82.0 87.0}
-set strap(VDDD,left) {-277.0 -272.0}
+set strap(VDDD,left) [list [expr {$left + 1.0}] [expr {$left + 6.0}]]
 proc strap_x {net side} {
   lassign $::strap($net,$side) x1 x2
   expr {($x1 + $x2) / 2}
@@ -145,11 +147,15 @@ proc tm1 {net side y1 y2} {
   lassign $::strap($net,$side) x1 x2
   rect metal6 $x1 $y1 $x2 $y2 $net
 }
-tm1 VSS left $bottom 242.0
-tm1 VSS right $bottom 242.0
-tm1 VDDA left 126.5 $top
+source build/layout/core_edge.tcl
+set core_y [lindex $origin(core) 1]
+lassign $origin(ctrl) tx ty
+set vss_top [expr {max($core_y + [tcl::mathfunc::max {*}$core_edge_tracks(VSS)], $ty + 18.18) + 2.0}]
+tm1 VSS left $bottom $vss_top
+tm1 VSS right $bottom $vss_top
+tm1 VDDA left [expr {$core_y + 0.5}] $top
 tm1 VDDA right -0.5 $top
-tm1 VDDD left 40.0 186.0
+tm1 VDDD left [expr {[y_of clkgen,VDDD] - 2.0}] [expr {$ty + 13.0}]
 rect metal7 [lindex $strap(VSS,left) 0] $bottom [lindex $strap(VSS,right) 1] [expr {$bottom + 5.0}] VSS
 foreach side {left right} {stack VSS [strap_x VSS $side] [expr {$bottom + 2.5}] 6 7}
 rect metal6 [lindex $strap(VDDA,left) 0] [expr {$top - 5.0}] [lindex $strap(VDDA,right) 1] $top VDDA
@@ -175,8 +181,6 @@ foreach side {left right} x [list [expr {$sampler_left + 0.3}] [expr {$sampler_r
 }
 
 # The core's supply tracks run out to both side edges
-source build/layout/core_edge.tcl
-set core_y [lindex $origin(core) 1]
 foreach {net side} {VSS left VSS right VDDA left VDDA right} {
   set x [expr {$side eq "left" ? $core_left + 0.3 : $core_right - 0.3}]
   foreach y $core_edge_tracks($net) {
@@ -186,7 +190,6 @@ foreach {net side} {VSS left VSS right VDDA left VDDA right} {
 
 # ctrl's power ring, from the platform's PDN: VDD outermost on TopMetal1
 # and TopMetal2, 5 um wide, VSS 2 um inside it
-lassign $origin(ctrl) tx ty
 rect metal7 [lindex $strap(VDDD,left) 0] [expr {$ty + 6.18}] [expr {$tx + 5.0}] [expr {$ty + 11.18}] VDDD
 stack VDDD [strap_x VDDD left] [expr {$ty + 8.68}] 6 7
 rect metal7 [expr {$tx + 88.0}] [expr {$ty + 13.18}] [lindex $strap(VSS,left) 1] [expr {$ty + 18.18}] VSS
@@ -196,7 +199,10 @@ stack VSS [strap_x VSS left] [expr {$ty + 15.68}] 6 7
 # clkgen, and between the analog column and bias
 set lc {P1H -82 P1B -83 P2H -84 P2B -85 SW2 -86 SW2_N -87 SW34 -88 SW34_N -89
   VBST -90 VCTL -91 GAIN_Q0 -92 GAIN_Q1 -93}
-set fl {P1A -266.5 P1B -267.5 P1H -268.5 CKI -269.5}
+set fl {}
+foreach net {P1A P1B P1H CKI} step {1.7 2.7 3.7 4.7} {
+  lappend fl $net [expr {$clkgen_left - $step}]
+}
 set rc {VCTRL_REF 89 VBP_REF 90 VBN_REF 91 VCMO 92 VX_REF 93 VCP 94 VBP 95 VCN 96
   VBN 97 VCMI 98 VCTL 99 VBST 100 IBIAS 101}
 proc col {list net} {
