@@ -22,9 +22,9 @@ typical: deps layout flow
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps layout flow
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run signoff/core.toml
+signoff: deps layout flow macro
+	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		$(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # One bench at the typical corner, e.g. make bench-settle
 $(addprefix bench-,$(BENCHES)): bench-%: deps layout flow

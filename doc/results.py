@@ -18,17 +18,16 @@ import crossing_table  # noqa: E402
 
 TYPICAL = "tt_27C_1v20"
 
-# What each bench simulates: the stage benches run the extracted core with
-# every other block as its schematic and ctrl as its routed kit cells
+# What each bench simulates: the stage benches run every analog block as its
+# extraction and ctrl as its routed kit cells
+STAGE = "extracted stage"
 SOURCE = {
-    "function": "extracted core", "settle": "extracted core", "settle20": "extracted core",
-    "gain": "extracted core", "sfdr": "extracted core", "power": "extracted core",
-    "startup": "extracted core", "startup20": "extracted core", "gaplow": "extracted core",
-    "gaphigh": "extracted core", "stress": "extracted core", "noise": "extracted core, estimate",
-    "stability": "extracted core", "openloop": "extracted core",
-    "switches": "schematic", "clkgen": "schematic", "model": "model", "modelgain": "model", "logic": "RTL in Icarus",
-    "flow": "routed netlist", "rules": "drawn layout", "lock": "configuration",
-    "symmetry": "extracted core",
+    "function": STAGE, "settle": STAGE, "settle20": STAGE, "gain": STAGE, "sfdr": STAGE, "power": STAGE,
+    "startup": STAGE, "startup20": STAGE, "gaplow": STAGE, "gaphigh": STAGE, "stress": STAGE,
+    "noise": "extracted stage, estimate", "stability": "extracted core", "openloop": "extracted core",
+    "switches": "schematic switch cells", "clkgen": "extracted clkgen and bias", "model": "model",
+    "modelgain": "model", "logic": "RTL in Icarus", "flow": "routed netlist", "rules": "drawn layout",
+    "lock": "configuration", "symmetry": "extracted core",
 }
 
 
