@@ -198,10 +198,12 @@ to 450 ns the next two samples at ss_125C_1v08 are 24 mV and 2.3 mV off
 Every row of the specification and every row of the project's own is listed
 with its limit, least, typical (tt_27C_1v20) and worst figure, and the corner
 or sample of the worst. The source column says what was simulated. "Extracted
-core" means the whole stage with the op-amp and CMFB from the drawn layout
-(Magic's capacitance extraction), the other analog blocks as schematics with
-estimated wire and plate loads, and ctrl as its routed kit cells. "Schematic"
-means a block bench without the core. "Model" means the real-number model with
+stage" means the whole stage with every analog block (core, sampler, clkgen
+and bias) from its drawn layout (Magic's capacitance extraction) and ctrl as
+its routed kit cells. "Extracted core" means a bench of the op-amp and CMFB
+from their layout with the hold network around them, and "schematic switch
+cells" the switch bench, which measures the sampler's switch cells from the
+schematic. "Model" means the real-number model with
 its parameters from block simulations at the same corner. Noise is an
 estimate from .noise plus kT/C, because ngspice has no periodic noise
 analysis. The offset rows are reported, untrimmed, as the standard deviation
@@ -225,18 +227,106 @@ speed moved by a factor of 2.5 that day (design notes, CI time).
 Layout
 ------
 
-The core (opamp and cmfb) is drawn by layout/core.tcl from the kit's Magic
-device generators and covers 27,720 um2 (figure core.area_um2 of ``signoff
-run signoff/core.toml``). It passes DRC with zero errors and LVS with a
-match, and its own rule script finds the farthest N+ area 10.5 um from a
-substrate tie and no wide-line spacing violation. Every row is mirrored about
-the axis of the input pair with the p and n devices swapped, every short is
-two mirrored halves, and every differential pair of nets carries the same
-wiring within 0.15 of its allowance of 1 fF or 1% (row wiring_symmetry). The
-capacitor array above the rows is mirrored about the same axis.
+pgsh is one macro of 493.0 um by 365.6 um (180,241 um2), drawn by
+layout/pgsh.tcl from the drawn blocks and ctrl's routed GDS, with its LEF
+written by Magic. The sampler sits under the core with VGP, VGN, OUTP and
+OUTN on their facing edges, so these nets cross no wiring of the macro.
+clkgen and ctrl sit to the left and bias to the right. VDDA and VDDD have
+straps of their own, and VSS is one net. About half of the area is still
+empty, above ctrl and beside bias.
 
-.. image:: core_layout.png
+.. image:: macro_layout.png
    :width: 90%
+
+.. list-table:: Pins of the macro (LEF frame, origin at the lower left)
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - x (um)
+     - y (um)
+     - Layer
+   * - INP, INN
+     - bottom
+     - 262.5, 293.5
+     - 0.1
+     - Metal4
+   * - OUTP, OUTN
+     - top
+     - 259.0, 297.0
+     - 365.5
+     - TopMetal2
+   * - CLK
+     - left
+     - 0.1
+     - 34.15
+     - Metal3
+   * - GAIN0, GAIN1, RST_N
+     - left
+     - 0.1
+     - 231.32, 240.56, 241.40
+     - Metal3
+   * - GAIN_Q1, GAIN_Q0
+     - top
+     - 185.0, 186.0
+     - 365.5
+     - Metal4
+   * - IBIAS
+     - bottom
+     - 379.0
+     - 0.1
+     - Metal4
+   * - VDDA
+     - top strap, x 208 to 358
+     - 355.5
+     - 363.1
+     - TopMetal1
+   * - VDDD
+     - left strap, x 1 to 6
+     - 3.5
+     - 108.0
+     - TopMetal1
+   * - VSS
+     - bottom strap, x 198 to 365
+     - 278.0
+     - 2.5
+     - TopMetal2
+
+Each block is drawn by its own Magic script from the kit's device
+generators, passes DRC with zero errors and LVS with a match in its own
+configuration, and runs in every stage bench as its extraction:
+
+.. list-table:: Drawn blocks
+   :header-rows: 1
+
+   * - Block
+     - Script
+     - Area (um2)
+     - Own rows
+   * - core (op-amp and CMFB)
+     - layout/core.tcl
+     - 27,720
+     - pm_g1, wiring symmetry, kit rules
+   * - sampler
+     - layout/sampler.tcl
+     - 17,791
+     - Cs/Cf ratio of each range, VG-to-OUT coupling, wiring symmetry, kit rules
+   * - clkgen with the boost pump
+     - layout/clkgen.tcl
+     - 27,666
+     - shortest non-overlap, boost level, wiring symmetry, kit rules
+   * - bias
+     - layout/bias.tcl
+     - 19,686
+     - reference levels against the schematic, kit rules
+
+In the core every row is mirrored about the axis of the input pair with the
+p and n devices swapped, and every short is two mirrored halves. The
+sampler's Cs and Cf units of both sides sit in one common-centroid array with
+a ring of dummies and a grounded grid between the units, so Cs and every Cf
+combination share one centroid and VG couples under 0.12 fF a side into OUT.
+clkgen draws its two phase paths as mirror images. bias interdigitates its
+mirrors with dummies and draws each divider as matched rppd segments.
 
 The gain control is routed by the kit's stock OpenROAD flow in 40 cells (10
 flops) on a 100.8 um by 105.84 um die, and OpenROAD's write_cdl writes its
@@ -273,14 +363,13 @@ Checks not run
 These checks were not run on any part of pgsh, and nothing here shows that
 they pass:
 
-- Antenna rules, on the drawn core and on ctrl's routed layout. signoff's
+- Antenna rules, on the drawn blocks, the macro and ctrl's routed layout. signoff's
   DRC notes that it runs none.
 - Density rules, which signoff runs only on cells marked as finished tiles.
-  Neither the core nor ctrl is one, so neither was filled or checked for
+  No block, nor the macro, is one, so none was filled or checked for
   density.
-- The sampler, clkgen and bias are not drawn yet, so they run as schematics
-  with estimated wire and plate loads, and no DRC, LVS or extraction covers
-  them.
+- The crossings of the stage with every block drawn. The crossing table
+  comes from the stage with only the core drawn.
 - Transient noise: ngspice's devices are silent in transient, so the noise
   figures are estimates from .noise plus kT/C.
 

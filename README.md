@@ -10,9 +10,11 @@ without quiescent current and the first stage sits near mid-supply.
 Common-mode feedback is switched-capacitor too. Every NMOS switch that passes
 a mid-supply voltage has a boosted gate, one replica gate-source voltage above
 a copy of VCMO, so its overdrive tracks the NMOS threshold. Every device is an
-sg13_lv transistor, a cap_cmim or an rppd resistor of the kit. The op-amp with
-its common-mode feedback (the core) is drawn symmetric about one axis, and
-every stage bench simulates its extracted netlist. The gain control
+sg13_lv transistor, a cap_cmim or an rppd resistor of the kit. Every analog block
+(the op-amp with its common-mode feedback, the sampler, clkgen and bias) is
+drawn by its own Magic script from the kit's device generators, and every
+stage bench simulates their extracted netlists. layout/pgsh.tcl places them
+with ctrl's routed layout into one macro with its LEF. The gain control
 (rtl/ctrl.sv) goes through the kit's stock OpenROAD flow, and its routed
 netlist of kit cells, written by OpenROAD's write_cdl, runs as transistors in
 every stage bench. A real-number model (model/pgsh.sv) takes its parameters
@@ -66,16 +68,17 @@ make typical   # the whole stage at tt_27C_1v20, all three gains, with its figur
 make test      # installs numpy and pytest, then runs the measurement tests
 ```
 
-Both build the core's GDS first (`make layout`, Magic with the kit's device
+Both build the drawn blocks first (`make layout`, Magic with the kit's device
 generators, into `build/layout/`). `make signoff` runs the whole sign-off
-(`signoff run` on `signoff/pgsh.toml` and `signoff/core.toml`), `make
-flow` the OpenROAD flow of ctrl into `build/flow/`, `make
+(`signoff run` on every configuration in `signoff/`: the stage, each drawn
+block and the macro), `make flow` the OpenROAD flow of ctrl into
+`build/flow/`, `make macro` the macro and its LEF, `make
 bench-NAME` one bench at typical, `make model-records` the 4096-sample
 spectrum and the ramps on the model, and `make crossings` every bench at the
 crossings that the locked corners leave out (`crossings/crossings.toml`,
 outside CI). `make gain-terms` splits the gain error of gain 4 into its terms
 (`crossings/gain_terms.toml`, outside CI), and `bash rtl/cells.sh` runs ctrl's
-routed netlist alone as transistors through every GAIN code. `make layout-png` draws `doc/core_layout.png`, and `doc/plots.py`
+routed netlist alone as transistors through every GAIN code. `make layout-png` and `make macro-png` draw `doc/core_layout.png` and `doc/macro_layout.png`, and `doc/plots.py`
 (with matplotlib) draws the datasheet's other plots from a signoff run's
 folders and from `make model-records`. `.ci/run` is what CI runs: the tests,
 then `signoff run` on every configuration in `signoff/`, then the pending list.
@@ -107,10 +110,11 @@ none of them needs scipy.
 
 The table lists every row of `signoff/pgsh.toml` and `signoff/core.toml`
 with its worst figure and where it sits, the typical figure at tt_27C_1v20
-where one was run, and what was simulated. "Extracted core" means the whole
-stage with the drawn core's capacitance extraction, the other analog blocks as
-schematics and ctrl as its routed kit cells. "Schematic" means a block bench
-without the core, and "model" the real-number model with its parameters from
+where one was run, and what was simulated. "Extracted stage" means the whole
+stage with every analog block from its drawn layout (capacitance extraction)
+and ctrl as its routed kit cells, "extracted core" a bench of the drawn op-amp
+and CMFB with the hold network around them, "schematic switch cells" the
+switch bench on the sampler's schematic cells, and "model" the real-number model with its parameters from
 block simulations at the same corner. The datasheet (`doc/datasheet.rst`) has
 the same rows with their least figures, the further figures and the plots.
 Rows that stay open are in `signoff/pending` with their figures. The last two
