@@ -479,8 +479,8 @@ to the extracted ones (xamp_gpp) in a deck's own lines, but not in an
 included file. ``benches/stage.inc`` therefore names them as the extracted
 netlist does, so the stage decks run only on the drawn core.
 
-Drawn sampler and bias
-----------------------
+Drawn sampler, clkgen and bias
+------------------------------
 
 ``layout/sampler.tcl`` draws the sampler. The capacitor array is 8 by 5
 units at a 17.5 um pitch, and each half holds a 3 by 3 block: Cs on the four
@@ -544,11 +544,84 @@ halves fixed it. bias has no p and n pair of nets, so the symmetry script
 finds nothing to measure there and the configuration holds no symmetry row
 (on the pending list).
 
+``layout/clkgen.tcl`` draws clkgen with its two phase paths as mirror images
+about one axis, and the units that only P1 has (the advanced phase and ctrl's
+clock) in slots that stay empty on the P2 side. The boosted PMOS sit in an
+N-well on VBST apart from the VDDD well, each delay resistor is two folded
+rppd segments so both ends lie under their inverters, the eight flying
+capacitors are 2 by 2 a side, and the reservoir is split into two halves
+either side of the axis. ``signoff/clkgen.toml`` lists clkgen with the drawn
+bias as a second leaf, because the pump that makes VBST is in clkgen, and
+holds the shortest non-overlap at ff_m40C_1v32 and the boost level at
+ss_125C_1v08 and ff_m40C_1v32 from a transient deck of the two blocks
+(``benches/clkgen_block.sp``). clkgen has no p and n pairs by name, so its
+symmetry row names its pairs (``--pairs``) and leaves out the nets whose
+drivers differ by design (P1B against P2B, the P1-side inverters that also
+drive the advanced phase).
+
+The drawn wiring slowed clkgen's delay chain. With the extracted clkgen in
+the stage, the longest gap between P1 and P2 read 2.19 ns at ss_m40C_1v08
+and 2.01 ns at ss_125C_1v08, past the 2 ns of the clock_nonoverlap_max row
+(0.5 ns of margin on the schematic). The first drawing read 2.47 ns, and
+folding the resistors and moving gate risers away from their own outputs
+brought it to 2.19 ns. Two circuit changes then re-centred the gaps:
+
+- The feedback delays lost their two small buffer inverters, which only
+  restored the edge, and their capacitors went from 5 um to 3.5 um units.
+  This shortens the gap from the fall of P1 to the rise of P2.
+- The P1 launch delay went from a 5 um to a 4 um unit. It sets the other
+  gap, from the fall of P2 to the rise of P1, which was the longer one, and
+  the lead of P1A over P1.
+
+With both, the stage's clkgen bench reads gaps of 0.749 to 0.760 ns at
+ff_m40C_1v32, 1.025 to 1.039 ns at tt_27C_1v20 and 1.569 to 1.592 ns at
+ss_m40C_1v08, and a P1A lead of 0.674 ns at ff_m40C_1v32 (signoff sim on
+commit 8ed69f4, before the CI run). The smaller units moved the top-plate
+riser in, or its TopMetal1 left a 0.4 um notch beside the plate (TM1.a).
+
+The extracted bias also broke the operating point of the clkgen bench at
+ss_m40C_1v08: its supplies ramp from zero while IBIAS was a constant 10 uA,
+and with the extracted dividers' extra nodes ngspice stopped at the first
+time point. IBIAS now ramps with the supplies, as a reference current would.
+
 Each drawn block's slowdown was measured on the gain deck at tt with its two
 ``at`` points (three runs, ``signoff sim``, the machine shared with layout
 runs of other blocks): 413 s with the schematic sampler and bias, 455 s with
 the extracted bias and 380 s with both extracted. The spread is that of the
 machine's load, and no slowdown shows above it.
+
+Macro
+-----
+
+``layout/pgsh.tcl`` reads the GDS of the four drawn blocks and ctrl's routed
+GDS, places them, wires them with straight Metal3 and Metal4 tracks and
+straps the supplies on TopMetal1 and TopMetal2, labels the ports and writes
+the macro's GDS and LEF. The sampler sits under the core, so VG and OUT pass
+between them where the two abut. For that the core's VGP and VGN now leave
+through its bottom edge on TopMetal2 and OUTP and OUTN on Metal5 at the
+sampler's x, OUT also leaves through the top edge for the macro's output
+pins, and the core's other ports run out to both side edges so it stays
+mirror-symmetric. The seam adds 0.037 fF of VG-to-OUT coupling a side.
+
+``signoff/macro.toml`` holds DRC, LVS and the LEF of the macro, and the gain
+error at gain 4 on the whole extracted macro at ss_125C_1v08 and at ff,
+125 C, 1.08 V. A run of that deck takes about twice as long as the stage's
+gain deck (249 s against 122 s at ss_125C_1v08, with another run beside it),
+so it holds only those two points. Before the clkgen changes above, the
+macro read -0.182% and -0.222% there, against -0.111% and -0.151% for the
+stage with clkgen still a schematic. The difference was not split further.
+
+Three faults of the first macro were found by LVS or by reading the GDS:
+
+- Magic names the cells that its generators make in the same way in every
+  run, so the blocks brought different cells under one name (nine names,
+  eight of them with other contents). The blocks are now read with ``gds
+  unique yes``, and an XOR of each placed block against its own GDS came out
+  empty.
+- A wire helper drew zero-width wires when its coordinates came right to
+  left, which left VDDD, CLK and GAIN open.
+- The P2B and P2H branches from clkgen had no via where they join their
+  vertical tracks.
 
 Phase margin at the hot ff crossings
 ------------------------------------
