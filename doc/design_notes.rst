@@ -575,8 +575,8 @@ brought it to 2.19 ns. Two circuit changes then re-centred the gaps:
 
 With both, the stage's clkgen bench reads gaps of 0.749 to 0.760 ns at
 ff_m40C_1v32, 1.025 to 1.039 ns at tt_27C_1v20 and 1.569 to 1.592 ns at
-ss_m40C_1v08, and a P1A lead of 0.674 ns at ff_m40C_1v32 (signoff sim on
-commit 8ed69f4, before the CI run). The smaller units moved the top-plate
+ss_m40C_1v08, and a P1A lead of 0.674 ns at ff_m40C_1v32 (signoff sim of
+the circuit of commit 88abf3b). The smaller units moved the top-plate
 riser in, or its TopMetal1 left a 0.4 um notch beside the plate (TM1.a).
 
 The extracted bias also broke the operating point of the clkgen bench at
