@@ -490,22 +490,26 @@ order of the review.
      - VG and OUT runs drawn in the parent between the sampler and the core
        would couple by about 5 fF over 150 um, about 2% of gain at gain 4,
        and only the macro's configuration would see them.
-     - The sampler and the core will abut with VG and OUT on facing edges.
-     - Open: it comes with the drawn stage (the macro's gain rows).
+     - The sampler and the core abut with VG and OUT on facing edges, and
+       the seam adds 0.037 fF of VG-to-OUT coupling a side.
+     - ``signoff/macro.toml``: gain_error_g4 on the whole extracted macro at
+       ss_125C_1v08 and at ff, 125 C, 1.08 V (design notes, Macro).
    * - B4
      - moderate
      - Rows for new ranges and modes at every corner would add at least
        4,000 s of processor time.
      - Gain 2 is folded into the gain, settle and function decks, and no
        deck was added for it. The design notes keep the processor time of
-       every bench from the last CI run.
+       every bench from the last CI run, and each drawn block's slowdown was
+       measured on the gain deck before it went into every deck.
      - The CI time table of the design notes.
    * - B5
      - minor
      - A boost-level row on the bias alone cannot run, because the pump is
        in clkgen.
-     - The boost level will be clkgen's row with bias as a second leaf.
-     - Open: it comes with the drawn clkgen.
+     - The boost level is clkgen's row, with the drawn bias as a second leaf.
+     - ``signoff/clkgen.toml``, boost_level at ss_125C_1v08 and
+       ff_m40C_1v32.
 
 Review of the third range and the new clock
 -------------------------------------------
