@@ -37,7 +37,14 @@ Vclk clkin 0 pwl(0 {vddd}
 
 * +-0.15 V at gain 4 and +-0.3 V at gain 2 (from the stretched hold 15 on), + in
 * odd holds from hold 5 on, changed 10 ns into each hold
-Vsquare square 0 pulse(1 -1 260n 1n 1n 99n 200n)
+* The input stops moving during each stretched hold, whose value is the
+* settled reference. While CLK stops, VBST droops by about 1 V/us, and at
+* ss, -40 C the weakened bottom-plate short lets the input TGs' drain-source
+* coupling move the held output by 25 mV over 450 ns.
+Vsquare0 square0 0 pulse(1 -1 260n 1n 1n 99n 200n)
+Vfreeze freeze 0 pwl(0 0 1262n 0 1263n 1 1758n 1 1759n 0 2362n 0 2363n 1)
+Vheld held 0 pwl(0 -1 2000n -1 2001n 1)
+Bsquare square 0 v = v(square0) * (1 - v(freeze)) + v(held) * v(freeze)
 Vamplitude amplitude 0 pwl(0 0.075 1300n 0.075 1301n 0.15)
 Bsp sp 0 v = {vdd/2} + v(amplitude) * v(square)
 Bsn sn 0 v = {vdd/2} - v(amplitude) * v(square)

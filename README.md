@@ -13,7 +13,8 @@ a copy of VCMO, so its overdrive tracks the NMOS threshold. Every device is an
 sg13_lv transistor, a cap_cmim or an rppd resistor of the kit. Every analog block
 (the op-amp with its common-mode feedback, the sampler, clkgen and bias) is
 drawn by its own Magic script from the kit's device generators, and every
-stage bench simulates their extracted netlists. layout/pgsh.tcl places them
+stage bench simulates the extracted core, sampler and bias (clkgen still as
+its schematic, see `signoff/pending`). layout/pgsh.tcl places them
 with ctrl's routed layout into one macro with its LEF. The gain control
 (rtl/ctrl.sv) goes through the kit's stock OpenROAD flow, and its routed
 netlist of kit cells, written by OpenROAD's write_cdl, runs as transistors in
@@ -110,9 +111,10 @@ none of them needs scipy.
 
 The table lists every row of `signoff/pgsh.toml` and `signoff/core.toml`
 with its worst figure and where it sits, the typical figure at tt_27C_1v20
-where one was run, and what was simulated. "Extracted stage" means the whole
-stage with every analog block from its drawn layout (capacitance extraction)
-and ctrl as its routed kit cells, "extracted core" a bench of the drawn op-amp
+where one was run, and what was simulated. "Extracted stage but clkgen" means the
+whole stage with the core, the sampler and bias from their drawn layouts
+(capacitance extraction), clkgen as its schematic and ctrl as its routed kit
+cells, "extracted core" a bench of the drawn op-amp
 and CMFB with the hold network around them, "schematic switch cells" the
 switch bench on the sampler's schematic cells, and "model" the real-number model with its parameters from
 block simulations at the same corner. The datasheet (`doc/datasheet.rst`) has
