@@ -193,7 +193,10 @@ would fail its row although the limit is 5 us. After a clock gap the stage
 needs a few samples: after CLK was held low or high for 5 us the first
 settled sample comes within 0.35 us (gap rows), and after one hold stretched
 to 450 ns the next two samples at ss_125C_1v08 are 24 mV and 2.3 mV off
-(settle bench).
+(settle bench). While CLK stops, VBST falls by about 1 V/us, so at
+ss, -40 C the held output follows input changes by about 25 mV after a
+450 ns stop (design notes). With a still input such a hold keeps its
+sample within the settling figures (settle bench).
 
 Every row of the specification and every row of the project's own is listed
 with its limit, least, typical (tt_27C_1v20) and worst figure, and the corner

@@ -584,6 +584,34 @@ ss_m40C_1v08: its supplies ramp from zero while IBIAS was a constant 10 uA,
 and with the extracted dividers' extra nodes ngspice stopped at the first
 time point. IBIAS now ramps with the supplies, as a reference current would.
 
+The first ``.ci/run`` with every block extracted (commit 8ed69f4, stopped
+after its stage benches had shown two misses) found two problems that the
+schematics had hidden:
+
+- settle_g4 read 3.93% at ss_m40C_1v08. The settle deck takes the value at
+  the end of a hold stretched by 400 ns as the settled reference, and that
+  value had moved by 25 mV. While CLK stops, nothing refreshes VBST, and the
+  boost replica's 50 uA pulls it down by about 1 V/us (1.33 V to 0.87 V over
+  450 ns at ss_m40C_1v08). The bottom-plate short, gated by P2H, then barely
+  conducts at -40 C, and the input, which the deck kept moving every 100 ns,
+  reaches the plates through the input TGs' drain-source coupling, which the
+  extraction puts at 22.6 fF a side (the Metal1 stripes of their 12
+  fingers). Two diagnostic runs of the same deck in ngspice outside signoff
+  showed it: with VBST held at 1.336 V the stretched hold read +0.6002 V
+  like the regular holds, and with the TG coupling removed but the droop
+  left in it read +0.5998 V. The settle deck now holds its input still
+  during each stretched hold, so the reference is a settled value again
+  (0.0026% at ss_m40C_1v08 and 0.031% at ss_125C_1v08, signoff sim). The
+  held output during a stopped clock is a limit of the design, and the
+  datasheet gives it.
+- The start-up common mode at ff_m40C_1v32 settled 21.7 mV below VCMO, past
+  the 20 mV window of the startup bench. The startup bench at that corner
+  (signoff sim) read -16.3 mV with clkgen's schematic, and -20.0 mV with
+  clkgen extracted but the core as drawn before the macro moved its ports,
+  so the extracted clkgen moves it by about 5 mV and the core's new edge
+  wiring by about 2 mV. The stage runs clkgen's schematic until that is
+  mended, and the item is on the pending list.
+
 Each drawn block's slowdown was measured on the gain deck at tt with its two
 ``at`` points (three runs, ``signoff sim``, the machine shared with layout
 runs of other blocks): 413 s with the schematic sampler and bias, 455 s with
