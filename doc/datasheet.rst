@@ -174,18 +174,20 @@ for gain and offset.
 Performance
 -----------
 
-The figures come from the ``.ci/run`` of commit f2d4d78 on a clean clone
-(2241 s on 8 cores), and the tables are written
-from its run folders by doc/results.py. Both signoff/pgsh.toml and
-signoff/core.toml ended with SIGNOFF PASS, every run of every bench finished,
-and every planted fault was caught: the input TG width (switch_input at
-1274 ohm), the Cf unit size (model_gain_error_g1 at -1.94%) and the range
-phase of ctrl (51 failures of the logic bench), plus the layout fault of the
-core. The last two columns of the table give the worst figure of each row
-over the crossings, from the crossing run named in the design notes, which
-came before the eight-sample gain deck and the model's settling time
-constant. They are blank for rows that hold at one corner or take mismatch
-samples or an ``at`` point.
+The figures come from the ``.ci/run`` of commit 4fe38ed on a clean clone
+(3918 s on 8 cores, 26,928 s of processor time), and the tables are written
+from its run folders by doc/results.py. signoff/core.toml, sampler.toml,
+clkgen.toml, bias.toml and macro.toml ended with SIGNOFF PASS, and every
+planted fault of every configuration was caught. signoff/pgsh.toml ended
+with SIGNOFF FAIL: 59 of its 62 rows were met, and the three gain rows over
+16 mismatch samples at tt_27C_1v20 have no figure, because the operating
+point of sample 6 did not converge (trouble at node ibias, with the drawn
+bias). A nodeset of IBIAS's diode and the common-mode levels was added to
+the stage fixture after that run and checked only on the gain bench at
+tt_27C_1v20 with six samples (signoff sim), not by a new CI run.
+The last two columns of the table are blank, because the crossings have
+not run on the stage with the drawn sampler and bias, and the crossing table
+of the design notes is of the stage with only the core drawn.
 
 The start-up benches end their records at 2 us (10 MS/s) and 1.1 us (20
 MS/s) to save CI time, so a start-up slower than about 1.7 us or 0.95 us

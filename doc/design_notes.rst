@@ -2314,98 +2314,129 @@ list. Their runs, summed by bench from their run folders
      - Runs
      - Commit f2d4d78
      - Commit 7602dbb
+     - Commit 4fe38ed
    * - gain
      - 38
      - 3445
      - 6445
+     - 6324
    * - sfdr
      - 4
      - 2877
      - 4413
+     - 4469
    * - settle
      - 4
      - 1018
      - 1897
+     - 1675
    * - stress
      - 4
      - 968
      - 1713
+     - 1554
    * - startup20
      - 4
      - 801
      - 1621
+     - 1359
    * - gaplow
      - 4
      - 680
      - 1600
+     - 1319
    * - gaphigh
      - 4
      - 715
      - 1535
+     - 1195
    * - settle20
      - 4
      - 998
      - 1530
+     - 1492
    * - model
      - 4
      - 973
      - 1487
+     - 1598
    * - function
      - 4
      - 824
      - 1420
+     - 1414
    * - startup
      - 4
      - 847
      - 1402
+     - 1371
    * - clkgen
      - 4
      - 385
      - 662
+     - 826
    * - modelgain
      - 4
      - 187
      - 465
+     - 423
    * - stability
      - 10
      - 251
      - 416
+     - 404
    * - power
      - 1
      - 159
      - 207
+     - 244
    * - switches
      - 20
      - 26
      - 46
+     - 70
    * - noise
      - 4
      - 21
      - 41
+     - 66
    * - openloop
      - 4
      - 24
      - 34
+     - 49
    * - logic
      - 1
      - 1
+     - 2
      - 2
    * - rules
      - 1
      - 1
      - 1
+     - 3
    * - symmetry
      - 1
      - 0
      - 0
+     - 1
    * - flow
      - 1
+     - 0
      - 0
      - 0
    * - all
      - 129
      - 15201
      - 26937
+     - 25997
+
+The ``.ci/run`` of commit 4fe38ed added the drawn sampler and bias to every
+stage bench, the macro's two gain runs and the configurations of the drawn
+blocks (phases, levels, ratio, coupling, 142 s in all). It took 3918 s on 8
+cores and 26,928 s of processor time with no other run on the machine, and
+ended with SIGNOFF FAIL on signoff/pgsh.toml (one mismatch run lost its
+operating point). Its gain row counts the macro's two runs.
 
 
 The ctrl netlist is still about 70% of a stage deck's transistors. An
