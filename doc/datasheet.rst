@@ -182,9 +182,9 @@ planted fault of every configuration was caught. signoff/pgsh.toml ended
 with SIGNOFF FAIL: 59 of its 62 rows were met, and the three gain rows over
 16 mismatch samples at tt_27C_1v20 have no figure, because the operating
 point of sample 6 did not converge (trouble at node ibias, with the drawn
-bias). A nodeset of IBIAS's diode and the common-mode levels was added to
-the stage fixture after that run and checked only on the gain bench at
-tt_27C_1v20 with six samples (signoff sim), not by a new CI run.
+bias). A nodeset of IBIAS's diode and the common-mode levels, tried after
+that run on the gain bench at tt_27C_1v20 with six samples (signoff sim),
+did not mend it, and the item is on the pending list.
 The last two columns of the table are blank, because the crossings have
 not run on the stage with the drawn sampler and bias, and the crossing table
 of the design notes is of the stage with only the core drawn.

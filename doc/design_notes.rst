@@ -612,6 +612,16 @@ schematics had hidden:
   wiring by about 2 mV. The stage runs clkgen's schematic until that is
   mended, and the item is on the pending list.
 
+The next ``.ci/run`` (commit 4fe38ed, clkgen's schematic in the stage and
+the still input in the stretched holds) met every row that had a figure, but
+mismatch sample 6 of the gain bench at tt_27C_1v20 lost its operating point
+(gmin and source stepping failed, then the transient operating point stopped
+at node ibias), so the three 16-sample gain rows had no figure and
+signoff/pgsh.toml ended with SIGNOFF FAIL. A nodeset of IBIAS's diode, VCMO
+and VCMI in the stage fixture did not mend it (signoff sim of the gain bench
+at tt_27C_1v20 with six samples) and was not kept. The item stays on the
+pending list.
+
 Each drawn block's slowdown was measured on the gain deck at tt with its two
 ``at`` points (three runs, ``signoff sim``, the machine shared with layout
 runs of other blocks): 413 s with the schematic sampler and bias, 455 s with
