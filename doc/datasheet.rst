@@ -221,15 +221,17 @@ of 16 mismatch samples at tt_27C_1v20.
 Unmet rows and open items
 -------------------------
 
-Every binding row and every row of the project's own is met at the locked
-corners. The stretch row settle_g1_20m (gain 1 at 20 MS/s) misses its 0.1%
-(0.84% at ss_m40C_1v08); it gates nothing and belongs to the fast speed
-mode. The model agrees with the stage within 0.051 mV at every corner,
-inside the 2 mV row. signoff/pending also lists the crossing misses below
-and the CI time: the CI run of commit f2d4d78 took 2241 s on 8 cores and
-15,796 s of processor time, and a second run of the same circuit 3860 s and
-27,194 s, against an aim of 30 minutes and 12,000 s, on a machine whose
-speed moved by a factor of 2.5 that day (design notes, CI time).
+Every binding row and every row of the project's own that had a figure was
+met at the locked corners in the last CI run. The three 16-sample gain rows
+at tt_27C_1v20 had none, because one mismatch run lost its operating point
+with the drawn bias (pending list). The stretch row settle_g1_20m (gain 1 at
+20 MS/s) misses its 0.1% (0.72% at ss_m40C_1v08); it gates nothing and
+belongs to the fast speed mode. signoff/pending also lists clkgen's
+extraction, which the stage does not run yet, the crossings, which have not
+run on the drawn stage, the crossing misses below and the CI time: the last
+CI run took 3918 s on 8 cores and 26,928 s of processor time, against an aim
+of 30 minutes and 12,000 s, on a machine whose speed moved by a factor of
+2.5 over the day (design notes, CI time).
 
 Layout
 ------
@@ -346,8 +348,8 @@ Crossings
 The crossings that the locked corners leave out (ff at 125 C and both supply
 ends, sf and fs at -40 C and 1.08 V, ss and sf at -40 C and 1.32 V, ss
 transistors with bcs passives at both temperature ends, ff transistors with
-wcs passives at -40 C and 1.32 V) ran through ``signoff sim`` on this
-landing's circuit, and the design notes hold their table with the runs that
+wcs passives at -40 C and 1.32 V) ran through ``signoff sim`` on the
+stage with only the core drawn, and the design notes hold their table with the runs that
 made it. The results table above gives, for every row that holds at every
 corner, its worst figure over the crossings and where it sits. CI holds the
 gain errors and both phase margins at ff, 125 C on both supply ends with own
