@@ -350,8 +350,8 @@ ends, sf and fs at -40 C and 1.08 V, ss and sf at -40 C and 1.32 V, ss
 transistors with bcs passives at both temperature ends, ff transistors with
 wcs passives at -40 C and 1.32 V) ran through ``signoff sim`` on the
 stage with only the core drawn, and the design notes hold their table with the runs that
-made it. The results table above gives, for every row that holds at every
-corner, its worst figure over the crossings and where it sits. CI holds the
+made it. Those figures are not in the results table above, because the stage
+has changed since. CI holds the
 gain errors and both phase margins at ff, 125 C on both supply ends with own
 rows, and the 16-sample gain rows at ff, 125 C, 1.08 V. Two crossing
 figures miss the project's own bounds and one run stopped, and all three are
