@@ -65,7 +65,7 @@ model-records: deps layout flow
 clean:
 	rm -rf build
 
-# Core layout from the kit's generators, with the EXTBlock that Magic omits
+# Each block's layout from the kit's generators, with the EXTBlock that Magic omits
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout layout-png
@@ -74,11 +74,11 @@ layout: deps build/layout/core.gds build/extracted/core_merged.spice \
 	build/layout/sampler.gds build/extracted/sampler_merged.spice \
 	build/layout/clkgen.gds build/extracted/clkgen_merged.spice
 
-build/layout/core.gds: layout/core.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/extblock.py
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 \
-		|| { tail -20 build/layout/magic.log; exit 1; }
-	$(PYTHON) layout/extblock.py build/layout/core_magic.gds $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*_magic.log 2>&1 \
+		|| { tail -20 build/layout/$*_magic.log; exit 1; }
+	$(PYTHON) layout/extblock.py build/layout/$*_magic.gds $@
 
 # The same Magic run writes the heights of the core's side tracks
 build/layout/core_edge.tcl: build/layout/core.gds
@@ -89,13 +89,7 @@ build/extracted/core_merged.spice: build/layout/core.gds layout/merge_fingers.py
 	$(SIGNOFF) extract layout/extract.toml core
 	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice $@
 
-# Bias block in the same manner, with its own extract configuration
-build/layout/bias.gds: layout/bias.tcl layout/extblock.py
-	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias.tcl > build/layout/bias_magic.log 2>&1 \
-		|| { tail -20 build/layout/bias_magic.log; exit 1; }
-	$(PYTHON) layout/extblock.py build/layout/bias_magic.gds $@
-
+# Bias block, with its own extract configuration
 build/extracted/bias_merged.spice: build/layout/bias.gds layout/merge_fingers.py
 	$(SIGNOFF) extract layout/extract_bias.toml bias
 	$(PYTHON) layout/merge_fingers.py build/extracted/bias.spice $@
@@ -106,13 +100,7 @@ build/benches/bias_schematic.spice: circuit/bias.sp
 	mkdir -p build/benches
 	sed -e 's/^\.subckt bias /.subckt bias_schematic /' -e 's/^\.ends bias$$/.ends bias_schematic/' $< > $@
 
-# Sampler layout and its extraction, made the same way
-build/layout/sampler.gds: layout/sampler.tcl layout/extblock.py
-	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler.tcl > build/layout/sampler_magic.log 2>&1 \
-		|| { tail -20 build/layout/sampler_magic.log; exit 1; }
-	$(PYTHON) layout/extblock.py build/layout/sampler_magic.gds $@
-
+# Sampler extraction
 # The same Magic run draws the reference tile of the VG-to-OUT coupling
 build/layout/sampler_unit.gds: build/layout/sampler.gds
 
@@ -122,12 +110,6 @@ build/extracted/sampler_merged.spice build/extracted/sampler_unit.spice &: build
 	$(PYTHON) layout/merge_fingers.py build/extracted/sampler.spice build/extracted/sampler_merged.spice
 
 # Clock generator with the boost pump, built and extracted like the core
-build/layout/clkgen.gds: layout/clkgen.tcl layout/extblock.py
-	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/clkgen.tcl > build/layout/clkgen_magic.log 2>&1 \
-		|| { tail -20 build/layout/clkgen_magic.log; exit 1; }
-	$(PYTHON) layout/extblock.py build/layout/clkgen_magic.gds $@
-
 build/extracted/clkgen_merged.spice: build/layout/clkgen.gds circuit/clkgen.sp layout/extract_clkgen.toml layout/merge_fingers.py
 	$(SIGNOFF) extract layout/extract_clkgen.toml clkgen
 	$(PYTHON) layout/merge_fingers.py build/extracted/clkgen.spice $@
