@@ -78,6 +78,11 @@ Ropgnn xdut.xcore.xamp_gnn opgnn 10meg
 Ropctrl xdut.xcore.xcm_vctrl opctrl 10meg
 .endif
 
+* No direct Newton step: it never converges on the whole stage, and at one
+* mismatch draw (tt sample 6 of the gain bench) it ran to NaN, from which
+* the gmin and source stepping that followed could not recover.
+.option noopiter
+
 * refreshed levels from that operating point
 .control
 op
