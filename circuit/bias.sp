@@ -40,8 +40,12 @@ xmrnfeed VBN_REF VBP VDDA VDDA sg13_lv_pmos w=5u l=0.5u ng=1
 xmrp VBP_REF VBP_REF VDDA VDDA sg13_lv_pmos w=5.4u l=0.35u ng=1
 xmrpfeed VBP_REF IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 
-* CMFB replica, 1/5 of the error transistor
-xmrc VCTRL_REF VCTRL_REF VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+* CMFB replica, about 1/5 of the error transistor
+* 2.2 um, not 2 um: with every block drawn the switched-capacitor CMFB puts
+* the output common mode 9 to 14 mV below where VCTRL_REF alone would, and
+* with 2 um it sat 20.7 mV below VCMO at ff_m40C_1v32 and 1.0 mV above at
+* ss_125C_1v08. The wider replica lowers VCTRL_REF and centres the spread.
+xmrc VCTRL_REF VCTRL_REF VSS VSS sg13_lv_nmos w=2.2u l=0.5u ng=1
 xmrcfeed VCTRL_REF VBP VDDA VDDA sg13_lv_pmos w=5u l=0.5u ng=1
 
 * boost reference

@@ -18,15 +18,14 @@ import crossing_table  # noqa: E402
 
 TYPICAL = "tt_27C_1v20"
 
-# What each bench simulates: the stage benches run the core, the sampler and
-# bias as their extractions, clkgen as its schematic and ctrl as its routed
-# kit cells
-STAGE = "extracted stage but clkgen"
+# What each bench simulates: the stage benches run the core, the sampler,
+# clkgen and bias as their extractions and ctrl as its routed kit cells
+STAGE = "extracted stage"
 SOURCE = {
     "function": STAGE, "settle": STAGE, "settle20": STAGE, "gain": STAGE, "sfdr": STAGE, "power": STAGE,
     "startup": STAGE, "startup20": STAGE, "gaplow": STAGE, "gaphigh": STAGE, "stress": STAGE,
-    "noise": "extracted stage but clkgen, estimate", "stability": "extracted core", "openloop": "extracted core",
-    "switches": "schematic switch cells", "clkgen": "schematic clkgen, extracted bias", "model": "model",
+    "noise": "extracted stage, estimate", "stability": "extracted core", "openloop": "extracted core",
+    "switches": "schematic switch cells", "clkgen": "extracted clkgen and bias", "model": "model",
     "modelgain": "model", "logic": "RTL in Icarus", "flow": "routed netlist", "rules": "drawn layout",
     "lock": "configuration", "symmetry": "extracted core",
 }

@@ -14,7 +14,7 @@ array set size {
   cascode_p {pmos 8   2  0.5}
   mrn       {nmos 2.4 1  0.35}
   mrp       {pmos 5.4 1  0.35}
-  mrc       {nmos 2   1  0.5}
+  mrc       {nmos 2.2 1  0.5}
   mbr       {nmos 0.5 1  0.13}
   amp_n     {nmos 4   1  1}
   amp_p     {pmos 1   1  0.5}

@@ -111,10 +111,10 @@ none of them needs scipy.
 
 The table lists every row of `signoff/pgsh.toml` and `signoff/core.toml`
 with its worst figure and where it sits, the typical figure at tt_27C_1v20
-where one was run, and what was simulated. "Extracted stage but clkgen" means the
-whole stage with the core, the sampler and bias from their drawn layouts
-(capacitance extraction), clkgen as its schematic and ctrl as its routed kit
-cells, "extracted core" a bench of the drawn op-amp
+where one was run, and what was simulated. "Extracted stage" means the
+whole stage with the core, the sampler, clkgen and bias from their drawn
+layouts (capacitance extraction) and ctrl as its routed kit cells,
+"extracted core" a bench of the drawn op-amp
 and CMFB with the hold network around them, "schematic switch cells" the
 switch bench on the sampler's schematic cells, and "model" the real-number model with its parameters from
 block simulations at the same corner. The datasheet (`doc/datasheet.rst`) has
