@@ -202,12 +202,10 @@ sample within the settling figures (settle bench).
 
 Every row of the specification and every row of the project's own is listed
 with its limit, least, typical (tt_27C_1v20) and worst figure, and the corner
-or sample of the worst. The source column says what was simulated. "Extracted
-stage but clkgen" means the whole stage with the core, the sampler and bias
-from their drawn layouts (Magic's capacitance extraction), clkgen as its
-schematic and ctrl as its routed kit cells. clkgen's extraction is not in the
-stage yet, because it moved the start-up common mode at ff_m40C_1v32 past
-its window (open items). "Extracted core" means a bench of the op-amp and CMFB
+or sample of the worst. The source column says what was simulated.
+"Extracted stage" means the whole stage with the core, the sampler, clkgen
+and bias from their drawn layouts (Magic's capacitance extraction) and ctrl
+as its routed kit cells. "Extracted core" means a bench of the op-amp and CMFB
 from their layout with the hold network around them, and "schematic switch
 cells" the switch bench, which measures the sampler's switch cells from the
 schematic. "Model" means the real-number model with
@@ -303,8 +301,8 @@ empty, above ctrl and beside bias.
 
 Each block is drawn by its own Magic script from the kit's device
 generators and passes DRC with zero errors and LVS with a match in its own
-configuration. The core, the sampler and bias run in every stage bench as
-their extractions, and clkgen as its schematic:
+configuration. The core, the sampler, clkgen and bias run in every stage
+bench as their extractions:
 
 .. list-table:: Drawn blocks
    :header-rows: 1

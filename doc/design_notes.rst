@@ -377,6 +377,47 @@ Resizer's inverter overstressed a kit cell
    cells, and the stress deck reads 1.583 V there (``signoff sim`` of stress
    at ff_m40C_1v32).
 
+Operating point lost at one mismatch draw
+   In the ``.ci/run`` of commit 4fe38ed, mismatch sample 6 of the gain deck
+   at tt_27C_1v20 lost the first operating point of the stage fixture
+   (the one with the holds of ``opfix``): gmin stepping, source stepping
+   and the transient operating point all failed, and ngspice named node
+   ibias. In ngspice outside signoff, on the deck that signoff wrote, every
+   node voltage was NaN when the stepping gave up. The direct Newton step,
+   which ngspice tries first, never converges on this stage (every other
+   run logs its failure and then converges by gmin stepping), and at this
+   draw it ran to NaN, from which the stepping that followed started. A
+   nodeset of IBIAS's diode and of VCMO and VCMI did not help (attempt 1),
+   nor did a full nodeset of the bias nodes, or more gmin and source steps;
+   without the hold on VBST the operating point converged by source
+   stepping. ``.option noopiter`` in ``benches/stage.inc`` skips the direct
+   step, and the same deck then converged by gmin stepping in 7 s in place of
+   failing after 4 minutes. The gain bench at tt_27C_1v20 with its 16
+   mismatch samples and its two ``at`` points then converged in every run
+   (``signoff sim``).
+
+Output common mode off VCMO with every block drawn
+   With the extracted clkgen in the stage the start-up bench put the held
+   output common mode 20.7 mV below VCMO at ff_m40C_1v32, past the 20 mV
+   window in which it counts the common mode as in place, and 1.0 mV above
+   it at ss_125C_1v08 (``signoff sim`` of startup). The offset has three
+   parts, read off the start-up record at ff_m40C_1v32: VCTRL sits 6.9 mV
+   below VCTRL_REF, because the error transistor and its replica run at
+   different drain voltages; the refresh capacitors leave p1 at 6.2 mV less
+   than the VCMO - VCTRL_REF they carry in from p2, so each cycle they carry
+   charge out of VCTRL that the switches' charge injection brings in; and
+   the output common mode in the hold is 8 mV below that of p1, where the
+   CMFB senses it. Only the first part moves much over the corners (-6.9 mV
+   at ff_m40C_1v32 to +10.2 mV at ss_125C_1v08), and the other two add
+   9 to 14 mV below it at every corner. The CMFB replica went from 2 um to
+   2.2 um wide (bias.sp and bias.tcl), which lowers VCTRL_REF and centres the
+   spread: -12.2 mV at ff_m40C_1v32, -1.5 mV at tt_27C_1v20, +8.1 mV at
+   ss_m40C_1v08 and +13.2 mV at ss_125C_1v08 (``signoff sim`` of startup on
+   commit 9e9da4b). Runs of the same deck with the replica at 2.25, 2.5 and
+   3 um (ngspice outside signoff) moved the common mode at ff_m40C_1v32 by
+   +10.4, +19.6 and +35.1 mV, and 2.25 um left 4 mV of margin at
+   ss_125C_1v08 (+16.0 mV).
+
 Drawn core
 ----------
 
@@ -609,8 +650,10 @@ schematics had hidden:
   (signoff sim) read -16.3 mV with clkgen's schematic, and -20.0 mV with
   clkgen extracted but the core as drawn before the macro moved its ports,
   so the extracted clkgen moves it by about 5 mV and the core's new edge
-  wiring by about 2 mV. The stage runs clkgen's schematic until that is
-  mended, and the item is on the pending list.
+  wiring by about 2 mV. The stage ran clkgen's schematic in the next CI
+  run. The CMFB replica was then widened (design failures, Output common
+  mode off VCMO with every block drawn), and the stage runs clkgen's
+  extraction since commit 9e9da4b.
 
 The next ``.ci/run`` (commit 4fe38ed, clkgen's schematic in the stage and
 the still input in the stretched holds) met every row that had a figure, but
@@ -619,8 +662,9 @@ mismatch sample 6 of the gain bench at tt_27C_1v20 lost its operating point
 at node ibias), so the three 16-sample gain rows had no figure and
 signoff/pgsh.toml ended with SIGNOFF FAIL. A nodeset of IBIAS's diode, VCMO
 and VCMI in the stage fixture did not mend it (signoff sim of the gain bench
-at tt_27C_1v20 with six samples) and was not kept. The item stays on the
-pending list.
+at tt_27C_1v20 with six samples) and was not kept. The stage fixture now
+skips ngspice's direct Newton step (design failures, Operating point lost
+at one mismatch draw).
 
 Each drawn block's slowdown was measured on the gain deck at tt with its two
 ``at`` points (three runs, ``signoff sim``, the machine shared with layout
@@ -2448,6 +2492,18 @@ cores and 26,928 s of processor time with no other run on the machine, and
 ended with SIGNOFF FAIL on signoff/pgsh.toml (one mismatch run lost its
 operating point). Its gain row counts the macro's two runs.
 
+The default charge tolerance was tried again as a cut, since the stops it
+brought were traced to slow CLK edges that the benches no longer make. On
+the gain deck at tt_27C_1v20 (ngspice outside signoff, one run each) it
+took 66 s against 117 s with ``chgtol=1e-16``, and ``chgtol=1e-15`` 81 s,
+with the gain errors within 0.003% of each other. The settle and settle20
+decks at ss_m40C_1v08 and ss_125C_1v08 took half the processor time and
+read within 0.001% (settle) and 0.003% (settle20) of the tight tolerance.
+But ``signoff sim`` of the gain bench at the four corners with 16 mismatch
+samples each and the ``at`` points stopped 9 of the 71 runs that had ended
+when it was cut off, with 'timestep too small' at nodes inp, ibias and
+xdut.p2h, so the tight tolerance stays. 1e-15 was not tried over as many
+runs.
 
 The ctrl netlist is still about 70% of a stage deck's transistors. An
 agreement taken between the two synchroniser stages would save two more

@@ -98,25 +98,8 @@ set ports {VDDA VSS IBIAS VBP VCP VCN VBN VCMI VCMO VCTRL_REF VBN_REF VBP_REF
   VX_REF VBST VCTL}
 
 # Drawing helpers (um), which only collect pins while plan is set
+source layout/draw.tcl
 set plan 1
-proc snap {v} {expr {round($v * 200) / 200.0}}
-proc rect {layer x1 y1 x2 y2} {
-  if {$::plan} return
-  box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
-      [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
-  paint $layer
-}
-proc square {layer x y half} {
-  rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-proc stack {x y from to} {
-  for {set i $from} {$i < $to} {incr i} {square via$i $x $y 0.2}
-}
-proc generate {kind name x y params} {
-  if {$::plan} return
-  box position [snap $x]um [snap $y]um
-  magic::gencell sg13g2::$kind $name {*}$params
-}
 
 # Pins, where Metal4 risers start
 # Zone low of a channel holds the row under it, zone high the row over it.

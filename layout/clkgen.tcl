@@ -164,7 +164,7 @@ set pitch 0.7
 set cap_gap 7.0
 set big_pitch_x 39.2
 set big_pitch_y 41.2
-proc snap {v} {expr {round($v * 200) / 200.0}}
+source layout/draw.tcl
 proc span {name} {
   lassign $::device($name) kind w nf l
   expr {$nf * ($l + 0.38)}
@@ -286,21 +286,9 @@ for {set r 0} {$r < $row_count} {incr r} {
 set edge [expr {$cap_gap + 1.5 * $big_pitch_x + $big_plate}]
 set edge [expr {max($edge, $reservoir_x + [span resa] / 2 + 1.5)}]
 
-# Drawing helpers. With plan set nothing is drawn, and the pins are only
-# collected.
+# With plan set the helpers of layout/draw.tcl draw nothing, and the pins
+# are only collected.
 set plan 1
-proc rect {layer x1 y1 x2 y2} {
-  if {$::plan} return
-  box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
-      [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
-  paint $layer
-}
-proc square {layer x y half} {
-  rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-proc stack {x y from to} {
-  for {set i [expr {min($from, $to)}]} {$i < max($from, $to)} {incr i} {square via$i $x $y 0.2}
-}
 
 # A pin is where a riser starts: net, channel, x, y and its metal. A pin of
 # the row under a channel rises on Metal4, one of the row over it drops on
@@ -310,7 +298,8 @@ proc pin {net channel row x y layer} {
   lappend ::pins [list $net $channel [expr {$channel == $row ? "low" : "high"}] $x $y $layer]
 }
 
-# Generated cell moved so that its centre lands on (x, y); for a MOS
+# Generated cell moved so that its centre lands on (x, y), in place of the
+# corner placement of draw.tcl; for a MOS
 # device, the centre of its diffusion
 proc generate {kind name x y params {flips {}} {diffusion 0}} {
   if {$::plan} return

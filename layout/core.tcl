@@ -158,25 +158,8 @@ foreach {p n} $pairs {
 
 # Drawing helpers, in um. With plan set nothing is drawn, and the pins
 # are only collected.
+source layout/draw.tcl
 set plan 1
-proc snap {v} {expr {round($v * 200) / 200.0}}
-proc rect {layer x1 y1 x2 y2} {
-  if {$::plan} return
-  box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
-      [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
-  paint $layer
-}
-proc square {layer x y half} {
-  rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-proc stack {x y from to} {
-  for {set i $from} {$i < $to} {incr i} {square via$i $x $y 0.2}
-}
-proc generate {kind name x y params} {
-  if {$::plan} return
-  box position [snap $x]um [snap $y]um
-  magic::gencell sg13g2::$kind $name {*}$params
-}
 
 # A pin is where a Metal4 riser starts: net, channel, zone, x, y. Zone low
 # holds the nets of the row under a channel, zone high those of the row over it.

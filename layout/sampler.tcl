@@ -14,22 +14,7 @@ proc side_net {net side} {
 }
 
 # Drawing helpers, in um
-proc snap {v} {expr {round($v * 200) / 200.0}}
-proc rect {layer x1 y1 x2 y2} {
-  box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
-      [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
-  paint $layer
-}
-proc square {layer x y half} {
-  rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-proc stack {x y from to} {
-  for {set i $from} {$i < $to} {incr i} {square via$i $x $y 0.2}
-}
-proc generate {kind name x y params} {
-  box position [snap $x]um [snap $y]um
-  magic::gencell sg13g2::$kind $name {*}$params
-}
+source layout/draw.tcl
 proc label_port {net layer x y} {
   box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
   label $net c $layer
