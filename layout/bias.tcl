@@ -115,17 +115,6 @@ foreach row $rows {
     if {![string match d.* $name]} {incr units($name)}
   }
 }
-proc unit_size {name} {
-  set dummy [string match d.* $name]
-  if {$dummy} {set name [string range $name 2 end]}
-  lassign $::size([lindex $::device($name) 0]) kind width fingers length
-  set nf [expr {$fingers / $::units($name)}]
-  if {$nf * $::units($name) != $fingers} {
-    error "$name: $fingers fingers do not split into $::units($name) units"
-  }
-  if {$dummy} {set nf 1}
-  list $kind [expr {double($width) / $fingers}] $nf $length
-}
 proc string_segments {name} {
   set count 0
   foreach {net segments} [lrange [lindex $::resistor($name) 2] 0 end-1] {incr count $segments}
@@ -282,14 +271,6 @@ proc reservoir {name x y row} {
   set xb [expr {$cx + $w / 4.0}]
   square via4 $xb $y 0.2
   pin $bottom [expr {$row - 1}] high $xb $y
-}
-
-# Substrate or well tie along a row, Metal1 over the contacts
-proc tie {kind x1 x2 y} {
-  set tap [expr {$kind eq "pmos" ? "ntap" : "ptap"}]
-  rect $tap $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
-  rect ${tap}c [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
-  rect metal1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
 
 # Rows

@@ -367,14 +367,6 @@ proc mos {name row y} {
   return [list [expr {$x0 + $out * 0.7}] $back_channel]
 }
 
-# Substrate or well tie, Metal1 over the contacts
-proc tie {kind x1 x2 y} {
-  set tap [expr {$kind eq "pmos" ? "ntap" : "ptap"}]
-  rect $tap $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
-  rect ${tap}c [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
-  rect metal1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-}
-
 # MOS row with its tie on the back side. The substrate ties run the full
 # width, so the reservoir lies between two of them; the well ties and the
 # wells cover their own row.

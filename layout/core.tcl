@@ -174,17 +174,6 @@ foreach row $rows {
     if {![string match d.* $name]} {incr units($name)}
   }
 }
-proc unit_size {name} {
-  set dummy [string match d.* $name]
-  if {$dummy} {set name [string range $name 2 end]}
-  lassign $::size([lindex $::device($name) 0]) kind width fingers length
-  set nf [expr {$fingers / $::units($name)}]
-  if {$nf * $::units($name) != $fingers} {
-    error "$name: $fingers fingers do not split into $::units($name) units"
-  }
-  if {$dummy} {set nf 1}
-  list $kind [expr {double($width) / $fingers}] $nf $length
-}
 proc unit_span {kind w nf l} {
   expr {$kind eq "rppd" ? $w : $nf * ($l + 0.38)}
 }
@@ -266,14 +255,6 @@ proc resistor {name w l x y low high row} {
     square via3 $x $yc 0.2
     pin $net $channel $zone $x $yc
   }
-}
-
-# Substrate or well tie along a row, Metal1 over the contacts
-proc tie {kind x1 x2 y} {
-  set tap [expr {$kind eq "pmos" ? "ntap" : "ptap"}]
-  rect $tap $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
-  rect ${tap}c [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
-  rect metal1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
 
 # Transistor rows

@@ -31,3 +31,25 @@ proc generate {kind name x y params} {
   box position [snap $x]um [snap $y]um
   magic::gencell sg13g2::$kind $name {*}$params
 }
+
+# a substrate or well tie from x1 to x2 at height y, strapped on Metal1
+proc tie {kind x1 x2 y} {
+  set tap [expr {$kind eq "pmos" ? "ntap" : "ptap"}]
+  rect $tap $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
+  rect ${tap}c [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+  rect metal1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+# Kind, width of one finger, fingers and length of one unit of a device that
+# is split into ::units(NAME) equal units; a dummy d.NAME has one finger
+proc unit_size {name} {
+  set dummy [string match d.* $name]
+  if {$dummy} {set name [string range $name 2 end]}
+  lassign $::size([lindex $::device($name) 0]) kind width fingers length
+  set nf [expr {$fingers / $::units($name)}]
+  if {$nf * $::units($name) != $fingers} {
+    error "$name: $fingers fingers do not split into $::units($name) units"
+  }
+  if {$dummy} {set nf 1}
+  list $kind [expr {double($width) / $fingers}] $nf $length
+}

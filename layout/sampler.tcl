@@ -295,14 +295,6 @@ proc mos {name kind w nf l x y upper lower gate} {
   pin_down $gate $xg $yg
 }
 
-# Substrate or well tie, Metal1 over the contacts
-proc tie {kind x1 x2 y} {
-  set tap [expr {$kind eq "pmos" ? "ntap" : "ptap"}]
-  rect $tap $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
-  rect ${tap}c [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
-  rect metal1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-}
-
 # Switch row of the p half from the axis out: name, kind, total W, fingers,
 # centre x, upper, lower and gate nets. The upper net of each two-finger
 # switch is its A side on the shared middle stripe. The short switch is

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from measure_run import ROOT, run_measure
+
 ENVIRONMENT = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
 
 TIMING = """corner {corner}
@@ -55,10 +56,7 @@ def netlist(folder, text=NETLIST):
 
 
 def measure(*args):
-    done = subprocess.run([sys.executable, "-m", "measure.flow", *map(str, args)], cwd=ROOT, env=ENVIRONMENT,
-                          capture_output=True, text=True)
-    lines = [line.split(" = ") for line in done.stdout.splitlines() if "=" in line]
-    return done, {name: float(value) for name, value in lines}
+    return run_measure("flow", *args)
 
 
 def test_known_figures(tmp_path):

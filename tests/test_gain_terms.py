@@ -1,14 +1,9 @@
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-ENVIRONMENT = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+from measure_run import CASES, run_measure
+
 LINE = ["--skip", "1", "--levels=0.15,-0.15,0"]
 REPEATS = "--repeats=0.15,0.15,-0.15,-0.15,0,0"
 
@@ -19,10 +14,7 @@ DENOMINATOR = CF + (1 + CF + CP) / GAIN
 
 
 def measure(*args):
-    done = subprocess.run([sys.executable, "-m", "measure.gain_terms", *map(str, args)], cwd=ROOT,
-                          env=ENVIRONMENT, capture_output=True, text=True)
-    lines = [line.split(" = ") for line in done.stdout.splitlines() if " = " in line]
-    return done, {name: float(value) for name, value in lines}
+    return run_measure("gain_terms", *args)
 
 
 def expected_terms():

@@ -1,14 +1,10 @@
-import os
 import random
-import subprocess
-import sys
-from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-ENVIRONMENT = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+from measure_run import ROOT, run_measure
+
 
 ACTIV, CONT, NSD_BLOCK, METAL1, PSD, IND, NWELL, PWELL_BLOCK = (1, 0), (6, 0), (7, 21), (8, 0), (14, 0), (27, 0), \
     (31, 0), (46, 21)
@@ -17,10 +13,7 @@ TOPMETAL2 = (134, 0)
 
 
 def measure(*args, cwd=ROOT, **environment):
-    done = subprocess.run([sys.executable, "-m", "measure.kit_rules", *map(str, args)], cwd=cwd,
-                          env=ENVIRONMENT | {"PYTHONPATH": str(ROOT)} | environment, capture_output=True, text=True)
-    lines = [line.split(" = ") for line in done.stdout.splitlines() if "=" in line]
-    return done, {name: float(value) for name, value in lines}
+    return run_measure("kit_rules", *args, cwd=cwd, **environment)
 
 
 def draw(path, boxes, cells=("TOP",)):

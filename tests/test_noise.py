@@ -1,21 +1,10 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-ENVIRONMENT = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-
+from measure_run import CASES, run_measure
 
 
 def measure(*args, **environment):
-    done = subprocess.run([sys.executable, "-m", "measure.noise", *map(str, args)], cwd=ROOT,
-                          env=ENVIRONMENT | environment, capture_output=True, text=True)
-    lines = [line.split(" = ") for line in done.stdout.splitlines() if "=" in line]
-    return done, {name: float(value) for name, value in lines}
+    return run_measure("noise", *args, **environment)
 
 
 def arguments(opamp=0.0, cs=1e-12, cf=0.25e-12, cp=0.15e-12, cls=2e-12, ls_gain=0.0, temp=125.0):

@@ -1,21 +1,12 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-ENVIRONMENT = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+from measure_run import CASES, run_measure
+
 REFERENCE = CASES / "plate_coupling_unit.spice"
 
 
 def measure(*args):
-    done = subprocess.run([sys.executable, "-m", "measure.plate_coupling", *map(str, args)], cwd=ROOT,
-                          env=ENVIRONMENT | {"PYTHONPATH": str(ROOT)}, capture_output=True, text=True)
-    lines = [line.split(" = ") for line in done.stdout.splitlines() if " = " in line]
-    return done, {name: float(value) for name, value in lines}
+    return run_measure("plate_coupling", *args)
 
 
 def test_coupling_beyond_the_unit_of_its_own():

@@ -1,21 +1,12 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-ENVIRONMENT = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+from measure_run import CASES, ROOT, run_measure
+
 UNIT_RATIO = {4: 4 * 12.85 / 12.825, 2: 4 * 12.85 / (12.825 + 12.85), 1: 4 * 12.85 / (12.825 + 3 * 12.85)}
 
 
 def measure(*args):
-    done = subprocess.run([sys.executable, "-m", "measure.sampler_ratio", *map(str, args)], cwd=ROOT,
-                          env=ENVIRONMENT | {"PYTHONPATH": str(ROOT)}, capture_output=True, text=True)
-    lines = [line.split(" = ") for line in done.stdout.splitlines() if " = " in line]
-    return done, {name: float(value) for name, value in lines}
+    return run_measure("sampler_ratio", *args)
 
 
 def test_errors_against_the_schematic_unit_sizes():

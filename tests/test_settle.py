@@ -1,14 +1,9 @@
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-ENVIRONMENT = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+from measure_run import CASES, run_measure
+
 STEPS = "+-" * 10 + "+"
 
 # Every hold settles for 49.8 ns, from the CLK fall at half swing to 0.2 ns before the rise
@@ -18,10 +13,7 @@ SLOW = 100 * math.exp(-HOLD / 8e-9)
 
 
 def measure(*args):
-    done = subprocess.run([sys.executable, "-m", "measure.settle", *map(str, args)], cwd=ROOT, env=ENVIRONMENT,
-                          capture_output=True, text=True)
-    lines = [line.split(" = ") for line in done.stdout.splitlines() if "=" in line]
-    return done, {name: float(value) for name, value in lines}
+    return run_measure("settle", *args)
 
 
 def test_known_time_constant():

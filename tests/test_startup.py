@@ -1,21 +1,10 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-ENVIRONMENT = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-
+from measure_run import CASES, run_measure
 
 
 def measure(*args, **environment):
-    done = subprocess.run([sys.executable, "-m", "measure.startup", *map(str, args)], cwd=ROOT,
-                          env=ENVIRONMENT | environment, capture_output=True, text=True)
-    lines = [line.split(" = ") for line in done.stdout.splitlines() if "=" in line]
-    return done, {name: float(value) for name, value in lines}
+    return run_measure("startup", *args, **environment)
 
 
 # Hold 16 begins the settled run, and its sample is read 0.15 ns before 1.6 us
