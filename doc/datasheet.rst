@@ -174,20 +174,13 @@ for gain and offset.
 Performance
 -----------
 
-The figures come from the ``.ci/run`` of commit 4fe38ed on a clean clone
-(3918 s on 8 cores, 26,928 s of processor time), and the tables are written
-from its run folders by doc/results.py. signoff/core.toml, sampler.toml,
-clkgen.toml, bias.toml and macro.toml ended with SIGNOFF PASS, and every
-planted fault of every configuration was caught. signoff/pgsh.toml ended
-with SIGNOFF FAIL: 59 of its 62 rows were met, and the three gain rows over
-16 mismatch samples at tt_27C_1v20 have no figure, because the operating
-point of sample 6 did not converge (trouble at node ibias, with the drawn
-bias). A nodeset of IBIAS's diode and the common-mode levels, tried after
-that run on the gain bench at tt_27C_1v20 with six samples (signoff sim),
-did not mend it, and the item is on the pending list.
-The last two columns of the table are blank, because the crossings have
-not run on the stage with the drawn sampler and bias, and the crossing table
-of the design notes is of the stage with only the core drawn.
+The figures come from the ``.ci/run`` of commit 18aab16 on a clean clone
+(3715 s on 8 cores, 24,636 s of processor time), and the tables are written
+from its run folders by doc/results.py. Every configuration in signoff/
+(pgsh, core, sampler, clkgen, bias and macro) ended with SIGNOFF PASS, and
+every planted fault of every configuration was caught. The stage benches
+ran every drawn block as its extraction.
+CROSSING_SENTENCE
 
 The start-up benches end their records at 2 us (10 MS/s) and 1.1 us (20
 MS/s) to save CI time, so a start-up slower than about 1.7 us or 0.95 us
@@ -219,17 +212,13 @@ of 16 mismatch samples at tt_27C_1v20.
 Unmet rows and open items
 -------------------------
 
-Every binding row and every row of the project's own that had a figure was
-met at the locked corners in the last CI run. The three 16-sample gain rows
-at tt_27C_1v20 had none, because one mismatch run lost its operating point
-with the drawn bias (pending list). The stretch row settle_g1_20m (gain 1 at
-20 MS/s) misses its 0.1% (0.72% at ss_m40C_1v08); it gates nothing and
-belongs to the fast speed mode. signoff/pending also lists clkgen's
-extraction, which the stage does not run yet, the crossings, which have not
-run on the drawn stage, the crossing misses below and the CI time: the last
-CI run took 3918 s on 8 cores and 26,928 s of processor time, against an aim
-of 30 minutes and 12,000 s, on a machine whose speed moved by a factor of
-2.5 over the day (design notes, CI time).
+Every binding row and every row of the project's own was met at the locked
+corners in the last CI run. The stretch row settle_g1_20m (gain 1 at 20
+MS/s) misses its 0.1% (0.84% at ss_m40C_1v08); it gates nothing and belongs
+to the fast speed mode. signoff/pending also lists the crossing misses below
+and the CI time: the last CI run took 3715 s on 8 cores and 24,636 s of
+processor time, against an aim of 30 minutes and 12,000 s (design notes, CI
+time).
 
 Layout
 ------

@@ -2369,99 +2369,119 @@ list. Their runs, summed by bench from their run folders
      - Commit f2d4d78
      - Commit 7602dbb
      - Commit 4fe38ed
+     - Commit 18aab16
    * - gain
      - 38
      - 3445
      - 6445
      - 6324
+     - 5828
    * - sfdr
      - 4
      - 2877
      - 4413
      - 4469
+     - 4170
    * - settle
      - 4
      - 1018
      - 1897
      - 1675
+     - 1840
    * - stress
      - 4
      - 968
      - 1713
      - 1554
+     - 1317
    * - startup20
      - 4
      - 801
      - 1621
      - 1359
+     - 1126
    * - gaplow
      - 4
      - 680
      - 1600
      - 1319
+     - 1053
    * - gaphigh
      - 4
      - 715
      - 1535
      - 1195
+     - 1056
    * - settle20
      - 4
      - 998
      - 1530
      - 1492
+     - 1464
    * - model
      - 4
      - 973
      - 1487
      - 1598
+     - 1409
    * - function
      - 4
      - 824
      - 1420
      - 1414
+     - 1408
    * - startup
      - 4
      - 847
      - 1402
      - 1371
+     - 1249
    * - clkgen
      - 4
      - 385
      - 662
      - 826
+     - 563
    * - modelgain
      - 4
      - 187
      - 465
      - 423
+     - 338
    * - stability
      - 10
      - 251
      - 416
      - 404
+     - 384
    * - power
      - 1
      - 159
      - 207
      - 244
+     - 206
    * - switches
      - 20
      - 26
      - 46
      - 70
+     - 40
    * - noise
      - 4
      - 21
      - 41
      - 66
+     - 45
    * - openloop
      - 4
      - 24
      - 34
      - 49
+     - 34
    * - logic
      - 1
      - 1
+     - 2
      - 2
      - 2
    * - rules
@@ -2469,13 +2489,16 @@ list. Their runs, summed by bench from their run folders
      - 1
      - 1
      - 3
+     - 4
    * - symmetry
      - 1
      - 0
      - 0
      - 1
+     - 0
    * - flow
      - 1
+     - 0
      - 0
      - 0
      - 0
@@ -2484,6 +2507,7 @@ list. Their runs, summed by bench from their run folders
      - 15201
      - 26937
      - 25997
+     - 23684
 
 The ``.ci/run`` of commit 4fe38ed added the drawn sampler and bias to every
 stage bench, the macro's two gain runs and the configurations of the drawn
@@ -2491,6 +2515,30 @@ blocks (phases, levels, ratio, coupling, 142 s in all). It took 3918 s on 8
 cores and 26,928 s of processor time with no other run on the machine, and
 ended with SIGNOFF FAIL on signoff/pgsh.toml (one mismatch run lost its
 operating point). Its gain row counts the macro's two runs.
+
+The ``.ci/run`` of commit 18aab16 added clkgen's extraction to every stage
+bench and skips ngspice's direct Newton step in the stage fixture. It took
+3715 s on 8 cores and 24,636 s of processor time (``/usr/bin/time``; test
+runs of about 2 minutes and Magic runs of a few seconds shared the machine
+with it), and ended with SIGNOFF PASS on every configuration. Its gain row
+counts the macro's two runs, its stability row the core's, and its rules row
+the four drawn blocks'; the blocks' own benches (phases, levels, ratio and
+coupling) took 147 s.
+
+What the stage costs sets the processor time. A stage deck holds about 670
+transistors (462 of them in ctrl) and about 80 rppd segments, every one
+evaluated at every Newton iteration, and the gain deck at tt_27C_1v20 spends
+87 of its 100 s of analysis in loading the devices (``rusage`` in ngspice
+outside signoff, 15,919 iterations over 4,616 time points). CI simulates the
+stage for about 150 us in all (the gain deck's 0.81 us 38 times, and about
+30 us at each corner for the other decks, 10 us of it with CLK
+stopped), at 100 to 160 s a microsecond depending on how many runs share
+the machine, which comes to 15,000 to
+24,000 s. The tolerances, records and ctrl were cut three times (commits
+de99e41 and 4f1e9c2, then ctrl and the records, above), and the default
+charge tolerance below was a fourth try. Under 12,000 s needs about
+half the simulated time or half the devices, which would drop rows or
+samples, so the CI time stays on the pending list with its figure.
 
 The default charge tolerance was tried again as a cut, since the stops it
 brought were traced to slow CLK edges that the benches no longer make. On
