@@ -187,8 +187,8 @@ MS/s) to save CI time, so a start-up slower than about 1.7 us or 0.95 us
 would fail its row although the limit is 5 us. After a clock gap the stage
 needs a few samples: after CLK was held low or high for 5 us the first
 settled sample comes within 0.35 us (gap rows), and after one hold stretched
-to 450 ns the next two samples at ss_125C_1v08 are 24 mV and 2.3 mV off
-(settle bench). While CLK stops, VBST falls by about 1 V/us, so at
+to 450 ns the next two samples at ss_125C_1v08 are 26.4 mV and 1.9 mV off
+(settle bench of the same run). While CLK stops, VBST falls by about 1 V/us, so at
 ss, -40 C the held output follows input changes by about 25 mV after a
 450 ns stop (design notes). With a still input such a hold keeps its
 sample within the settling figures (settle bench).
@@ -217,8 +217,9 @@ corners in the last CI run. The stretch row settle_g1_20m (gain 1 at 20
 MS/s) misses its 0.1% (0.84% at ss_m40C_1v08); it gates nothing and belongs
 to the fast speed mode. signoff/pending also lists the crossing misses below
 and the CI time: the last CI run took 3715 s on 8 cores and 24,636 s of
-processor time, against an aim of 30 minutes and 12,000 s (design notes, CI
-time).
+processor time, against an aim of 30 minutes and 12,000 s. On a machine with
+2 cores it would take about 12,300 s, past CI's stop at 7,200 s (design
+notes, CI time).
 
 Layout
 ------

@@ -670,7 +670,12 @@ Each drawn block's slowdown was measured on the gain deck at tt with its two
 ``at`` points (three runs, ``signoff sim``, the machine shared with layout
 runs of other blocks): 413 s with the schematic sampler and bias, 455 s with
 the extracted bias and 380 s with both extracted. The spread is that of the
-machine's load, and no slowdown shows above it.
+machine's load, and no slowdown shows above it. clkgen's extraction was
+measured later on the gain deck at tt_27C_1v20 alone (the decks of the
+``signoff sim`` run before it went in and of the ``.ci/run`` of commit
+18aab16, run side by side in ngspice outside signoff while a crossing run
+shared the machine): 135 s of processor time with it against 124 s with the
+schematic, 9% more.
 
 Macro
 -----
@@ -2538,7 +2543,9 @@ the machine, which comes to 15,000 to
 de99e41 and 4f1e9c2, then ctrl and the records, above), and the default
 charge tolerance below was a fourth try. Under 12,000 s needs about
 half the simulated time or half the devices, which would drop rows or
-samples, so the CI time stays on the pending list with its figure.
+samples, so the CI time stays on the pending list with its figure. On 2
+cores the last run would take about 12,300 s, past the 7,200 s at which CI
+stops.
 
 The default charge tolerance was tried again as a cut, since the stops it
 brought were traced to slow CLK edges that the benches no longer make. On

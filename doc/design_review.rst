@@ -500,8 +500,9 @@ order of the review.
        4,000 s of processor time.
      - Gain 2 is folded into the gain, settle and function decks, and no
        deck was added for it. The design notes keep the processor time of
-       every bench from the last CI run, and each drawn block's slowdown was
-       measured on the gain deck before it went into every deck.
+       every bench from the last CI run. The slowdown of the sampler and
+       bias was measured on the gain deck before they went into every deck,
+       that of clkgen after (9% on the gain deck at tt_27C_1v20).
      - The CI time table of the design notes.
    * - B5
      - minor

@@ -13,8 +13,7 @@ a copy of VCMO, so its overdrive tracks the NMOS threshold. Every device is an
 sg13_lv transistor, a cap_cmim or an rppd resistor of the kit. Every analog block
 (the op-amp with its common-mode feedback, the sampler, clkgen and bias) is
 drawn by its own Magic script from the kit's device generators, and every
-stage bench simulates the extracted core, sampler and bias (clkgen still as
-its schematic, see `signoff/pending`). layout/pgsh.tcl places them
+stage bench simulates their extractions. layout/pgsh.tcl places them
 with ctrl's routed layout into one macro with its LEF. The gain control
 (rtl/ctrl.sv) goes through the kit's stock OpenROAD flow, and its routed
 netlist of kit cells, written by OpenROAD's write_cdl, runs as transistors in
