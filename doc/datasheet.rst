@@ -180,7 +180,9 @@ from its run folders by doc/results.py. Every configuration in signoff/
 (pgsh, core, sampler, clkgen, bias and macro) ended with SIGNOFF PASS, and
 every planted fault of every configuration was caught. The stage benches
 ran every drawn block as its extraction.
-CROSSING_SENTENCE
+The last two columns give the worst figure over the nine crossings that the
+locked corners leave out, from ``make crossings`` on commit a33f910 (the same
+circuit).
 
 The start-up benches end their records at 2 us (10 MS/s) and 1.1 us (20
 MS/s) to save CI time, so a start-up slower than about 1.7 us or 0.95 us
@@ -336,24 +338,23 @@ Crossings
 The crossings that the locked corners leave out (ff at 125 C and both supply
 ends, sf and fs at -40 C and 1.08 V, ss and sf at -40 C and 1.32 V, ss
 transistors with bcs passives at both temperature ends, ff transistors with
-wcs passives at -40 C and 1.32 V) ran through ``signoff sim`` on the
-stage with only the core drawn, and the design notes hold their table with the runs that
-made it. Those figures are not in the results table above, because the stage
-has changed since. CI holds the
-gain errors and both phase margins at ff, 125 C on both supply ends with own
-rows, and the 16-sample gain rows at ff, 125 C, 1.08 V. Two crossing
-figures miss the project's own bounds and one run stopped, and all three are
-on signoff/pending:
+wcs passives at -40 C and 1.32 V) ran through ``signoff sim`` on the stage
+with every block extracted (``make crossings`` on commit a33f910), and the
+results table gives the worst crossing of each row; the design notes hold
+the whole table. CI holds the gain errors and both phase margins at ff,
+125 C on both supply ends with own rows, and the 16-sample gain rows at ff,
+125 C, 1.08 V. Every run ended, and two figures miss the project's own
+bounds, both on signoff/pending:
 
-- VBST at ff, 125 C, 1.08 V lies under the floor of 1.2 V, and every switch
-  still meets its bound there.
-- The largest voltage across a device reaches 1.641 V at ss, -40 C, 1.32 V
-  and 1.625 V at sf, -40 C, 1.32 V, against 1.6 V. It is the drain-source
+- VBST at ff, 125 C, 1.08 V is 1.159 V, under the floor of 1.2 V, and every
+  switch still meets its bound there.
+- The largest voltage across a device reaches 1.648 V at ss, -40 C, 1.32 V
+  and 1.622 V at sf, -40 C, 1.32 V, against 1.6 V. It is the drain-source
   voltage of the upper NMOS of a two-high stack in a kit cell of ctrl, at
   the switch move.
-- The SFDR deck stopped with 'timestep too small' at ss, -40 C, 1.32 V. With
-  a 1 ns step limit in place of 2 ns the same deck ran through and reads
-  81.2 dB (ngspice outside signoff).
+
+The stretch row settle_g1_20m misses at five crossings as well (worst
+0.382% at sf, -40 C, 1.08 V).
 
 Checks not run
 --------------
@@ -366,8 +367,6 @@ they pass:
 - Density rules, which signoff runs only on cells marked as finished tiles.
   No block, nor the macro, is one, so none was filled or checked for
   density.
-- The crossings of the stage with every block drawn. The crossing table
-  comes from the stage with only the core drawn.
 - Transient noise: ngspice's devices are silent in transient, so the noise
   figures are estimates from .noise plus kT/C.
 

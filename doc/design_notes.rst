@@ -1330,40 +1330,44 @@ openloop, stability, noise, gain, settle, function, stress, sfdr and startup
 (the longer gap, power and 20 MS/s decks were left out). Rows that hold only
 at one corner or need mismatch samples are not in them.
 
-On the final circuit
-~~~~~~~~~~~~~~~~~~~~
+With every block drawn
+~~~~~~~~~~~~~~~~~~~~~~
 
 The table below is from one run of ``make crossings JOBS=8`` on commit
-2f1c89b (every bench of signoff/pgsh.toml at the nine crossings, 144 runs,
-47 minutes on 8 cores), the circuit of the last CI run apart from the model.
-It is made by ``doc/crossing_table.py`` from build/crossings. Rows that hold
-only at one corner, carry an ``at`` or need mismatch samples are not in it;
-the phase margins at ff, 125 C are held in CI by their own rows, and the
-model bench is not part of ``make crossings``.
+a33f910, the circuit of the ``.ci/run`` of commit 18aab16, with the core,
+the sampler, clkgen and bias extracted in every stage bench (every bench of
+signoff/pgsh.toml at the nine crossings, 180 runs, 94 minutes on 8 cores and
+42,844 s of run time summed over its runs by doc/run_times.py; two
+gain-deck runs of ngspice, and a layout build, two block sign-offs and the
+planted faults of signoff/pgsh.toml in a clean clone shared the machine
+for parts of it). It is made by ``doc/crossing_table.py`` from
+build/crossings. Rows that hold only at one corner, carry an ``at`` or need
+mismatch samples are not in it; the phase margins at ff, 125 C are held in
+CI by their own rows, and the model bench is not part of ``make crossings``.
+Every run ended, and every row that the stage with only the core drawn met
+at the crossings (``make crossings`` on commit 2f1c89b) is met again.
 
 .. include:: crossing_final.rst
 
-Four rows miss or did not run:
+Three rows miss:
 
-- device_stress reads 1.641 V at ss, -40 C, 1.32 V and 1.625 V at sf, -40 C,
-  1.32 V. In both the worst is the drain-source voltage of the upper NMOS of
-  a two-high stack in ctrl's a22oi_1 cell (``x_26_``), from the cell's
-  output to the stack's middle node, at the switch move. The locked corners reach 1.583 V (ff_m40C_1v32).
-  With ff transistors and wcs passives at -40 C and 1.32 V it now reads
-  1.586 V (1.606 V with the 12-flop ctrl). It is listed in signoff/pending.
-- sfdr at ss, -40 C, 1.32 V stopped at 3.45 us with 'timestep too small' at
-  clkgen's node a1, which drives CKI. The same deck, run by ngspice outside
-  signoff with a 1 ns step limit in place of 2 ns, ran through and reads
-  81.2 dB, and with the deck as it is the stop came back at the same time.
-  It is listed in signoff/pending.
+- device_stress reads 1.648 V at ss, -40 C, 1.32 V and 1.622 V at sf, -40 C,
+  1.32 V (1.641 V and 1.625 V on commit 2f1c89b). In both the worst is the
+  drain-source voltage of the upper NMOS of a two-high stack in ctrl's
+  a22oi_1 cell (``x_26_``), from the cell's output to the stack's middle
+  node, at the switch move. The locked corners reach 1.583 V
+  (ff_m40C_1v32). It is listed in signoff/pending.
 - boost_level reads 1.159 V at ff, 125 C, 1.08 V, as before, under the
   project's floor of 1.2 V, with every switch row met there (listed).
 - settle_g1_20m, the stretch row at 20 MS/s, misses at five crossings
-  (worst 0.376% at fs, -40 C, 1.08 V). It gates nothing and is the work of
+  (worst 0.382% at sf, -40 C, 1.08 V). It gates nothing and is the work of
   the fast speed mode.
 
-gaplow and gaphigh ran at the crossings for the first time, and both
-recovery rows hold with 0.30 and 0.35 us at most.
+The sfdr deck at ss, -40 C, 1.32 V, which stopped with 'timestep too small'
+on commit 2f1c89b, ran through and reads 81.06 dB. The output common mode
+at start-up sits between -12.1 mV (sf, -40 C, 1.32 V) and +7.8 mV (ff,
+125 C, 1.08 V) of VCMO at the crossings (startup bench), inside its 20 mV
+window.
 
 Before the changes
 ~~~~~~~~~~~~~~~~~~
