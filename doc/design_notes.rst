@@ -372,7 +372,7 @@ Resizer's inverter overstressed a kit cell
    sw2 flop and an o21ai_1 of the agreement logic. Its sharp edge pushed the
    inner node of the o21ai's PMOS stack past the supply, and the ``.ci/run``
    of commit 6e7d559 failed device_stress with 1.605 V at ff_m40C_1v32
-   (x_18_, at the switch move of 1.4 us), against 1.583 V before. Every port
+   (``x_18_``, at the switch move of 1.4 us), against 1.583 V before. Every port
    is buffered again, as before, so the logic sees the flops through inv_1
    cells, and the stress deck reads 1.583 V there (``signoff sim`` of stress
    at ff_m40C_1v32).
