@@ -74,7 +74,7 @@ layout: deps build/layout/core.gds build/extracted/core_merged.spice \
 	build/layout/sampler.gds build/extracted/sampler_merged.spice \
 	build/layout/clkgen.gds build/extracted/clkgen_merged.spice
 
-build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/lib/draw.tcl layout/extblock.py
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*_magic.log 2>&1 \
 		|| { tail -20 build/layout/$*_magic.log; exit 1; }

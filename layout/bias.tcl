@@ -98,7 +98,7 @@ set ports {VDDA VSS IBIAS VBP VCP VCN VBN VCMI VCMO VCTRL_REF VBN_REF VBP_REF
   VX_REF VBST VCTL}
 
 # Drawing helpers (um), which only collect pins while plan is set
-source layout/draw.tcl
+source layout/lib/draw.tcl
 set plan 1
 
 # Pins, where Metal4 risers start

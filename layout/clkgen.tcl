@@ -164,7 +164,7 @@ set pitch 0.7
 set cap_gap 7.0
 set big_pitch_x 39.2
 set big_pitch_y 41.2
-source layout/draw.tcl
+source layout/lib/draw.tcl
 proc span {name} {
   lassign $::device($name) kind w nf l
   expr {$nf * ($l + 0.38)}
@@ -286,7 +286,7 @@ for {set r 0} {$r < $row_count} {incr r} {
 set edge [expr {$cap_gap + 1.5 * $big_pitch_x + $big_plate}]
 set edge [expr {max($edge, $reservoir_x + [span resa] / 2 + 1.5)}]
 
-# With plan set the helpers of layout/draw.tcl draw nothing, and the pins
+# With plan set the helpers of layout/lib/draw.tcl draw nothing, and the pins
 # are only collected.
 set plan 1
 
@@ -299,7 +299,7 @@ proc pin {net channel row x y layer} {
 }
 
 # Generated cell moved so that its centre lands on (x, y), in place of the
-# corner placement of draw.tcl; for a MOS
+# corner placement of lib/draw.tcl; for a MOS
 # device, the centre of its diffusion
 proc generate {kind name x y params {flips {}} {diffusion 0}} {
   if {$::plan} return

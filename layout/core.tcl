@@ -158,7 +158,7 @@ foreach {p n} $pairs {
 
 # Drawing helpers, in um. With plan set nothing is drawn, and the pins
 # are only collected.
-source layout/draw.tcl
+source layout/lib/draw.tcl
 set plan 1
 
 # A pin is where a Metal4 riser starts: net, channel, zone, x, y. Zone low

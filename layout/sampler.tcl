@@ -14,7 +14,7 @@ proc side_net {net side} {
 }
 
 # Drawing helpers, in um
-source layout/draw.tcl
+source layout/lib/draw.tcl
 proc label_port {net layer x y} {
   box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
   label $net c $layer
