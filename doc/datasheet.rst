@@ -72,7 +72,7 @@ the sample held at the end of period 6 is the first at gain 2. GAIN_Q[1:0]
 copies the switches at the falling CKI edge and names the gain of the sample
 that the next stage takes at the following rising CLK edge (2 for a reserved
 3). It changes a few nanoseconds after the CLK fall, once p1 has fallen, so it
-is read at the rising CLK edge, where it names the held sample.
+is read at the rising CLK edge.
 
 RST_N clears ctrl at once. In reset the stage runs at gain 1 with GAIN_Q at
 0, and a GAIN set before the release reaches the switches at the fourth
