@@ -21,7 +21,8 @@ plates are shorted together and the charge moves onto Cf (one unit at gain 4,
 two at gain 2, four at gain 1). The output settles to Cs/Cf times the sample
 and is valid at the next rising edge of CLK, where the next stage takes it.
 Cf1, the unit that is in the loop at every gain, is drawn 25 nm narrower than
-the others. That raises gain 4 by 0.19%, gain 2 by 0.10% and gain 1 by 0.05%,
+the others. By the ratio of areas (25 nm of 12.85 um, arithmetic, not a
+simulation) that raises gain 4 by 0.19%, gain 2 by 0.10% and gain 1 by 0.05%,
 and centres the gain error that the op-amp's floating output gates leave.
 
 The op-amp is a PMOS-input folded cascode with a class-AB output. Both output
@@ -65,7 +66,7 @@ settle within one CLK period of each other. Bits that change further apart
 make two changes, and the code between them can reach the switches for a
 sample or more, with GAIN_Q naming it. The range switches move at
 the fourth rising CKI edge after GAIN changes, or the fifth if the change
-falls inside a flop's setup window, and always about 1 ns into p1, after the
+falls inside a flop's setup window, and always just after p1 begins, once the
 next stage has taken the held sample. For example, GAIN changed from 0 to 1
 30 ns into p1 of period 2 moves the switches at the start of period 6, and
 the sample held at the end of period 6 is the first at gain 2. GAIN_Q[1:0]
@@ -179,21 +180,29 @@ The figures come from the ``.ci/run`` of commit 18aab16 on a clean clone
 from its run folders by doc/results.py. Every configuration in signoff/
 (pgsh, core, sampler, clkgen, bias and macro) ended with SIGNOFF PASS, and
 every planted fault of every configuration was caught. The stage benches
-ran every drawn block as its extraction.
+ran every drawn block as its extraction. The ``.ci/run`` of commit 8dd4185,
+the same circuit with documents changed, ended with SIGNOFF PASS on every
+configuration as well; the tables were not rewritten from it.
 The last two columns give the worst figure over the nine crossings that the
 locked corners leave out, from ``make crossings`` on commit a33f910 (the same
 circuit).
 
-The start-up benches end their records at 2 us (10 MS/s) and 1.1 us (20
-MS/s) to save CI time, so a start-up slower than about 1.7 us or 0.95 us
-would fail its row although the limit is 5 us. After a clock gap the stage
-needs a few samples: after CLK was held low or high for 5 us the first
-settled sample comes within 0.35 us (gap rows), and after one hold stretched
-to 450 ns the next two samples at ss_125C_1v08 are 26.4 mV and 1.9 mV off
-(settle bench of the same run). While CLK stops, VBST falls by about 1 V/us, so at
-ss, -40 C the held output follows input changes by about 25 mV after a
-450 ns stop (design notes). With a still input such a hold keeps its
-sample within the settling figures (settle bench).
+The start-up benches end their records at 2 us (10 MS/s) and 1.1 us (20 MS/s)
+to save CI time, so a start-up slower than about 1.7 us or 0.95 us would fail
+its row although the limit is 5 us. After a clock gap the stage needs a few
+samples: after CLK was held low or high for 5 us the first settled sample
+comes within 0.35 us (gap rows, extracted stage, in the runs named above; the
+worst is 0.351 us at ss_m40C_1v08 over the corners and at ss_m40C_1v08_bcs
+over the crossings). After one hold stretched to 450 ns the next two samples
+at ss_125C_1v08 are 26.4 mV and 1.9 mV off (read off the settle bench's record
+of the ``.ci/run`` named above, extracted stage). No bench prints that figure,
+so it is given for that corner alone, with no worst over the corners or the
+crossings. While CLK stops, VBST falls by about 1 V/us, so the held output
+follows input changes by about 25 mV after a 450 ns stop (settle bench at
+ss_m40C_1v08 in the ``.ci/run`` of commit 8ed69f4, extracted stage, input
+moving during the stop; design notes). It too is given for that corner alone,
+with no worst over the corners or the crossings. With a still input such a
+hold keeps its sample within the settling figures (settle bench).
 
 Every row of the specification and every row of the project's own is listed
 with its limit, least, typical (tt_27C_1v20) and worst figure, and the corner
@@ -218,15 +227,16 @@ Every binding row and every row of the project's own was met at the locked
 corners in the last CI run. The stretch row settle_g1_20m (gain 1 at 20
 MS/s) misses its 0.1% (0.84% at ss_m40C_1v08); it gates nothing and belongs
 to the fast speed mode. signoff/pending also lists the crossing misses below
-and the CI time: the last CI run took 3715 s on 8 cores and 24,636 s of
-processor time, against an aim of 30 minutes and 12,000 s. On a machine with
-2 cores it would take about 12,300 s, past CI's stop at 7,200 s (design
-notes, CI time).
+and the CI time: the last CI run (commit 8dd4185, clean clone) took 2711 s
+on 8 cores and 17,389 s of processor time, against an aim of 30 minutes and
+12,000 s. On a machine with 2 cores it would take about 8,700 s, past CI's
+stop at 7,200 s (design notes, CI time).
 
 Layout
 ------
 
-pgsh is one macro of 493.0 um by 365.6 um (180,241 um2), drawn by
+pgsh is one macro of 493.0 um by 365.6 um (180,241 um2; signoff/macro.toml
+reads 1.8024e+05 um2 in the ``.ci/run`` of commit 8dd4185), drawn by
 layout/pgsh.tcl from the drawn blocks and ctrl's routed GDS, with its LEF
 written by Magic. The sampler sits under the core with VGP, VGN, OUTP and
 OUTN on their facing edges, so these nets cross no wiring of the macro.
@@ -294,7 +304,8 @@ empty, above ctrl and beside bias.
 Each block is drawn by its own Magic script from the kit's device
 generators and passes DRC with zero errors and LVS with a match in its own
 configuration. The core, the sampler, clkgen and bias run in every stage
-bench as their extractions:
+bench as their extractions. Each area is the one that the block's own
+configuration printed in the ``.ci/run`` of commit 8dd4185:
 
 .. list-table:: Drawn blocks
    :header-rows: 1
@@ -305,7 +316,7 @@ bench as their extractions:
      - Own rows
    * - core (op-amp and CMFB)
      - layout/core.tcl
-     - 27,720
+     - 27,872
      - pm_g1, wiring symmetry, kit rules
    * - sampler
      - layout/sampler.tcl
@@ -324,13 +335,16 @@ In the core every row is mirrored about the axis of the input pair with the
 p and n devices swapped, and every short is two mirrored halves. The
 sampler's Cs and Cf units of both sides sit in one common-centroid array with
 a ring of dummies and a grounded grid between the units, so Cs and every Cf
-combination share one centroid and VG couples under 0.12 fF a side into OUT.
+combination share one centroid. VG couples 0.017 fF into OUT against a bound
+of 0.12 fF (vg_out_coupling of signoff/sampler.toml in the ``.ci/run`` of
+commit 18aab16, extracted sampler; a capacitance of the layout, which no
+corner moves).
 clkgen draws its two phase paths as mirror images. bias interdigitates its
 mirrors with dummies and draws each divider as matched rppd segments.
 
-The gain control is routed by the kit's stock OpenROAD flow in 40 cells (10
-flops) on a 100.8 um by 105.84 um die, and OpenROAD's write_cdl writes its
-netlist for the stage benches.
+The gain control is routed by the kit's stock OpenROAD flow (``make flow``)
+in 40 cells (10 flops) on a 100.8 um by 105.84 um die, and OpenROAD's
+write_cdl writes its netlist for the stage benches.
 
 Crossings
 ---------
@@ -380,7 +394,8 @@ parameters from its bench at tt_27C_1v20 (agreement with the stage
 their measured share of the X swing, so these figures carry the op-amp as
 the stage sees it, and nothing of the sampling switches, whose distortion
 shows only in the 64-sample transistor record (SFDR in the table above). No
-record failed.
+record failed. The records ran at tt_27C_1v20 alone, not at the other
+corners or at the crossings.
 
 .. list-table:: Model records, tt_27C_1v20 (model)
    :header-rows: 1

@@ -494,7 +494,9 @@ at 1 (the bench ``symmetry``). measure.symmetry pairs every net whose name
 ends in p with the same name ending in n, leaves out the bias lines VBP, VBN,
 VCP and VCN, which are no differential pair, and fails on a missing file, a
 netlist with no wiring lines, a garbled line or a pair with one side missing.
-The core covers 27,720 um2 (30,584 um2 before), and ``measure.kit_rules``
+The core covered 27,720 um2 after this redraw (30,584 um2 before), and
+27,872 um2 once its ports moved to its edges for the macro (signoff/core.toml
+in the ``.ci/run`` of commit 8dd4185), and ``measure.kit_rules``
 reads 10.5 um as the worst distance from N+ to a tie.
 
 The symmetric core costs 1.2 to 1.3 deg of differential margin (ff, 125 C,
@@ -2534,6 +2536,14 @@ counts the macro's two runs, its stability row the core's, and its rules row
 the four drawn blocks'; the blocks' own benches (phases, levels, ratio and
 coupling) took 147 s.
 
+The ``.ci/run`` of commit 8dd4185 (the same circuit, documents changed) on a
+clean clone took 2711 s on 8 cores and 17,389 s of processor time
+(``/usr/bin/time``, no other run on the machine) and ended with SIGNOFF PASS
+on every configuration. Its run folders were not kept, so it has no column
+in the table above. Its benches, circuits and configurations are those of
+commit 18aab16 (only the layout scripts' helpers moved, with the same GDS),
+so the 29% less processor time comes from the machine, not from a cut.
+
 What the stage costs sets the processor time. A stage deck holds about 670
 transistors (462 of them in ctrl) and about 80 rppd segments, every one
 evaluated at every Newton iteration, and the gain deck at tt_27C_1v20 spends
@@ -2548,7 +2558,7 @@ de99e41 and 4f1e9c2, then ctrl and the records, above), and the default
 charge tolerance below was a fourth try. Under 12,000 s needs about
 half the simulated time or half the devices, which would drop rows or
 samples, so the CI time stays on the pending list with its figure. On 2
-cores the last run would take about 12,300 s, past the 7,200 s at which CI
+cores the last run would take about 8,700 s, past the 7,200 s at which CI
 stops.
 
 The default charge tolerance was tried again as a cut, since the stops it

@@ -121,8 +121,9 @@ the same rows with their least figures, the further figures and the plots.
 Rows that stay open are in `signoff/pending` with their figures. The last two
 columns give the worst figure over the nine crossings that the locked
 corners leave out, from `make crossings` on commit a33f910 (the circuit of
-that CI run, every block extracted); the design notes hold the whole crossing
-table. The rows of
+that CI run, every block extracted); a blank crossing cell means that no
+crossing figure was taken for that row. The design notes hold the whole
+crossing table. The rows of
 the drawn blocks' and the macro's own configurations follow those of the
 stage, each named with its configuration.
 
