@@ -2542,7 +2542,8 @@ clean clone took 2711 s on 8 cores and 17,389 s of processor time
 on every configuration. Its run folders were not kept, so it has no column
 in the table above. Its benches, circuits and configurations are those of
 commit 18aab16 (only the layout scripts' helpers moved, with the same GDS),
-so the 29% less processor time comes from the machine, not from a cut.
+so the 29% less processor time comes from the machine (its speed, and the
+other runs that shared it before), not from a cut.
 
 What the stage costs sets the processor time. A stage deck holds about 670
 transistors (462 of them in ctrl) and about 80 rppd segments, every one
@@ -2556,8 +2557,10 @@ the machine, which comes to 15,000 to
 24,000 s. The tolerances, records and ctrl were cut three times (commits
 de99e41 and 4f1e9c2, then ctrl and the records, above), and the default
 charge tolerance below was a fourth try. Under 12,000 s needs about
-half the simulated time or half the devices, which would drop rows or
-samples, so the CI time stays on the pending list with its figure. On 2
+a third less simulated time or a third fewer devices at the speed of the
+last run, and about half at that of the run of commit 18aab16, which would
+drop rows or samples, so the CI time stays on the pending list with its
+figure. On 2
 cores the last run would take about 8,700 s, past the 7,200 s at which CI
 stops.
 
